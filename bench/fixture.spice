@@ -1,0 +1,71 @@
+*=======================================================================
+* fixture.spice  Source, PA line, reference, pins and load
+*=======================================================================
+* Parameters set by each bench before this file is included:
+*   prf    available source power (dBm)      rfon  1 for a carrier, 0 for none
+*   trf    carrier start (s)                 ten   enable edge (s), 0 for on at start
+*   zcode  zero code 0..15                   scode swing code 0..15
+
+.param frf    = 2.44g
+.param vsrc   = {2*sqrt(2*50*1m*pwr(10, prf/10))}
+.param tedge  = 1n
+.param zb3 = {floor(zcode/8)}       zb2 = {floor(zcode/4) - 2*floor(zcode/8)}
+.param zb1 = {floor(zcode/2) - 2*floor(zcode/4)}  zb0 = {zcode - 2*floor(zcode/2)}
+.param sb3 = {floor(scode/8)}       sb2 = {floor(scode/4) - 2*floor(scode/8)}
+.param sb1 = {floor(scode/2) - 2*floor(scode/4)}  sb0 = {scode - 2*floor(scode/2)}
+
+*-----------------------------------------------------------------------
+* Supply
+*-----------------------------------------------------------------------
+Vdd    vsup  0     {vdd}
+Rsup   vsup  vdd   1                                          $ supply source and bond wire resistance
+
+*-----------------------------------------------------------------------
+* 50 ohm source and PA line
+*-----------------------------------------------------------------------
+* The carrier starts at trf with a 1 ns ramp of its envelope, so a
+* step reading sees a real edge.
+Bsrc   vs    0     v = {rfon*vsrc} * sin(2*pi*frf*time) * min(1, max(0, (time - trf)/tedge))
+Rsrc   vs    l0    50
+Ll1    l0    l1    0.5n
+Cl1    l1    0     0.2p
+Ll2    l1    rf    0.5n
+Cl2    rf    0     0.2p
+Ll3    rf    l3    0.5n
+Cl3    l3    0     0.2p
+Ll4    l3    l4    0.5n
+Rterm  l4    0     50
+
+*-----------------------------------------------------------------------
+* Reference
+*-----------------------------------------------------------------------
+Iref   iref  0     1u
+Rrefo  iref  0     10meg                                      $ reference output resistance
+
+*-----------------------------------------------------------------------
+* Enable and code pins
+*-----------------------------------------------------------------------
+Ven    ven   0     pwl(0 {ten > 0 ? 0 : vdd} {max(ten, 1p)} {ten > 0 ? 0 : vdd} {max(ten, 1p) + tedge} {vdd})
+Ren    ven   en    1k
+Vz3    vz3   0     {zb3*vdd}
+Rz3    vz3   z3    1k
+Vz2    vz2   0     {zb2*vdd}
+Rz2    vz2   z2    1k
+Vz1    vz1   0     {zb1*vdd}
+Rz1    vz1   z1    1k
+Vz0    vz0   0     {zb0*vdd}
+Rz0    vz0   z0    1k
+Vs3    vs3   0     {sb3*vdd}
+Rs3    vs3   s3    1k
+Vs2    vs2   0     {sb2*vdd}
+Rs2    vs2   s2    1k
+Vs1    vs1   0     {sb1*vdd}
+Rs1    vs1   s1    1k
+Vs0    vs0   0     {sb0*vdd}
+Rs0    vs0   s0    1k
+
+*-----------------------------------------------------------------------
+* Device under test and next-stage load
+*-----------------------------------------------------------------------
+Xdut   vdd   0     rf iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
+Cload  vout  0     2p

@@ -1,0 +1,160 @@
+*=======================================================================
+* kited_bias.spice  Reference mirrors, PTAT cell and enable
+*=======================================================================
+.subckt kited_bias vdd vss iref en en_n vgb vbz vbb
+
+*-----------------------------------------------------------------------
+* Enable inverter
+*-----------------------------------------------------------------------
+XMI1   en_n  en    vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u  ; minimum length, drives 20 fF in a few ns
+XMI2   en_n  en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; minimum length, low off leakage
+
+*-----------------------------------------------------------------------
+* Reference mirror
+*-----------------------------------------------------------------------
+XMR1   iref  iref  vdd   vdd  sg13_lv_pmos w=2u l=4u       ; reference unit, 0.5 uA, long for matching
+XMR2   iref  iref  vdd   vdd  sg13_lv_pmos w=2u l=4u       ; reference unit, 0.5 uA, long for matching
+XMR3   rcopy iref  vdd   vdd  sg13_lv_pmos w=2u l=4u       ; one unit copy, 0.5 uA
+XSR3   ncas  en_n  rcopy vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 0.5 uA
+XMC    ncas  ncas  nref  vss  sg13_lv_nmos w=2u l=1u       ; cascode bias, same density as the cascodes
+XMQ1   nref  nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA, moderate inversion for matching
+XMQ2   nref  nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA, moderate inversion for matching
+
+* power-down clamps
+XPR    iref  en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; lifts the mirror gates, carries the reference when off
+XPQ    nref  en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the sink gates
+XPC    ncas  en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the cascode gates
+
+*-----------------------------------------------------------------------
+* PTAT cell
+*-----------------------------------------------------------------------
+* The current settles where R_p I = U_T ln(8). The NMOS share the
+* substrate, so the body effect of the eight source-degenerated units
+* cancels the slope factor n.
+XMP1   pc1   pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; mirror unit, 1 uA, long for matching
+XMP2   pgate pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; mirror unit, 1 uA, long for matching
+XSP1   ngate en_n  pc1   vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
+XSN2   pgate en    nc2   vss  sg13_lv_nmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
+XMN1a  ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; one of five diode units, weak inversion at 1 uA
+XMN1b  ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; one of five diode units, weak inversion at 1 uA
+XMN1c  ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; one of five diode units, weak inversion at 1 uA
+XMN1d  ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; one of five diode units, weak inversion at 1 uA
+XMN1e  ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; one of five diode units, weak inversion at 1 uA
+XMN201 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN202 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN203 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN204 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN205 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN206 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN207 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN208 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN209 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN210 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN211 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN212 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN213 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN214 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN215 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN216 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN217 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN218 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN219 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN220 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN221 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN222 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN223 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN224 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN225 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN226 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN227 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN228 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN229 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN230 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN231 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN232 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN233 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN234 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN235 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN236 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN237 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN238 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN239 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN240 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XRP    nsrc  vss   vss        rhigh        w=1u l=48u      ; R_p, about 54 kohm, sets 1 uA at 27 C
+
+* power-down clamps
+XPP    pgate en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; lifts the PMOS gates
+XPN    ngate en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the NMOS gates
+
+*-----------------------------------------------------------------------
+* Start-up
+*-----------------------------------------------------------------------
+* A half-unit copy of the cell current works against a 0.1 uA sink
+* from the reference, so sense stays low and kick high until the cell
+* carries a fifth of its current. The sink current of 0.1 uA remains.
+XMSP   sp    pgate vdd   vdd  sg13_lv_pmos w=1u l=4u       ; half-unit copy, 0.5 uA
+XSSP   sense en_n  sp    vdd  sg13_lv_pmos w=0.3u l=0.13u  ; series cut
+XMSN   sense nref  vss   vss  sg13_lv_nmos w=0.4u l=4u     ; 0.1 uA, sets the release threshold
+XPS    sense en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; holds sense low, so kick is ready at enable
+
+* kick = not (sense or en_n)
+XMK1   kp    en_n  vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; minimum size, no static current
+XMK2   kick  sense kp    vdd  sg13_lv_pmos w=0.3u l=0.13u  ; minimum size, no static current
+XMK3   kick  sense vss   vss  sg13_lv_nmos w=0.15u l=0.13u ; minimum size, no static current
+XMK4   kick  en_n  vss   vss  sg13_lv_nmos w=0.15u l=0.13u ; minimum size, no static current
+
+XMS    pgate kick  ks    vss  sg13_lv_nmos w=0.15u l=0.13u ; minimum start-up device, pulls the PMOS gates down
+XSS    ks    en    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ; stacked with the start-up device, cuts its leakage
+
+*-----------------------------------------------------------------------
+* Detector gate bias
+*-----------------------------------------------------------------------
+XMG    gd    pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; mirror unit, 1 uA of PTAT current
+XSG    vgb   en_n  gd    vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
+XMD    vgb   vgb   vss   vss  sg13_lv_nmos w=8u l=1u       ; one detector unit, IC under 0.1
+XPG    vgb   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; turns the detector off
+
+*-----------------------------------------------------------------------
+* Zero DAC bias
+*-----------------------------------------------------------------------
+XMZ    vbz   vbz   vdd   vdd  sg13_lv_pmos w=2u l=4u       ; DAC unit diode, 1 uA
+XSZ    vbz   en    zc    vss  sg13_lv_nmos w=0.5u l=0.13u  ; series cut
+XCZ    zc    ncas  zs    vss  sg13_lv_nmos w=4u l=1u       ; cascode, holds the sinks at the diode voltage
+XMZR1  zs    nref  vss   vss  sg13_lv_nmos w=1.1u l=4u     ; 0.3 uA of reference current
+XMZR2  zs    nref  vss   vss  sg13_lv_nmos w=1.1u l=4u     ; 0.3 uA of reference current
+XMZP1  zs    ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; cell unit, 0.2 uA of PTAT current
+XMZP2  zs    ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; cell unit, 0.2 uA of PTAT current
+XPZ    vbz   en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; turns the DAC off
+
+*-----------------------------------------------------------------------
+* Buffer tail bias
+*-----------------------------------------------------------------------
+XMB    vbb   vbb   vdd   vdd  sg13_lv_pmos w=4u l=1u       ; tail unit diode, 2.5 uA
+XSB    vbb   en    bc    vss  sg13_lv_nmos w=1u l=0.13u    ; series cut, few mV at 2.5 uA
+XCB    bc    ncas  bs    vss  sg13_lv_nmos w=10u l=1u      ; cascode, holds the sinks at the diode voltage
+XMB01  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XMB02  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XMB03  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XMB04  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XMB05  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XMB06  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XMB07  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XMB08  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XMB09  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XMB10  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XPB    vbb   en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; turns the tail off
+
+*-----------------------------------------------------------------------
+* Wire loads
+*-----------------------------------------------------------------------
+Cw_iref  iref  vss 5f  ; estimated wire load
+Cw_nref  nref  vss 5f  ; estimated wire load
+Cw_ncas  ncas  vss 5f  ; estimated wire load
+Cw_pgate pgate vss 5f  ; estimated wire load
+Cw_ngate ngate vss 5f  ; estimated wire load
+Cw_nsrc  nsrc  vss 5f  ; estimated wire load
+Cw_sense sense vss 5f  ; estimated wire load
+Cw_kick  kick  vss 5f  ; estimated wire load
+Cw_en_n  en_n  vss 5f  ; estimated wire load
+
+.ends kited_bias

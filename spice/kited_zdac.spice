@@ -1,0 +1,61 @@
+*=======================================================================
+* kited_zdac.spice  Zero-input level current DAC
+*=======================================================================
+.subckt kited_zdac vdd vss vbz z3 z2 z1 z0 en_n out
+
+*-----------------------------------------------------------------------
+* Supply switch
+*-----------------------------------------------------------------------
+XMsw   vsz   en_n  vdd   vdd   sg13_lv_pmos w=1u   l=0.13u   $ 5 uA at a few mV; minimum length cuts leakage when off
+
+*-----------------------------------------------------------------------
+* Code inverters
+*-----------------------------------------------------------------------
+* A high code bit must turn its PMOS switch on, so each switch gate
+* takes the inverted pin.
+XPi3   zn3   z3    vdd   vdd   sg13_lv_pmos w=0.3u l=0.13u   $ static inverter, minimum size for leakage
+XNi3   zn3   z3    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter
+XPi2   zn2   z2    vdd   vdd   sg13_lv_pmos w=0.3u l=0.13u   $ static inverter
+XNi2   zn2   z2    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter
+XPi1   zn1   z1    vdd   vdd   sg13_lv_pmos w=0.3u l=0.13u   $ static inverter
+XNi1   zn1   z1    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter
+XPi0   zn0   z0    vdd   vdd   sg13_lv_pmos w=0.3u l=0.13u   $ static inverter
+XNi0   zn0   z0    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter
+
+*-----------------------------------------------------------------------
+* Base current
+*-----------------------------------------------------------------------
+* 0.7 of the nominal zero current, always on while enabled.
+XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=5.6u l=4u      $ I_z0 about 2.8 uA from the 1 uA, 2u/4u vbz diode
+
+*-----------------------------------------------------------------------
+* Binary units
+*-----------------------------------------------------------------------
+* LSB unit 0.16 uA, 0.04 of nominal, so codes 0 to 15 span 0.7 to 1.3.
+XPu0a  c0    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ LSB unit, long for matching
+XPu1a  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 1 unit
+XPu1b  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 1 unit
+XPu2a  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 2 unit
+XPu2b  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 2 unit
+XPu2c  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 2 unit
+XPu2d  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 2 unit
+XPu3a  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 3 unit
+XPu3b  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 3 unit
+XPu3c  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 3 unit
+XPu3d  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 3 unit
+XPu3e  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 3 unit
+XPu3f  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 3 unit
+XPu3g  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 3 unit
+XPu3h  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.32u l=4u     $ bit 3 unit
+
+*-----------------------------------------------------------------------
+* Bit switches
+*-----------------------------------------------------------------------
+XPs0   out   zn0   c0    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ drop negligible at 0.16 uA
+XPs1   out   zn1   c1    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ bit 1 switch
+XPs2   out   zn2   c2    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ bit 2 switch
+XPs3   out   zn3   c3    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ bit 3 switch
+Cw_out out   vss   10f                                       $ estimated wire load
+Cw_vbz vbz   vss   10f                                       $ estimated wire load
+
+.ends kited_zdac

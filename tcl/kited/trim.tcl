@@ -1,0 +1,157 @@
+#=======================================================================
+# trim.tcl  Swing and zero-level trim search
+#=======================================================================
+
+namespace eval kited::trim {}
+
+#-----------------------------------------------------------------------
+# Cached reading
+#-----------------------------------------------------------------------
+
+proc kited::trim::reading {state_name z s power} {
+    upvar 1 $state_name state
+    set key [list $z $s $power]
+    if {[dict exists $state cache $key]} {
+        return [dict get $state cache $key]
+    }
+    set command [list {*}[dict get $state measure] $z $s $power]
+    if {[catch {uplevel #0 $command} value]} {
+        error "kited::trim::search: measure failed at z=$z s=$s\
+            power=$power: $value"
+    }
+    set value [kited::check::number kited::trim::search \
+        "reading at z=$z s=$s power=$power" $value]
+    dict set state cache $key $value
+    dict incr state [expr {$power eq "off" ? "off_count" : "rf_count"}]
+    return $value
+}
+
+proc kited::trim::swing {state_name z s} {
+    upvar 1 $state_name state
+    set power [dict get $state power]
+    set rf  [reading state $z $s $power]
+    set off [reading state $z $s off]
+    return [expr {$rf - $off}]
+}
+
+proc kited::trim::zero {state_name z s} {
+    upvar 1 $state_name state
+    return [reading state $z $s off]
+}
+
+#-----------------------------------------------------------------------
+# Successive approximation
+#-----------------------------------------------------------------------
+
+# Rising quantity only. A bit is kept while the reading stays at or
+# below target, so the code ends as the highest one at or below target
+# and the nearest code is either it or the one above.
+proc kited::trim::approximate {state_name kind target} {
+    upvar 1 $state_name state
+    set code 0
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {[read_code state $kind $trial] <= $target} {
+            set code $trial
+        }
+    }
+
+    # Neighbour check
+    set best $code
+    set best_error [expr {abs([read_code state $kind $code] - $target)}]
+    if {$code < 15} {
+        set upper [expr {$code + 1}]
+        set upper_error [expr {abs([read_code state $kind $upper] - $target)}]
+        if {$upper_error < $best_error} {
+            set best $upper
+        }
+    }
+    return $best
+}
+
+proc kited::trim::read_code {state_name kind code} {
+    upvar 1 $state_name state
+    if {$kind eq "s"} {
+        return [swing state [dict get $state z] $code]
+    }
+    return [zero state $code [dict get $state s]]
+}
+
+#-----------------------------------------------------------------------
+# Trim search
+#-----------------------------------------------------------------------
+
+# The swing is trimmed first with z at mid-scale, then z with s held.
+# swing_mv is the swing read at z = 8, because reading it again at the
+# final z would cost a sixth RF reading.
+proc kited::trim::search {measure args} {
+    set where kited::trim::search
+    if {[string trim $measure] eq ""} {
+        error "$where: measure command is empty"
+    }
+
+    # Options
+    set options [dict create -swing_target 0.100 -zero_target 0.150 -power -8]
+    if {[llength $args] % 2 != 0} {
+        error "$where: option [lindex $args end] has no value"
+    }
+    foreach {name value} $args {
+        if {![dict exists $options $name]} {
+            error "$where: unknown option \"$name\", expected one of\
+                [join [dict keys $options] {, }]"
+        }
+        dict set options $name $value
+    }
+    set swing_target [kited::check::positive $where -swing_target \
+        [dict get $options -swing_target]]
+    set zero_target [kited::check::positive $where -zero_target \
+        [dict get $options -zero_target]]
+    set power [string trim [dict get $options -power]]
+    kited::check::number $where -power $power
+
+    # Search
+    set state [dict create measure $measure power $power cache {} \
+        rf_count 0 off_count 0 z 8 s 0]
+    set s [approximate state s $swing_target]
+    dict set state s $s
+    set swing [swing state 8 $s]
+    set z [approximate state z $zero_target]
+    set zero [zero state $z $s]
+
+    # Rails
+    set out_of_range {}
+    if {$s == 0 || $s == 15} {
+        lappend out_of_range s
+    }
+    if {$z == 0 || $z == 15} {
+        lappend out_of_range z
+    }
+
+    return [dict create \
+        s            $s \
+        z            $z \
+        swing_mv     [expr {1000.0 * $swing}] \
+        zero_mv      [expr {1000.0 * $zero}] \
+        readings     [dict create rf [dict get $state rf_count] \
+                          off [dict get $state off_count]] \
+        out_of_range $out_of_range]
+}
+
+proc kited::trim::check {result} {
+    set where kited::trim::check
+    if {[catch {dict size $result}] || ![dict exists $result out_of_range]} {
+        error "$where: result is not a trim result dict"
+    }
+    set names [dict get $result out_of_range]
+    if {[llength $names] == 0} {
+        return
+    }
+    set codes {}
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            error "$where: result names $name out of range but holds no $name code"
+        }
+        lappend codes "$name = [dict get $result $name]"
+    }
+    error "$where: trim code at a rail ([join $codes {, }])"
+}

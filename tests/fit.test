@@ -1,0 +1,136 @@
+#=======================================================================
+# fit.test  Square-law fit checks
+#=======================================================================
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+#-----------------------------------------------------------------------
+# Synthetic square law
+#-----------------------------------------------------------------------
+
+# Outputs in volts for an intercept and per-point dB deviations
+proc square_law {powers intercept deviations} {
+    set outputs {}
+    foreach power $powers deviation $deviations {
+        lappend outputs [expr {pow(10.0, ($power + $intercept + $deviation) / 10.0)}]
+    }
+    return $outputs
+}
+
+proc fit_summary {powers intercept deviations} {
+    set fit [kited::fit::squarelaw $powers [square_law $powers $intercept $deviations]]
+    set index [dict get $fit worst_index]
+    return [list \
+        [near [dict get $fit intercept_db] $intercept 1e-9] \
+        [near [dict get $fit error_db] 0.3 1e-6] \
+        $index \
+        [near [lindex [dict get $fit deviations] $index] \
+            [lindex $deviations $index] 1e-6]]
+}
+
+set powers4 {-30 -20 -10 0}
+set powers3 {-25 -15 -5}
+
+#-----------------------------------------------------------------------
+# Known answers
+#-----------------------------------------------------------------------
+
+test fit-1.1 {exact square law gives its intercept and no error} -body {
+    set fit [kited::fit::squarelaw $powers4 [square_law $powers4 -20.0 {0 0 0 0}]]
+    list [near [dict get $fit intercept_db] -20.0 1e-9] \
+        [near [dict get $fit error_db] 0.0 1e-9]
+} -result {ok ok}
+
+test fit-1.2 {a voltage law is far from unit slope} -body {
+    set outputs {}
+    foreach power $powers4 {
+        lappend outputs [expr {pow(10.0, ($power - 20.0) / 20.0)}]
+    }
+    set fit [kited::fit::squarelaw $powers4 $outputs]
+    list [near [dict get $fit error_db] 7.5 1e-9] [dict get $fit worst_index]
+} -result {ok 0}
+
+test fit-1.3 {positive 0.3 dB bump at the first point} -body {
+    fit_summary $powers4 -20.0 {0.3 -0.1 -0.1 -0.1}
+} -result {ok ok 0 ok}
+
+test fit-1.4 {negative 0.3 dB bump at the last point} -body {
+    fit_summary $powers4 -20.0 {0.1 0.1 0.1 -0.3}
+} -result {ok ok 3 ok}
+
+test fit-1.5 {positive bump at the last point} -body {
+    fit_summary $powers4 -35.0 {-0.1 -0.1 -0.1 0.3}
+} -result {ok ok 3 ok}
+
+test fit-1.6 {larger negative deviation wins over a positive one} -body {
+    fit_summary $powers3 -20.0 {0.25 -0.3 0.05}
+} -result {ok ok 1 ok}
+
+test fit-1.7 {larger positive deviation wins over a negative one} -body {
+    fit_summary $powers3 -20.0 {-0.25 0.3 -0.05}
+} -result {ok ok 1 ok}
+
+test fit-1.8 {larger negative deviation first} -body {
+    fit_summary $powers3 -20.0 {-0.3 0.25 0.05}
+} -result {ok ok 0 ok}
+
+test fit-1.9 {larger negative deviation last} -body {
+    fit_summary $powers3 -20.0 {0.05 0.25 -0.3}
+} -result {ok ok 2 ok}
+
+test fit-1.10 {two points are enough} -body {
+    set fit [kited::fit::squarelaw {-10 0} [square_law {-10 0} -20.0 {0.2 -0.2}]]
+    list [near [dict get $fit intercept_db] -20.0 1e-9] \
+        [near [dict get $fit error_db] 0.2 1e-9] \
+        [llength [dict get $fit deviations]]
+} -result {ok ok 2}
+
+#-----------------------------------------------------------------------
+# Bad input
+#-----------------------------------------------------------------------
+
+test fit-2.1 {missing argument} -body {
+    kited::fit::squarelaw {-10 0}
+} -returnCodes error -match glob -result {wrong # args*}
+
+test fit-2.2 {empty powers} -body {
+    kited::fit::squarelaw {} {0.01 0.1}
+} -returnCodes error -match glob -result {*powers_dbm is empty*}
+
+test fit-2.3 {empty outputs} -body {
+    kited::fit::squarelaw {-10 0} {}
+} -returnCodes error -match glob -result {*outputs_v is empty*}
+
+test fit-2.4 {single point} -body {
+    kited::fit::squarelaw {-10} {0.01}
+} -returnCodes error -match glob -result {*at least 2*}
+
+test fit-2.5 {truncated outputs} -body {
+    kited::fit::squarelaw {-30 -20 -10} {0.001 0.01}
+} -returnCodes error -match glob -result {*powers_dbm has 3 points but outputs_v has 2*}
+
+test fit-2.6 {garbled power 1.2.3} -body {
+    kited::fit::squarelaw {-20 1.2.3} {0.001 0.01}
+} -returnCodes error -match glob -result {*powers_dbm element 1 is not a number*}
+
+test fit-2.7 {garbled output nan} -body {
+    kited::fit::squarelaw {-20 -10} {nan 0.01}
+} -returnCodes error -match glob -result {*outputs_v element 0 is not a finite number*}
+
+test fit-2.8 {garbled output abc} -body {
+    kited::fit::squarelaw {-20 -10} {0.001 abc}
+} -returnCodes error -match glob -result {*outputs_v element 1 is not a number*}
+
+test fit-2.9 {zero output has no log} -body {
+    kited::fit::squarelaw {-20 -10} {0.001 0}
+} -returnCodes error -match glob -result {*outputs_v element 1 must be above zero*}
+
+test fit-2.10 {negative output has no log} -body {
+    kited::fit::squarelaw {-20 -10} {-0.001 0.01}
+} -returnCodes error -match glob -result {*outputs_v element 0 must be above zero*}
+
+test fit-2.11 {infinite output} -body {
+    kited::fit::squarelaw {-20 -10} {0.001 Inf}
+} -returnCodes error -match glob -result {*outputs_v element 1 is not a finite number*}
+
+cleanupTests
