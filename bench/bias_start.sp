@@ -69,7 +69,7 @@ XT14   tail   vbb    ldd  ldd  sg13_lv_pmos w=4u l=1u
 
 .save v(vdd) v(en) v(vgb) i(Vsup) i(Vmeter)
 .save @n.x1.xmn1a.nsg13_lv_nmos[ids] @n.x1.xmn1b.nsg13_lv_nmos[ids]
-.save @n.x1.xmn1c.nsg13_lv_nmos[ids] @n.x1.xmn1d.nsg13_lv_nmos[ids] + @n.x1.xmn1e.nsg13_lv_nmos[ids]
+.save @n.x1.xmn1c.nsg13_lv_nmos[ids] @n.x1.xmn1d.nsg13_lv_nmos[ids]
 .save @n.x1.xmn1e.nsg13_lv_nmos[ids]
 .save @n.x1.xmd.nsg13_lv_nmos[ids]
 .save @n.x1.xmz.nsg13_lv_pmos[ids] @n.x1.xmb.nsg13_lv_pmos[ids]

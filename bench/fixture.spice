@@ -5,6 +5,8 @@
 *   prf    available source power (dBm)      rfon  1 for a carrier, 0 for none
 *   trf    carrier start (s)                 ten   enable edge (s), 0 for on at start
 *   zcode  zero code 0..15                   scode swing code 0..15
+*   tramp  supply ramp time (s), 0 for a supply present from the start
+*   enable 1 for enabled after ten, 0 for powered down
 
 .param frf    = 2.44g
 .param vsrc   = {2*sqrt(2*50*1m*pwr(10, prf/10))}
@@ -17,7 +19,7 @@
 *-----------------------------------------------------------------------
 * Supply
 *-----------------------------------------------------------------------
-Vdd    vsup  0     {vdd}
+Vdd    vsup  0     pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1p)} {vdd})
 Rsup   vsup  vdd   1                                          $ supply source and bond wire resistance
 
 *-----------------------------------------------------------------------
@@ -29,9 +31,9 @@ Bsrc   vs    0     v = {rfon*vsrc} * sin(2*pi*frf*time) * min(1, max(0, (time - 
 Rsrc   vs    l0    50
 Ll1    l0    l1    0.5n
 Cl1    l1    0     0.2p
-Ll2    l1    rf    0.5n
-Cl2    rf    0     0.2p
-Ll3    rf    l3    0.5n
+Ll2    l1    tap   0.5n
+Cl2    tap   0     0.2p
+Ll3    tap   l3    0.5n
 Cl3    l3    0     0.2p
 Ll4    l3    l4    0.5n
 Rterm  l4    0     50
@@ -39,13 +41,14 @@ Rterm  l4    0     50
 *-----------------------------------------------------------------------
 * Reference
 *-----------------------------------------------------------------------
-Iref   iref  0     1u
-Rrefo  iref  0     10meg                                      $ reference output resistance
+Vrefm  iref  irs   0                                          $ ammeter for the reference share
+Iref   irs   0     1u
+Rrefo  irs   0     10meg                                      $ reference output resistance
 
 *-----------------------------------------------------------------------
 * Enable and code pins
 *-----------------------------------------------------------------------
-Ven    ven   0     pwl(0 {ten > 0 ? 0 : vdd} {max(ten, 1p)} {ten > 0 ? 0 : vdd} {max(ten, 1p) + tedge} {vdd})
+Ven    ven   0     pwl(0 {ten > 0 ? 0 : enable*vdd} {max(ten, 1p)} {ten > 0 ? 0 : enable*vdd} {max(ten, 1p) + tedge} {enable*vdd})
 Ren    ven   en    1k
 Vz3    vz3   0     {zb3*vdd}
 Rz3    vz3   z3    1k
@@ -65,7 +68,9 @@ Vs0    vs0   0     {sb0*vdd}
 Rs0    vs0   s0    1k
 
 *-----------------------------------------------------------------------
-* Device under test and next-stage load
+* Tap ammeter and next-stage load
 *-----------------------------------------------------------------------
-Xdut   vdd   0     rf iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
+* Each deck places the cell between these nodes as
+*   Xdut vdd 0 rf iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
+Vtap   tap   rf    0                                          $ ammeter at the tap
 Cload  vout  0     2p

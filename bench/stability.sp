@@ -27,7 +27,7 @@ ren    ensrc en_n 10k
 x1     vdd 0 vbb en_n inp fb out kited_buf
 vprobe fb out dc 0 ac 1
 iprobe 0  fb  dc 0 ac 0
-cload  out 0 2p
+cload  out 0 2p                      $ next-stage input
 
 .control
 set num_threads=1
@@ -42,7 +42,7 @@ alter iprobe acmag=1
 ac dec 50 1k 10g
 let ti = i(vprobe)/(1 - i(vprobe))
 
-* loop gain
+* loop gain, phase margin at unity gain
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)

@@ -28,9 +28,9 @@ XPC    ncas  en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the cascode
 *-----------------------------------------------------------------------
 * PTAT cell
 *-----------------------------------------------------------------------
-* The current settles where R_p I = U_T ln(8). The NMOS share the
-* substrate, so the body effect of the eight source-degenerated units
-* cancels the slope factor n.
+* The NMOS share the substrate, so to first order the current settles
+* where R_p I = U_T ln(8). The models give about 1.35 times that, so
+* R_p is sized from simulation for 1 uA at 27 C.
 XMP1   pc1   pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; mirror unit, 1 uA, long for matching
 XMP2   pgate pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; mirror unit, 1 uA, long for matching
 XSP1   ngate en_n  pc1   vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
@@ -80,7 +80,7 @@ XMN237 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K 
 XMN238 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
 XMN239 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
 XMN240 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XRP    nsrc  vss   vss        rhigh        w=1u l=48u      ; R_p, about 54 kohm, sets 1 uA at 27 C
+XRP    nsrc  vss   vss        rhigh        w=1u l=48u      ; R_p, about 71 kohm, sets 1 uA at 27 C
 
 * power-down clamps
 XPP    pgate en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; lifts the PMOS gates
@@ -91,10 +91,11 @@ XPN    ngate en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the NMOS ga
 *-----------------------------------------------------------------------
 * A half-unit copy of the cell current works against a 0.1 uA sink
 * from the reference, so sense stays low and kick high until the cell
-* carries a fifth of its current. The sink current of 0.1 uA remains.
+* carries a fifth of its current. The sink current (about 0.12 uA with
+* sense high) remains while the cell runs.
 XMSP   sp    pgate vdd   vdd  sg13_lv_pmos w=1u l=4u       ; half-unit copy, 0.5 uA
 XSSP   sense en_n  sp    vdd  sg13_lv_pmos w=0.3u l=0.13u  ; series cut
-XMSN   sense nref  vss   vss  sg13_lv_nmos w=0.4u l=4u     ; 0.1 uA, sets the release threshold
+XMSN   sense nref  vss   vss  sg13_lv_nmos w=0.4u l=5u     ; 0.1 uA, sets the release threshold
 XPS    sense en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; holds sense low, so kick is ready at enable
 
 * kick = not (sense or en_n)

@@ -13,8 +13,8 @@ XMsw   vsw   en_n  vdd   vdd   sg13_lv_pmos w=4u   l=0.13u  $ 36 uA at 20 mV dro
 *-----------------------------------------------------------------------
 * Detector gate network
 *-----------------------------------------------------------------------
-XCcd   rf    gd    cap_cmim    w=7.3u  l=7.3u                $ C_c 80 fF; the gate adds about 120 fF, so k is about 0.25
-XCsd   gd    vss   cap_cmim    w=9u    l=9u                  $ C_sh 122 fF
+XCcd   rf    gd    cap_cmim    w=7.3u  l=7.3u                $ C_c 80 fF; the gate adds about 180 fF, so k is about 0.25
+XCsd   gd    vss   cap_cmim    w=6.3u  l=6.3u                $ C_sh 60 fF
 XRbd   gd    vgb   vss   rhigh w=0.5u  l=15.4u                $ R_b 50 kohm, gate network 12 ns
 Cw_gd  gd    vss   5f                                        $ estimated wire load
 
@@ -24,7 +24,7 @@ Cw_gd  gd    vss   5f                                        $ estimated wire lo
 * Same parts as the detector side; the coupling capacitor goes to vss
 * so the replica sees the same gate impedance without the carrier.
 XCcr   vss   gr    cap_cmim    w=7.3u  l=7.3u                $ matches C_c
-XCsr   gr    vss   cap_cmim    w=9u    l=9u                  $ matches C_sh
+XCsr   gr    vss   cap_cmim    w=6.3u  l=6.3u                $ matches C_sh
 XRbr   gr    vgb   vss   rhigh w=0.5u  l=15.4u                $ matches R_b
 Cw_gr  gr    vss   5f                                        $ estimated wire load
 
@@ -39,37 +39,38 @@ Cw_vgb vgb   vss   10f                                       $ estimated wire lo
 *-----------------------------------------------------------------------
 * Detector and replica units
 *-----------------------------------------------------------------------
-* Four units each, 1 uA a unit, weak inversion at IC about 0.05.
-XMd1   dd    gd    vss   vss   sg13_lv_nmos w=8u l=1u        $ detector unit, long for matching and low 1/f
-XMd2   dd    gd    vss   vss   sg13_lv_nmos w=8u l=1u        $ detector unit
-XMd3   dd    gd    vss   vss   sg13_lv_nmos w=8u l=1u        $ detector unit
-XMd4   dd    gd    vss   vss   sg13_lv_nmos w=8u l=1u        $ detector unit
-XMr1   dr    gr    vss   vss   sg13_lv_nmos w=8u l=1u        $ replica unit
-XMr2   dr    gr    vss   vss   sg13_lv_nmos w=8u l=1u        $ replica unit
-XMr3   dr    gr    vss   vss   sg13_lv_nmos w=8u l=1u        $ replica unit
-XMr4   dr    gr    vss   vss   sg13_lv_nmos w=8u l=1u        $ replica unit
+* Four units each, 1 uA a unit, weak inversion at IC about 0.03.
+XMd1   dd    gd    vss   vss   sg13_lv_nmos w=12u l=1u       $ detector unit, area for matching, long for low 1/f
+XMd2   dd    gd    vss   vss   sg13_lv_nmos w=12u l=1u       $ detector unit
+XMd3   dd    gd    vss   vss   sg13_lv_nmos w=12u l=1u       $ detector unit
+XMd4   dd    gd    vss   vss   sg13_lv_nmos w=12u l=1u       $ detector unit
+XMr1   dr    gr    vss   vss   sg13_lv_nmos w=12u l=1u       $ replica unit
+XMr2   dr    gr    vss   vss   sg13_lv_nmos w=12u l=1u       $ replica unit
+XMr3   dr    gr    vss   vss   sg13_lv_nmos w=12u l=1u       $ replica unit
+XMr4   dr    gr    vss   vss   sg13_lv_nmos w=12u l=1u       $ replica unit
 
 *-----------------------------------------------------------------------
 * PMOS mirrors, N = 3
 *-----------------------------------------------------------------------
 * Each diode is two units of 2 uA and each copy six units, so both sides
-* fold 12 uA.  Moderate inversion keeps the diode pole near 20 MHz.
-XPd1   dd    dd    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ detector diode unit
-XPd2   dd    dd    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ detector diode unit
-XPc1   fold  dd    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ detector copy unit
-XPc2   fold  dd    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ detector copy unit
-XPc3   fold  dd    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ detector copy unit
-XPc4   fold  dd    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ detector copy unit
-XPc5   fold  dd    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ detector copy unit
-XPc6   fold  dd    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ detector copy unit
-XPe1   dr    dr    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ replica diode unit
-XPe2   dr    dr    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ replica diode unit
-XPf1   sk    dr    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ replica copy unit
-XPf2   sk    dr    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ replica copy unit
-XPf3   sk    dr    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ replica copy unit
-XPf4   sk    dr    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ replica copy unit
-XPf5   sk    dr    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ replica copy unit
-XPf6   sk    dr    vsw   vsw   sg13_lv_pmos w=3u l=0.5u      $ replica copy unit
+* fold 12 uA. One micron of length keeps the fold node's output
+* resistance well above R_s + R_L at a diode pole near 15 MHz.
+XPd1   dd    dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector diode unit
+XPd2   dd    dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector diode unit
+XPc1   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
+XPc2   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
+XPc3   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
+XPc4   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
+XPc5   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
+XPc6   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
+XPe1   dr    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica diode unit
+XPe2   dr    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica diode unit
+XPf1   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
+XPf2   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
+XPf3   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
+XPf4   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
+XPf5   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
+XPf6   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
 XCbd   dd    vsw   cap_cmim    w=8u    l=8u                  $ 96 fF bypass, carrier ripple off the copies
 XCbr   dr    vsw   cap_cmim    w=8u    l=8u                  $ matches the detector bypass
 Cw_dd  dd    vss   10f                                       $ estimated wire load
@@ -78,15 +79,21 @@ Cw_dr  dr    vss   10f                                       $ estimated wire lo
 *-----------------------------------------------------------------------
 * NMOS sink mirror
 *-----------------------------------------------------------------------
-* The sink's drain rides on the fold node, which R_s holds about 70 mV
-* above the load, so the sink stays clear of its triode edge.
-XNs1   sk    sk    nsrc  vss   sg13_lv_nmos w=4u l=1u        $ sink diode unit, 4 uA
-XNs2   sk    sk    nsrc  vss   sg13_lv_nmos w=4u l=1u        $ sink diode unit
-XNs3   sk    sk    nsrc  vss   sg13_lv_nmos w=4u l=1u        $ sink diode unit
-XNk1   fold  sk    nsrc  vss   sg13_lv_nmos w=4u l=1u        $ sink output unit
-XNk2   fold  sk    nsrc  vss   sg13_lv_nmos w=4u l=1u        $ sink output unit
-XNk3   fold  sk    nsrc  vss   sg13_lv_nmos w=4u l=1u        $ sink output unit
-XNsw   nsrc  en    vss   vss   sg13_lv_nmos w=6u l=0.13u     $ foot switch, 24 uA at 5 mV; second cut on the sink path
+* Long lv NMOS lose about 0.6 of their current per volt of drain swing,
+* so both sides of the sink are cascoded and the bottom devices sit at
+* one drain voltage. vcas is a diode of narrow long NMOS fed by a small
+* replica copy, about 0.1 V above the cascodes' own gate-source voltage.
+XNs1   sb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink diode unit, weak inversion, long for matching
+XNs2   sb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink diode unit
+XNs3   sb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink diode unit
+XNk1   kb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink output unit
+XNk2   kb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink output unit
+XNk3   kb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink output unit
+XNcs   sk    vcas  sb    vss   sg13_lv_nmos w=48u l=0.5u     $ diode-side cascode, wide for low gate-source voltage
+XNck   fold  vcas  kb    vss   sg13_lv_nmos w=48u l=0.5u     $ output cascode, same size
+XPv    vcas  dr    vsw   vsw   sg13_lv_pmos w=0.6u l=1u      $ about 1 uA replica copy for the cascode bias
+XNv    vcas  vcas  vss   vss   sg13_lv_nmos w=2u l=4u        $ long diode sets vcas, bottom devices near 0.1 V
+XNsw   nsrc  en    vss   vss   sg13_lv_nmos w=12u l=0.13u    $ foot switch, 72 uA at a few mV; second cut on the sink path
 Cw_sk  sk    vss   10f                                       $ estimated wire load
 Cw_fd  fold  vss   15f                                       $ estimated wire load
 

@@ -6,49 +6,49 @@
 *-----------------------------------------------------------------------
 * Series resistor
 *-----------------------------------------------------------------------
-* Lifts the sink drain about 70 mV above the load node.
-XRs    fold  load  vss   rhigh w=1u    l=13.4u               $ R_s 20 kohm
+* Lifts the cascoded sink drain about 70 mV above the load node.
+XRs    fold  load  vss   rhigh w=1u    l=26.9u               $ R_s 40 kohm
 
 *-----------------------------------------------------------------------
 * Fixed part of the load
 *-----------------------------------------------------------------------
-XR0    load  t0    vss   rhigh w=1u    l=18.6u               $ R_0, 0.75 of nominal R_L
+XR0    load  t0    vss   rhigh w=1u    l=39.5u               $ R_0 58.5 kohm, 0.75 of nominal R_L
 
 *-----------------------------------------------------------------------
 * Switched segments
 *-----------------------------------------------------------------------
 * A segment is in circuit while its bit is high, so R_L rises with s.
-* Segments are built from one unit (R_u 1.23 kohm) for matching.
-XR3a   t0    t1a   vss   rhigh w=1u    l=0.72u               $ bit 3 segment, unit
-XR3b   t1a   t1b   vss   rhigh w=1u    l=0.72u               $ unit
-XR3c   t1b   t1c   vss   rhigh w=1u    l=0.72u               $ unit
-XR3d   t1c   t1d   vss   rhigh w=1u    l=0.72u               $ unit
-XR3e   t1d   t1e   vss   rhigh w=1u    l=0.72u               $ unit
-XR3f   t1e   t1f   vss   rhigh w=1u    l=0.72u               $ unit
-XR3g   t1f   t1g   vss   rhigh w=1u    l=0.72u               $ unit
-XR3h   t1g   t1    vss   rhigh w=1u    l=0.72u               $ unit
-XR2a   t1    t2a   vss   rhigh w=1u    l=0.72u               $ bit 2 segment, unit
-XR2b   t2a   t2b   vss   rhigh w=1u    l=0.72u               $ unit
-XR2c   t2b   t2c   vss   rhigh w=1u    l=0.72u               $ unit
-XR2d   t2c   t2    vss   rhigh w=1u    l=0.72u               $ unit
-XR1a   t2    t3a   vss   rhigh w=1u    l=0.72u               $ bit 1 segment, unit
-XR1b   t3a   t3    vss   rhigh w=1u    l=0.72u               $ unit
-XR0a   t3    vss   vss   rhigh w=1u    l=0.72u               $ bit 0 segment, unit at the grounded end
+* Segments are built from one unit (R_u 2.6 kohm) for matching.
+XR3a   t0    t1a   vss   rhigh w=1u    l=1.65u               $ bit 3 segment, unit
+XR3b   t1a   t1b   vss   rhigh w=1u    l=1.65u               $ unit
+XR3c   t1b   t1c   vss   rhigh w=1u    l=1.65u               $ unit
+XR3d   t1c   t1d   vss   rhigh w=1u    l=1.65u               $ unit
+XR3e   t1d   t1e   vss   rhigh w=1u    l=1.65u               $ unit
+XR3f   t1e   t1f   vss   rhigh w=1u    l=1.65u               $ unit
+XR3g   t1f   t1g   vss   rhigh w=1u    l=1.65u               $ unit
+XR3h   t1g   t1    vss   rhigh w=1u    l=1.65u               $ unit
+XR2a   t1    t2a   vss   rhigh w=1u    l=1.65u               $ bit 2 segment, unit
+XR2b   t2a   t2b   vss   rhigh w=1u    l=1.65u               $ unit
+XR2c   t2b   t2c   vss   rhigh w=1u    l=1.65u               $ unit
+XR2d   t2c   t2    vss   rhigh w=1u    l=1.65u               $ unit
+XR1a   t2    t3a   vss   rhigh w=1u    l=1.65u               $ bit 1 segment, unit
+XR1b   t3a   t3    vss   rhigh w=1u    l=1.65u               $ unit
+XR0a   t3    vss   vss   rhigh w=1u    l=1.65u               $ bit 0 segment, unit at the grounded end
 
 *-----------------------------------------------------------------------
 * Segment switches
 *-----------------------------------------------------------------------
 * Each switch shorts its segment while the bit is low, and stays under
 * a tenth of R_u with the gate at vdd.
-XNs3   t0    sn3   t1    vss   sg13_lv_nmos w=6u l=0.13u     $ about 100 ohm near ground
-XNs2   t1    sn2   t2    vss   sg13_lv_nmos w=6u l=0.13u     $ about 100 ohm
-XNs1   t2    sn1   t3    vss   sg13_lv_nmos w=6u l=0.13u     $ about 100 ohm
-XNs0   t3    sn0   vss   vss   sg13_lv_nmos w=6u l=0.13u     $ about 100 ohm
+XNs3   t0    sn3   t1    vss   sg13_lv_nmos w=4u l=0.13u     $ about 180 ohm near ground
+XNs2   t1    sn2   t2    vss   sg13_lv_nmos w=4u l=0.13u     $ about 180 ohm
+XNs1   t2    sn1   t3    vss   sg13_lv_nmos w=4u l=0.13u     $ about 180 ohm
+XNs0   t3    sn0   vss   vss   sg13_lv_nmos w=4u l=0.13u     $ about 180 ohm
 
 *-----------------------------------------------------------------------
 * Code inverters
 *-----------------------------------------------------------------------
-XPi3   sn3   s3    vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u   $ drives 6 um of switch gate
+XPi3   sn3   s3    vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u   $ drives 4 um of switch gate
 XNi3   sn3   s3    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter, minimum size for leakage
 XPi2   sn2   s2    vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u   $ static inverter
 XNi2   sn2   s2    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter

@@ -8,15 +8,14 @@ namespace eval kited::check {}
 # Scalars
 #-----------------------------------------------------------------------
 
-# Hex, octal and padded forms are refused as well, because a reading
-# written that way is more likely a garbled record than a number.
+# Hex and octal forms are refused, because a reading written that way
+# is more likely a garbled record than a number.
 proc kited::check::number {where name value} {
     set text [string trim $value]
     if {$text eq ""} {
         error "$where: $name is empty"
     }
-    if {![string is double -strict $text] || [regexp {^[+-]?0[xXoObB]} $text]
-            || [regexp {\s} $text]} {
+    if {![string is double -strict $text] || [regexp {^[+-]?0[xXoObB]} $text]} {
         error "$where: $name is not a number: \"$value\""
     }
     if {[catch {expr {double($text)}} number]} {
