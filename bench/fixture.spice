@@ -48,7 +48,11 @@ Rrefo  irs   0     10meg                                      $ reference output
 *-----------------------------------------------------------------------
 * Enable and code pins
 *-----------------------------------------------------------------------
-Ven    ven   0     pwl(0 {ten > 0 ? 0 : enable*vdd} {max(ten, 1p)} {ten > 0 ? 0 : enable*vdd} {max(ten, 1p) + tedge} {enable*vdd})
+* With a supply ramp, enable follows the supply up.
+.param ven0 = {(tramp > 0 || ten > 0) ? 0 : enable*vdd}
+.param ven1 = {tramp > 0 ? enable*vdd : ven0}
+.param tev1 = {tramp > 0 ? tramp : max(ten, 1p)}
+Ven    ven   0     pwl(0 {ven0} {tev1} {ven1} {tev1 + tedge} {enable*vdd})
 Ren    ven   en    1k
 Vz3    vz3   0     {zb3*vdd}
 Rz3    vz3   z3    1k

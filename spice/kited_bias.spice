@@ -12,13 +12,11 @@ XMI2   en_n  en    vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; minimum length, low
 *-----------------------------------------------------------------------
 * Reference mirror
 *-----------------------------------------------------------------------
-XMR1   iref  iref  vdd   vdd  sg13_lv_pmos w=2u l=4u       ; reference unit, 0.5 uA, long for matching
-XMR2   iref  iref  vdd   vdd  sg13_lv_pmos w=2u l=4u       ; reference unit, 0.5 uA, long for matching
+XMR1   iref  iref  vdd   vdd  sg13_lv_pmos w=2u l=4u m=2   ; two reference units, 0.5 uA each, long for matching
 XMR3   rcopy iref  vdd   vdd  sg13_lv_pmos w=2u l=4u       ; one unit copy, 0.5 uA
 XSR3   ncas  en_n  rcopy vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 0.5 uA
 XMC    ncas  ncas  nref  vss  sg13_lv_nmos w=2u l=1u       ; cascode bias, same density as the cascodes
-XMQ1   nref  nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA, moderate inversion for matching
-XMQ2   nref  nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA, moderate inversion for matching
+XMQ1   nref  nref  vss   vss  sg13_lv_nmos w=1u l=4u m=2   ; two sink units, 0.25 uA each, moderate inversion
 
 * power-down clamps
 XPR    iref  en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; lifts the mirror gates, carries the reference when off
@@ -35,51 +33,8 @@ XMP1   pc1   pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; mirror unit, 1 uA, 
 XMP2   pgate pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; mirror unit, 1 uA, long for matching
 XSP1   ngate en_n  pc1   vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
 XSN2   pgate en    nc2   vss  sg13_lv_nmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
-XMN1a  ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; one of five diode units, weak inversion at 1 uA
-XMN1b  ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; one of five diode units, weak inversion at 1 uA
-XMN1c  ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; one of five diode units, weak inversion at 1 uA
-XMN1d  ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; one of five diode units, weak inversion at 1 uA
-XMN1e  ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; one of five diode units, weak inversion at 1 uA
-XMN201 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN202 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN203 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN204 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN205 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN206 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN207 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN208 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN209 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN210 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN211 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN212 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN213 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN214 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN215 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN216 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN217 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN218 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN219 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN220 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN221 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN222 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN223 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN224 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN225 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN226 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN227 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN228 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN229 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN230 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN231 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN232 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN233 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN234 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN235 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN236 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN237 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN238 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN239 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
-XMN240 nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u     ; one of 40 units, K = 8
+XMN1   ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u m=5 ; five diode units, weak inversion at 1 uA
+XMN2   nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u m=40 ; 40 units against 5, K = 8
 XRP    nsrc  vss   vss        rhigh        w=1u l=48u      ; R_p, about 71 kohm, sets 1 uA at 27 C
 
 * power-down clamps
@@ -112,8 +67,21 @@ XSS    ks    en    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ; stacked with the st
 *-----------------------------------------------------------------------
 XMG    gd    pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; mirror unit, 1 uA of PTAT current
 XSG    vgb   en_n  gd    vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
-XMD    vgb   vgb   vss   vss  sg13_lv_nmos w=8u l=1u       ; one detector unit, IC under 0.1
+XMD    vgb   vgb   vss   vss  sg13_lv_nmos w=16u l=2u m=3 ; three detector units; the detector runs 1.6 times denser at its higher V_DS
 XPG    vgb   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; turns the detector off
+
+* vgb carries the core's decoupling and both gate networks (about 5 pF),
+* which 1 uA alone charges in 1.5 us at slow. A third of the diode,
+* compared with 0.29 of a unit, holds gsense high until the diode carries
+* 85% of its current, and meanwhile a 4 uA PTAT copy charges vgb.
+XMGc   gc    pgate vdd   vdd  sg13_lv_pmos w=1u l=7u       ; 0.29 uA, sets the release at 85% of the diode current
+XSGc   gsense en_n gc    vdd  sg13_lv_pmos w=0.3u l=0.13u  ; series cut
+XMGn   gsense vgb  vss   vss  sg13_lv_nmos w=16u l=2u      ; one third of the diode, 0.34 uA when settled
+XPGs   gsense en_n vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; holds the boost off when disabled
+XMGi1  gboost gsense vdd vdd  sg13_lv_pmos w=0.3u l=0.13u  ; inverter, minimum size
+XMGi2  gboost gsense vss vss  sg13_lv_nmos w=0.15u l=0.13u ; inverter, minimum size
+XMGb   gb    pgate vdd   vdd  sg13_lv_pmos w=2u l=4u m=4   ; boost current, four units
+XSGb   vgb   gboost gb   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; boost switch, narrow and minimum length for leakage
 
 *-----------------------------------------------------------------------
 * Zero DAC bias
@@ -121,10 +89,8 @@ XPG    vgb   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; turns the detector 
 XMZ    vbz   vbz   vdd   vdd  sg13_lv_pmos w=2u l=4u       ; DAC unit diode, 1 uA
 XSZ    vbz   en    zc    vss  sg13_lv_nmos w=0.5u l=0.13u  ; series cut
 XCZ    zc    ncas  zs    vss  sg13_lv_nmos w=4u l=1u       ; cascode, holds the sinks at the diode voltage
-XMZR1  zs    nref  vss   vss  sg13_lv_nmos w=1.1u l=4u     ; 0.3 uA of reference current
-XMZR2  zs    nref  vss   vss  sg13_lv_nmos w=1.1u l=4u     ; 0.3 uA of reference current
-XMZP1  zs    ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; cell unit, 0.2 uA of PTAT current
-XMZP2  zs    ngate vss   vss  sg13_lv_nmos w=1.6u l=2u     ; cell unit, 0.2 uA of PTAT current
+XMZR   zs    nref  vss   vss  sg13_lv_nmos w=1.1u l=4u m=2 ; 0.6 uA of reference current
+XMZP   zs    ngate vss   vss  sg13_lv_nmos w=1.6u l=2u m=2 ; two cell units, 0.4 uA of PTAT current
 XPZ    vbz   en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; turns the DAC off
 
 *-----------------------------------------------------------------------
@@ -133,16 +99,7 @@ XPZ    vbz   en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; turns the DAC off
 XMB    vbb   vbb   vdd   vdd  sg13_lv_pmos w=4u l=1u       ; tail unit diode, 2.5 uA
 XSB    vbb   en    bc    vss  sg13_lv_nmos w=1u l=0.13u    ; series cut, few mV at 2.5 uA
 XCB    bc    ncas  bs    vss  sg13_lv_nmos w=10u l=1u      ; cascode, holds the sinks at the diode voltage
-XMB01  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
-XMB02  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
-XMB03  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
-XMB04  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
-XMB05  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
-XMB06  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
-XMB07  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
-XMB08  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
-XMB09  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
-XMB10  bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u       ; sink unit, 0.25 uA
+XMB0   bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u m=10  ; ten sink units, 2.5 uA
 XPB    vbb   en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; turns the tail off
 
 *-----------------------------------------------------------------------
@@ -156,6 +113,7 @@ Cw_ngate ngate vss 5f  ; estimated wire load
 Cw_nsrc  nsrc  vss 5f  ; estimated wire load
 Cw_sense sense vss 5f  ; estimated wire load
 Cw_kick  kick  vss 5f  ; estimated wire load
+Cw_gsns  gsense vss 5f ; estimated wire load
 Cw_en_n  en_n  vss 5f  ; estimated wire load
 
 .ends kited_bias

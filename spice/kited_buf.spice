@@ -7,22 +7,9 @@
 .subckt kited_buf vdd vss vbb en_n inp fb out
 
 *-----------------------------------------------------------------------
-* Tail current, 14 bias units
+* Tail current
 *-----------------------------------------------------------------------
-XMT1  tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT2  tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT3  tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT4  tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT5  tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT6  tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT7  tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT8  tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT9  tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT10 tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT11 tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT12 tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT13 tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
-XMT14 tail vbb vdd vdd sg13_lv_pmos w=4u l=1u         $ bias unit copy
+XMT   tail vbb  vdd  vdd sg13_lv_pmos w=4u l=1u m=14  $ 14 copies of the bias unit, 38 uA at tt
 
 *-----------------------------------------------------------------------
 * Power-down
@@ -42,8 +29,11 @@ XMP2  out  fb   src  src sg13_lv_pmos w=40u l=0.5u    $ matched half
 *-----------------------------------------------------------------------
 * Mirror load
 *-----------------------------------------------------------------------
-* The mirror's Vgs (0.27 V at tt) is the output level with no systematic
-* offset, so it is placed mid-range rather than at the lowest Vdsat.
+* The follower error is set by the difference between the mirror's Vgs
+* (0.27 V at tt) and the output. An lv NMOS loses 0.4 to 0.6 of its
+* current per volt of drain swing at any length, which holds the loop
+* gain near 26, so the error runs from +7 mV at 0.12 V to -5 mV at
+* 0.42 V. The mirror is placed mid-range to centre that error.
 XMN1  mir  mir  vss  vss sg13_lv_nmos w=20u l=2u      $ near weak inversion, gds
 XMN2  out  mir  vss  vss sg13_lv_nmos w=20u l=2u      $ matched half
 

@@ -8,93 +8,64 @@
 *-----------------------------------------------------------------------
 * One switch feeds every PMOS of the cell, so its drop is common to
 * detector and replica sides and cancels in the subtraction.
-XMsw   vsw   en_n  vdd   vdd   sg13_lv_pmos w=4u   l=0.13u  $ 36 uA at 20 mV drop; minimum length cuts leakage when off
+XMsw   vsw   en_n  vdd   vdd   sg13_lv_pmos w=2u    l=0.13u        $ 17 uA at about 20 mV; narrow and minimum length for 7 nA off at ff 85 C
 
 *-----------------------------------------------------------------------
-* Detector gate network
+* Gate networks
 *-----------------------------------------------------------------------
-XCcd   rf    gd    cap_cmim    w=7.3u  l=7.3u                $ C_c 80 fF; the gate adds about 180 fF, so k is about 0.25
-XCsd   gd    vss   cap_cmim    w=6.3u  l=6.3u                $ C_sh 60 fF
-XRbd   gd    vgb   vss   rhigh w=0.5u  l=15.4u                $ R_b 50 kohm, gate network 12 ns
-Cw_gd  gd    vss   5f                                        $ estimated wire load
+* The detector's gate capacitance (about 1.1 pF) rises with its
+* inversion level, so a MIM shunt of the same size halves the drift of k
+* with temperature.
+XCcd   rf    gd    cap_cmim    w=19.9u l=19.9u                    $ C_c 590 fF, k 0.22
+XCsd   gd    vss   cap_cmim    w=25.8u l=25.8u                    $ C_sh 1 pF
+XRbd   gd    vgb   vss   rhigh w=0.5u  l=2.9u                     $ R_b 10 kohm; the gate recovers from the varactor shift of the carrier in 25 ns
+Cw_gd  gd    vss   5f                                             $ estimated wire load
 
-*-----------------------------------------------------------------------
-* Replica gate network
-*-----------------------------------------------------------------------
-* Same parts as the detector side; the coupling capacitor goes to vss
-* so the replica sees the same gate impedance without the carrier.
-XCcr   vss   gr    cap_cmim    w=7.3u  l=7.3u                $ matches C_c
-XCsr   gr    vss   cap_cmim    w=6.3u  l=6.3u                $ matches C_sh
-XRbr   gr    vgb   vss   rhigh w=0.5u  l=15.4u                $ matches R_b
-Cw_gr  gr    vss   5f                                        $ estimated wire load
+* The replica's coupling capacitor goes to vss, so its gate sees the
+* same impedance without the carrier.
+XCcr   vss   gr    cap_cmim    w=19.9u l=19.9u                    $ matches C_c
+XCsr   gr    vss   cap_cmim    w=25.8u l=25.8u                    $ matches C_sh
+XRbr   gr    vgb   vss   rhigh w=0.5u  l=2.9u                     $ matches R_b
+Cw_gr  gr    vss   5f                                             $ estimated wire load
 
-*-----------------------------------------------------------------------
-* vgb decoupling
-*-----------------------------------------------------------------------
 * Carrier leaking back through the detector's R_b must not reach the
 * replica gate, so vgb is held by a large MIM inside the cell.
-XCvgb  vgb   vss   cap_cmim    w=26u   l=26u                 $ 1 pF, carrier leak on vgb below 0.1 mV
-Cw_vgb vgb   vss   10f                                       $ estimated wire load
+XCvgb  vgb   vss   cap_cmim    w=14.1u l=14.1u                    $ 0.3 pF, carrier on vgb below 1 mV
+Cw_vgb vgb   vss   10f                                            $ estimated wire load
 
 *-----------------------------------------------------------------------
-* Detector and replica units
+* Detector and replica
 *-----------------------------------------------------------------------
-* Four units each, 1 uA a unit, weak inversion at IC about 0.03.
-XMd1   dd    gd    vss   vss   sg13_lv_nmos w=12u l=1u       $ detector unit, area for matching, long for low 1/f
-XMd2   dd    gd    vss   vss   sg13_lv_nmos w=12u l=1u       $ detector unit
-XMd3   dd    gd    vss   vss   sg13_lv_nmos w=12u l=1u       $ detector unit
-XMd4   dd    gd    vss   vss   sg13_lv_nmos w=12u l=1u       $ detector unit
-XMr1   dr    gr    vss   vss   sg13_lv_nmos w=12u l=1u       $ replica unit
-XMr2   dr    gr    vss   vss   sg13_lv_nmos w=12u l=1u       $ replica unit
-XMr3   dr    gr    vss   vss   sg13_lv_nmos w=12u l=1u       $ replica unit
-XMr4   dr    gr    vss   vss   sg13_lv_nmos w=12u l=1u       $ replica unit
+XMd    dd    gd    vss   vss   sg13_lv_nmos w=16u   l=2u  m=16    $ 8.6 uA at IC 0.07, 512 um2 for a 0.24 mV pair offset
+XMr    dr    gr    vss   vss   sg13_lv_nmos w=16u   l=2u  m=16    $ replica, same
 
 *-----------------------------------------------------------------------
-* PMOS mirrors, N = 3
+* PMOS mirrors, N = 1
 *-----------------------------------------------------------------------
-* Each diode is two units of 2 uA and each copy six units, so both sides
-* fold 12 uA. One micron of length keeps the fold node's output
-* resistance well above R_s + R_L at a diode pole near 15 MHz.
-XPd1   dd    dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector diode unit
-XPd2   dd    dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector diode unit
-XPc1   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
-XPc2   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
-XPc3   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
-XPc4   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
-XPc5   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
-XPc6   fold  dd    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ detector copy unit
-XPe1   dr    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica diode unit
-XPe2   dr    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica diode unit
-XPf1   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
-XPf2   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
-XPf3   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
-XPf4   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
-XPf5   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
-XPf6   sk    dr    vsw   vsw   sg13_lv_pmos w=6u l=1u        $ replica copy unit
-XCbd   dd    vsw   cap_cmim    w=8u    l=8u                  $ 96 fF bypass, carrier ripple off the copies
-XCbr   dr    vsw   cap_cmim    w=8u    l=8u                  $ matches the detector bypass
-Cw_dd  dd    vss   10f                                       $ estimated wire load
-Cw_dr  dr    vss   10f                                       $ estimated wire load
+* Strong inversion (gm/I about 7) over 20 um2 keeps each mirror's
+* error near 0.5%, and the detector diode's pole near 20 MHz. The
+* replica side carries no signal but is the same, so dd and dr sit at
+* one voltage and the detector pair sees one drain voltage.
+XPd    dd    dd    vsw   vsw   sg13_lv_pmos w=10u   l=2u          $ detector diode
+XPc    fold  dd    vsw   vsw   sg13_lv_pmos w=10u   l=2u          $ detector copy
+XPe    dr    dr    vsw   vsw   sg13_lv_pmos w=10u   l=2u          $ replica diode
+XPf    sk    dr    vsw   vsw   sg13_lv_pmos w=10u   l=2u          $ replica copy
+XCbd   dd    vsw   cap_cmim    w=8u    l=8u                       $ 96 fF, carrier ripple off the copy
+XCbr   dr    vsw   cap_cmim    w=8u    l=8u                       $ matches the detector bypass
+Cw_dd  dd    vss   10f                                            $ estimated wire load
+Cw_dr  dr    vss   10f                                            $ estimated wire load
 
 *-----------------------------------------------------------------------
 * NMOS sink mirror
 *-----------------------------------------------------------------------
-* Long lv NMOS lose about 0.6 of their current per volt of drain swing,
-* so both sides of the sink are cascoded and the bottom devices sit at
-* one drain voltage. vcas is a diode of narrow long NMOS fed by a small
-* replica copy, about 0.1 V above the cascodes' own gate-source voltage.
-XNs1   sb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink diode unit, weak inversion, long for matching
-XNs2   sb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink diode unit
-XNs3   sb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink diode unit
-XNk1   kb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink output unit
-XNk2   kb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink output unit
-XNk3   kb    sk    nsrc  vss   sg13_lv_nmos w=24u l=2u       $ sink output unit
-XNcs   sk    vcas  sb    vss   sg13_lv_nmos w=48u l=0.5u     $ diode-side cascode, wide for low gate-source voltage
-XNck   fold  vcas  kb    vss   sg13_lv_nmos w=48u l=0.5u     $ output cascode, same size
-XPv    vcas  dr    vsw   vsw   sg13_lv_pmos w=0.6u l=1u      $ about 1 uA replica copy for the cascode bias
-XNv    vcas  vcas  vss   vss   sg13_lv_nmos w=2u l=4u        $ long diode sets vcas, bottom devices near 0.1 V
-XNsw   nsrc  en    vss   vss   sg13_lv_nmos w=12u l=0.13u    $ foot switch, 72 uA at a few mV; second cut on the sink path
-Cw_sk  sk    vss   10f                                       $ estimated wire load
-Cw_fd  fold  vss   15f                                       $ estimated wire load
+* Long devices at IC about 3 keep gm/I near 14 for matching, and their
+* saturation voltage under the 0.19 V that the fold node keeps at the
+* lowest zero level. The replica side carries no signal, so the large
+* gate area costs no speed.
+XNs    sk    sk    nsrc  vss   sg13_lv_nmos w=12u   l=6u  m=3     $ sink diode, 216 um2
+XNk    fold  sk    nsrc  vss   sg13_lv_nmos w=12u   l=6u  m=3     $ sink output
+XNsw   nsrc  en    vss   vss   sg13_lv_nmos w=6u    l=0.13u       $ foot switch, 17 uA at a few mV; second cut on the sink path
+Cw_sk  sk    vss   10f                                            $ estimated wire load
+Cw_fd  fold  vss   15f                                            $ estimated wire load
 
 .ends kited_core
