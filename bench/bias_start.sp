@@ -1,6 +1,7 @@
 * kited_bias start-up, settled currents and power-down
 .include spice/kited_bias.spice
 .option method=gear reltol=1e-4
+* Integration: gear, reltol 1e-4, 5 ns maximum step
 
 *-----------------------------------------------------------------------
 * Stimulus modes
@@ -68,9 +69,7 @@ XT13   tail   vbb    ldd  ldd  sg13_lv_pmos w=4u l=1u
 XT14   tail   vbb    ldd  ldd  sg13_lv_pmos w=4u l=1u
 
 .save v(vdd) v(en) v(vgb) i(Vsup) i(Vmeter)
-.save @n.x1.xmn1a.nsg13_lv_nmos[ids] @n.x1.xmn1b.nsg13_lv_nmos[ids]
-.save @n.x1.xmn1c.nsg13_lv_nmos[ids] @n.x1.xmn1d.nsg13_lv_nmos[ids]
-.save @n.x1.xmn1e.nsg13_lv_nmos[ids]
+.save @n.x1.xmn1.nsg13_lv_nmos[ids]
 .save @n.x1.xmd.nsg13_lv_nmos[ids]
 .save @n.x1.xmz.nsg13_lv_pmos[ids] @n.x1.xmb.nsg13_lv_pmos[ids]
 
@@ -79,7 +78,7 @@ set num_threads=1
 
 * enable step
 tran 2n 6u 0 5n
-let iptat = @n.x1.xmn1a.nsg13_lv_nmos[ids] + @n.x1.xmn1b.nsg13_lv_nmos[ids] + @n.x1.xmn1c.nsg13_lv_nmos[ids] + @n.x1.xmn1d.nsg13_lv_nmos[ids] + @n.x1.xmn1e.nsg13_lv_nmos[ids]
+let iptat = @n.x1.xmn1.nsg13_lv_nmos[ids]
 let ivgb  = @n.x1.xmd.nsg13_lv_nmos[ids]
 let ivbz  = abs(@n.x1.xmz.nsg13_lv_pmos[ids])
 let ivbb  = abs(@n.x1.xmb.nsg13_lv_pmos[ids])
@@ -114,7 +113,7 @@ echo "vgb_mv = $&vgb_mv"
 alterparam mode=2
 reset
 tran 2n 16u 0 5n
-let iptat_r = @n.x1.xmn1a.nsg13_lv_nmos[ids] + @n.x1.xmn1b.nsg13_lv_nmos[ids] + @n.x1.xmn1c.nsg13_lv_nmos[ids] + @n.x1.xmn1d.nsg13_lv_nmos[ids] + @n.x1.xmn1e.nsg13_lv_nmos[ids]
+let iptat_r = @n.x1.xmn1.nsg13_lv_nmos[ids]
 meas tran vdd_ramp   find v(vdd) at=16u
 meas tran iptat_ramp avg iptat_r from=15.5u to=16u
 let sup90_ramp  = 0.9*vdd_ramp

@@ -1,17 +1,44 @@
 * KITED input shunt resistance at 2.44 GHz
+*=======================================================================
+* input.sp  Input shunt resistance at the rf pin
+*=======================================================================
+* Integration: gear, reltol 1e-4 (from the configuration) for the bias
+* transient, 10 ns maximum step; the figure comes from an AC run.
 .param prf=-8 rfon=0 trf=1u ten=0 zcode=8 scode=8 tramp=0 enable=1
 .include spice/kited.spice
 .include bench/fixture.spice
 Xdut   vdd   0     rf iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
 
-* Small-signal drive at the tap; the ammeter Vtap reads the cell's share
+* small-signal drive at the tap; the ammeter Vtap reads the cell's share
 Iac    0     tap   dc 0 ac 1m
 
 .control
 set num_threads=1
+
+*-----------------------------------------------------------------------
+* Quiescent point
+*-----------------------------------------------------------------------
+* The operating point must carry the PTAT current that a transient
+* settles to, so that a cell stuck at zero current gives no figure.
+save @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmd.nsg13_lv_nmos[ids] v(xdut.vgb) i(vtap) v(rf)
+tran 5n 2u 0 10n
+meas tran cell_tran avg @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] from=1.8u to=2u
+set cell_ref = "$&cell_tran"
 op
-let vgb_dc = v(xdut.vgb)
-echo "vgb_v = $&vgb_dc"
+let cell_err = abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] / $cell_ref - 1)
+let vgb_mv = v(xdut.vgb) * 1e3
+let vgb_ua = @n.xdut.xbias.xmd.nsg13_lv_nmos[ids] * 1e6
+echo "vgb_mv = $&vgb_mv"
+echo "vgb_diode_ua = $&vgb_ua"
+set bias_ok = 1
+if cell_err > 0.01
+  echo "error: the operating point's PTAT current differs from the transient"
+  set bias_ok = 0
+end
+
+*-----------------------------------------------------------------------
+* Shunt resistance
+*-----------------------------------------------------------------------
 ac lin 3 2.43g 2.45g
 let yin = i(vtap) / v(rf)
 let gin = real(yin)
@@ -21,7 +48,9 @@ meas ac rshunt_ohm find rin at=2.44g
 meas ac cin_f find cin at=2.44g
 let rshunt_k = rshunt_ohm / 1000
 let cin_ff = cin_f * 1e15
-echo "rshunt_kohm = $&rshunt_k"
+if $bias_ok = 1
+  echo "rshunt_kohm = $&rshunt_k"
+end
 echo "cin_ff = $&cin_ff"
 echo "source = schematic"
 .endc

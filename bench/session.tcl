@@ -15,9 +15,14 @@ namespace eval bench {
     # Carrier and windows
     variable carrier    2.44e9
     variable t_rf       1.5e-6
-    variable t_rf_end   1.65e-6
-    variable t_settle   2.5e-6
+    variable rf_length  150e-9
     variable periods    20
+    variable t_off      2.5e-6
+    variable off_window 200e-9
+
+    # Integration method, set again after every reset
+    variable method     trap
+    variable reltol     1e-4
 }
 
 #-----------------------------------------------------------------------
@@ -25,21 +30,22 @@ namespace eval bench {
 #-----------------------------------------------------------------------
 proc bench::corner {} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
+        if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
             error "bench: $name is not set; run this bench through signoff"
         }
     }
-    return [dict create vdd $::env(SIGNOFF_VDD) temp $::env(SIGNOFF_TEMP) \
-        name [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}] \
-        seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]]
+    set vdd  [kited::check::positive bench SIGNOFF_VDD $::env(SIGNOFF_VDD)]
+    set temp [kited::check::number bench SIGNOFF_TEMP $::env(SIGNOFF_TEMP)]
+    return [dict create vdd $vdd temp $temp \
+        name [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]]
 }
 
 #-----------------------------------------------------------------------
 # Session deck
 #-----------------------------------------------------------------------
 # The trim conditions follow the header, so the last .param vdd is 1.2 V.
-# Temperature is set again after every reset, because reset returns it
-# to the deck's .temp.
+# reset returns the temperature and the options to the deck's values, so
+# set_conditions sets both again after every reset.
 proc bench::open {} {
     variable root
     variable handle
@@ -70,56 +76,111 @@ proc bench::send {command} {
 proc bench::close {} {
     variable handle
     if {$handle ne ""} {
-        kited::spice::close $handle
+        set closing $handle
         set handle {}
+        kited::spice::close $closing
     }
 }
 
 proc bench::set_conditions {z s vdd temp {extra {}}} {
+    variable method
+    variable reltol
     foreach {name value} [list zcode $z scode $s vdd $vdd {*}$extra] {
         send "alterparam $name=$value"
     }
     send "reset"
     send "option temp=$temp"
+    send "option method=$method reltol=$reltol"
 }
 
 proc bench::measure {analysis expression} {
     variable serial
     set name m[incr serial]
-    set text [send "meas tran $name $analysis $expression"]
+    send "meas tran $name $analysis $expression"
     return [kited::spice::value [send "print $name"] $name]
+}
+
+proc bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
 }
 
 #-----------------------------------------------------------------------
 # Settled readings
 #-----------------------------------------------------------------------
-# No-RF readings are coarse transients; an operating point could land in
-# the PTAT cell's zero-current state.
+# No-RF readings are coarse transients, because an operating point could
+# land in the PTAT cell's zero-current state.
 proc bench::off_reading {z s vdd temp} {
-    variable t_settle
-    set_conditions $z $s $vdd $temp {rfon 0 ten 0}
+    variable t_off
+    variable off_window
+    set_conditions $z $s $vdd $temp {rfon 0 ten 0 enable 1}
     send "save v(vout)"
-    send "tran 10n $t_settle 0 10n"
-    return [measure avg "v(vout) from=[expr {$t_settle - 200e-9}] to=$t_settle"]
+    send "tran 10n $t_off 0 10n"
+    return [measure avg "v(vout) from=[expr {$t_off - $off_window}] to=$t_off"]
 }
 
-# RF readings run 150 ns of carrier after the bias has settled and read
-# the mean output over the last 20 carrier periods.
+# An RF run reads the mean output over the last 20 carrier periods of
+# 150 ns of carrier, and the no-RF level over the window just before the
+# carrier starts. Both go into the cache, so a swing costs one run.
+# Integration is trapezoidal at reltol 1e-4. At -8 dBm it read within
+# 0.4 mV of both methods at reltol 1e-5, while gear at reltol 1e-4 read
+# 2.3 to 2.8 mV low and took 1.6 times as long.
 proc bench::rf_reading {z s power vdd temp} {
-    variable t_rf_end
+    variable t_rf
+    variable rf_length
     variable carrier
     variable periods
-    set_conditions $z $s $vdd $temp [list rfon 1 prf $power ten 0]
+    variable off_window
+    variable cache
+    set_conditions $z $s $vdd $temp [list rfon 1 prf $power trf $t_rf ten 0 enable 1]
+    set t_end [expr {$t_rf + $rf_length}]
     send "save v(vout)"
-    send "tran 20p $t_rf_end 0 1n"
-    set from [expr {$t_rf_end - $periods / $carrier}]
-    return [measure avg "v(vout) from=$from to=$t_rf_end"]
+    send "tran 20p $t_end 0 1n"
+    set rf  [measure avg "v(vout) from=[expr {$t_end - $periods / $carrier}] to=$t_end"]
+    set off [measure avg "v(vout) from=[expr {$t_rf - $off_window}] to=$t_rf"]
+
+    # Settled before the carrier
+    set t_middle [expr {$t_rf - $off_window / 2.0}]
+    set early [measure avg "v(vout) from=[expr {$t_rf - $off_window}] to=$t_middle"]
+    set late  [measure avg "v(vout) from=$t_middle to=$t_rf"]
+    if {abs($late - $early) > 1e-4} {
+        error "bench: no-RF level still moving before the carrier at z=$z s=$s\
+            ([format %.4f [expr {1000.0 * $early}]] mV then\
+            [format %.4f [expr {1000.0 * $late}]] mV)"
+    }
+
+    # Settled under the carrier
+    # A tail slower than the rise time limit would leave the mean short of
+    # its final value, so the window is read again 25 ns earlier and the
+    # two must agree within 1 % of the rise above the no-RF level.
+    set t_prior [expr {$t_end - 25e-9}]
+    set prior [measure avg "v(vout) from=[expr {$t_prior - $periods / $carrier}] to=$t_prior"]
+    set allowed [expr {max(0.01 * abs($rf - $off), 20e-6)}]
+    if {abs($rf - $prior) > $allowed} {
+        error "bench: RF reading not settled at z=$z s=$s power=$power vdd=$vdd\
+            temp=$temp ([format %.4f [expr {1000.0 * $prior}]] mV 25 ns before\
+            the end, [format %.4f [expr {1000.0 * $rf}]] mV at the end,\
+            [format %.4f [expr {1000.0 * $off}]] mV with no RF)"
+    }
+
+    set key [key $z $s off $vdd $temp]
+    if {![info exists cache($key)]} {
+        set cache($key) $off
+    }
+    return $rf
+}
+
+proc bench::key {z s power vdd temp} {
+    if {$power ne "off"} {
+        set power [expr {double($power)}]
+    }
+    return [list [expr {int($z)}] [expr {int($s)}] $power \
+        [expr {double($vdd)}] [expr {double($temp)}]]
 }
 
 # Readings are cached, so the trim and the bench never repeat a run.
 proc bench::reading {z s power vdd temp} {
     variable cache
-    set key [list $z $s $power $vdd $temp]
+    set key [key $z $s $power $vdd $temp]
     if {![info exists cache($key)]} {
         if {$power eq "off"} {
             set cache($key) [off_reading $z $s $vdd $temp]
@@ -130,38 +191,61 @@ proc bench::reading {z s power vdd temp} {
     return $cache($key)
 }
 
+proc bench::reading_at {vdd temp z s power} {
+    return [reading $z $s $power $vdd $temp]
+}
+
+#-----------------------------------------------------------------------
+# Waveform runs
+#-----------------------------------------------------------------------
+# The run writes v(vout) at every accepted time point from t_from on,
+# and the wave is read back from that file.
+proc bench::wave {name z s vdd temp extra step t_end t_from max_step} {
+    set_conditions $z $s $vdd $temp $extra
+    send "save v(vout)"
+    send "tran $step $t_end $t_from $max_step"
+    set path [file join $::env(SIGNOFF_DIR) $name.dat]
+    file delete $path
+    send "wrdata $path v(vout)"
+    return [kited::wave::read_table $path]
+}
+
 #-----------------------------------------------------------------------
 # Trim at 1.2 V and 27 C
 #-----------------------------------------------------------------------
-# A code on a rail fails the bench, since every trimmed figure would then
-# belong to a part the trim could not centre.
-proc bench::trim {} {
+proc bench::trim_search {} {
     set result [kited::trim::search [list bench::reading_at 1.2 27]]
     puts "trim_s = [dict get $result s]"
     puts "trim_z = [dict get $result z]"
     puts "trim_swing_mv = [format %.3f [dict get $result swing_mv]]"
     puts "trim_zero_mv = [format %.3f [dict get $result zero_mv]]"
+    puts "trim_rf_readings = [dict get $result readings rf]"
+    return $result
+}
+
+# A code on a rail fails the bench, since every trimmed figure would then
+# belong to a part the trim could not centre.
+proc bench::trim {} {
+    set result [trim_search]
     kited::trim::check $result
     return $result
 }
 
-proc bench::reading_at {vdd temp z s power} {
-    return [reading $z $s $power $vdd $temp]
-}
-
-proc bench::figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
+#-----------------------------------------------------------------------
+# Bench wrapper
+#-----------------------------------------------------------------------
 # Every figure a command bench prints comes from the schematic netlist
 # that the sign-off command supplies.
 proc bench::run {body} {
-    if {[catch {uplevel 1 $body} message options]} {
+    if {[catch {uplevel 1 $body} message]} {
         catch bench::close
         puts stderr "bench failed: $message"
         exit 1
     }
-    bench::close
+    if {[catch bench::close message]} {
+        puts stderr "bench failed: $message"
+        exit 1
+    }
     puts "source = schematic"
     exit 0
 }

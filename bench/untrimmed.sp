@@ -1,4 +1,10 @@
 * KITED untrimmed zero-input level, codes 1000
+*=======================================================================
+* untrimmed.sp  Zero-input level at mid codes, no RF
+*=======================================================================
+* Integration: gear, reltol 1e-4 (from the configuration), 10 ns step.
+* Each mismatch sample is one run, and the sign-off table gives the
+* spread of the samples.
 .param prf=-8 rfon=0 trf=1u ten=0 zcode=8 scode=8 tramp=0 enable=1
 .include spice/kited.spice
 .include bench/fixture.spice

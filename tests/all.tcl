@@ -13,7 +13,12 @@ lappend auto_path [file join $root tcl]
 # Listed misses
 #-----------------------------------------------------------------------
 
-set misses [dict create]
+# Runner state lives in its own namespace, because test bodies run at
+# global level and may set any global name.
+namespace eval ::runner {
+    variable misses  [dict create]
+    variable outcome [dict create]
+}
 set miss_file [file join $here known_misses.txt]
 if {[file exists $miss_file]} {
     set channel [open $miss_file r]
@@ -23,7 +28,7 @@ if {[file exists $miss_file]} {
             continue
         }
         regexp {^(\S+)\s*(.*)$} $line -> name reason
-        dict set misses $name $reason
+        dict set ::runner::misses $name $reason
     }
     close $channel
 }
@@ -35,7 +40,6 @@ if {[file exists $miss_file]} {
 # tcltest counts results per file only, so test is wrapped to record
 # each name. A skipped test is counted as failed, because a check that
 # did not run has not passed.
-set outcome [dict create]
 rename ::tcltest::test ::tcltest::test_unwrapped
 proc ::tcltest::test {name args} {
     set failed  $::tcltest::numTests(Failed)
@@ -43,16 +47,16 @@ proc ::tcltest::test {name args} {
     set code [catch {uplevel 1 [list ::tcltest::test_unwrapped $name {*}$args]} \
         result options]
     if {$code != 0} {
-        dict set ::outcome $name failed
+        dict set ::runner::outcome $name failed
         return -options $options $result
     }
     if {$::tcltest::numTests(Failed) > $failed} {
-        dict set ::outcome $name failed
+        dict set ::runner::outcome $name failed
     } elseif {$::tcltest::numTests(Skipped) > $skipped} {
-        dict set ::outcome $name failed
+        dict set ::runner::outcome $name failed
         puts "==== $name SKIPPED, counted as failed"
     } else {
-        dict set ::outcome $name passed
+        dict set ::runner::outcome $name passed
     }
     return $result
 }
@@ -66,12 +70,12 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
     puts "---- [file tail $file]"
     if {[catch {uplevel #0 [list source $file]} message]} {
         puts "==== [file tail $file] did not complete: $message"
-        dict set outcome [file tail $file] failed
+        dict set ::runner::outcome [file tail $file] failed
     }
 }
-if {[dict size $outcome] == 0} {
+if {[dict size $::runner::outcome] == 0} {
     puts "==== no tests ran"
-    dict set outcome all.tcl failed
+    dict set ::runner::outcome all.tcl failed
 }
 
 #-----------------------------------------------------------------------
@@ -81,24 +85,24 @@ if {[dict size $outcome] == 0} {
 set passed 0
 set failed 0
 set unlisted 0
-dict for {name result} $outcome {
+dict for {name result} $::runner::outcome {
     if {$result eq "passed"} {
         incr passed
-        if {[dict exists $misses $name]} {
+        if {[dict exists $::runner::misses $name]} {
             puts "listed miss now passes: $name"
         }
         continue
     }
     incr failed
-    if {[dict exists $misses $name]} {
-        puts "listed miss: $name ([dict get $misses $name])"
+    if {[dict exists $::runner::misses $name]} {
+        puts "listed miss: $name ([dict get $::runner::misses $name])"
     } else {
         puts "FAILED: $name"
         incr unlisted
     }
 }
-dict for {name reason} $misses {
-    if {![dict exists $outcome $name]} {
+dict for {name reason} $::runner::misses {
+    if {![dict exists $::runner::outcome $name]} {
         puts "FAILED: listed miss $name did not run"
         incr failed
         incr unlisted

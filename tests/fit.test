@@ -133,4 +133,98 @@ test fit-2.11 {infinite output} -body {
     kited::fit::squarelaw {-20 -10} {0.001 Inf}
 } -returnCodes error -match glob -result {*outputs_v element 1 is not a finite number*}
 
+#-----------------------------------------------------------------------
+# Smallest step
+#-----------------------------------------------------------------------
+
+test step-1.1 {smallest rise first} -body {
+    set result [kited::fit::min_step {0.150 0.152 0.160 0.175 0.200}]
+    list [near [dict get $result step_v] 0.002 1e-12] [dict get $result index]
+} -result {ok 0}
+
+test step-1.2 {smallest rise last} -body {
+    set result [kited::fit::min_step {0.150 0.160 0.175 0.200 0.2015}]
+    list [near [dict get $result step_v] 0.0015 1e-12] [dict get $result index]
+} -result {ok 3}
+
+test step-1.3 {a fall is negative and wins} -body {
+    set result [kited::fit::min_step {0.150 0.160 0.155 0.175}]
+    list [near [dict get $result step_v] -0.005 1e-12] [dict get $result index]
+} -result {ok 1}
+
+test step-1.4 {exact ties go to the lower index} -body {
+    dict get [kited::fit::min_step {0.125 0.25 0.375 0.5}] index
+} -result 0
+
+test step-1.5 {order matters, reversed sweep falls} -body {
+    near [dict get [kited::fit::min_step {0.200 0.175 0.160 0.150}] step_v] -0.025 1e-12
+} -result ok
+
+test step-2.1 {single level} -body {
+    kited::fit::min_step {0.15}
+} -returnCodes error -match glob -result {*at least 2*}
+
+test step-2.2 {garbled level} -body {
+    kited::fit::min_step {0.15 0.1x6}
+} -returnCodes error -match glob -result {*outputs_v element 1 is not a number*}
+
+test step-2.3 {empty levels} -body {
+    kited::fit::min_step {}
+} -returnCodes error -match glob -result {*outputs_v is empty*}
+
+#-----------------------------------------------------------------------
+# Power read back from the stored trim values
+#-----------------------------------------------------------------------
+
+test hold-1.1 {output at V0 + S8 reads the reference power} -body {
+    near [kited::fit::hold 0.250 0.150 0.100] 0.0 1e-12
+} -result ok
+
+test hold-1.2 {twice the swing reads +3.01 dB, not 6.02 or -3.01} -body {
+    near [kited::fit::hold 0.350 0.150 0.100] [expr {10.0 * log10(2.0)}] 1e-9
+} -result ok
+
+test hold-1.3 {half the swing reads -3.01 dB} -body {
+    near [kited::fit::hold 0.200 0.150 0.100] [expr {-10.0 * log10(2.0)}] 1e-9
+} -result ok
+
+# A part whose zero falls 20 mV and whose gain falls 1.5 dB: the stored
+# values give 150 mV + 100 mV at 27 C, the corner gives 130 mV + 70.8 mV.
+test hold-1.4 {zero drift counts against the hold} -body {
+    set vout [expr {0.130 + 0.100 * pow(10.0, -0.15)}]
+    near [kited::fit::hold $vout 0.150 0.100] -2.9 0.05
+} -result ok
+
+test hold-1.5 {zero rise reads high} -body {
+    near [kited::fit::hold 0.260 0.160 0.090] [expr {10.0 * log10(0.100 / 0.090)}] 1e-9
+} -result ok
+
+test hold-2.1 {output at the stored zero has no power} -body {
+    kited::fit::hold 0.150 0.150 0.100
+} -returnCodes error -match glob -result {*not above the stored zero level*}
+
+test hold-2.2 {output below the stored zero} -body {
+    kited::fit::hold 0.140 0.150 0.100
+} -returnCodes error -match glob -result {*not above the stored zero level*}
+
+test hold-2.3 {zero stored swing} -body {
+    kited::fit::hold 0.250 0.150 0
+} -returnCodes error -match glob -result {*s8_v must be positive*}
+
+test hold-2.4 {negative stored swing} -body {
+    kited::fit::hold 0.250 0.150 -0.1
+} -returnCodes error -match glob -result {*s8_v must be positive*}
+
+test hold-2.5 {garbled output} -body {
+    kited::fit::hold 0.25V 0.150 0.100
+} -returnCodes error -match glob -result {*vout_v is not a number*}
+
+test hold-2.6 {missing zero level} -body {
+    kited::fit::hold 0.250 {} 0.100
+} -returnCodes error -match glob -result {*v0_v is empty*}
+
+test hold-2.7 {missing argument} -body {
+    kited::fit::hold 0.250 0.150
+} -returnCodes error -match glob -result {wrong # args*}
+
 cleanupTests

@@ -82,6 +82,26 @@ test trim-1.6 {check passes a mid-range result} -body {
     kited::trim::check [trim [model 0.0545 0.005 0.0987 0.005]]
 } -result {}
 
+# Dyadic values, so the swing at s = 8 and s = 9 lies exactly 3.9 mV
+# either side of 125 mV
+proc dyadic {z s power} {
+    set zero [expr {0.125 + $z * 0.0078125}]
+    if {$power eq "off"} {
+        return $zero
+    }
+    return [expr {$zero + 0.05859375 + $s * 0.0078125}]
+}
+
+test trim-1.7 {exact tie between code and neighbour keeps the lower code} -body {
+    set result [kited::trim::search dyadic -swing_target 0.125]
+    list [dict get $result s] [dict get $result z]
+} -result {8 3}
+
+test trim-1.8 {neighbour nearer by 0.2 uV wins} -body {
+    set result [kited::trim::search dyadic -swing_target 0.1250001]
+    dict get $result s
+} -result 9
+
 #-----------------------------------------------------------------------
 # Reading count
 #-----------------------------------------------------------------------
@@ -178,5 +198,283 @@ test trim-4.7 {empty measure command} -body {
 test trim-4.8 {check on a value that is not a result} -body {
     kited::trim::check {s 3 z}
 } -returnCodes error -match glob -result {*not a trim result*}
+
+#-----------------------------------------------------------------------
+# Coupled detector
+#-----------------------------------------------------------------------
+
+# The load R_L(s) sets both the swing and the zero level, which is
+# I_z(z) R_L(s). Each code moves its quantity by a fixed fraction of the
+# mid-range value per step, and a reversed swing code makes R_L fall as
+# s rises. Readings may carry uniform noise from a seeded generator.
+proc coupled {args} {
+    set model [dict create \
+        rl 10e3  rl_step 0.0433  reversed 0 \
+        iz 14e-6 iz_step 0.04 \
+        irf 9e-6 noise 0.0 seed 1]
+    foreach {name value} $args {
+        if {![dict exists $model $name]} {
+            error "coupled: unknown model key $name"
+        }
+        dict set model $name $value
+    }
+    set ::noise_state [dict get $model seed]
+    return $model
+}
+
+proc load_of {model s} {
+    dict with model {}
+    set offset [expr {$reversed ? 7.5 - $s : $s - 7.5}]
+    return [expr {$rl * (1.0 + $rl_step * $offset)}]
+}
+
+proc zero_of {model z s} {
+    dict with model {}
+    return [expr {$iz * (1.0 + $iz_step * ($z - 7.5)) * [load_of $model $s]}]
+}
+
+proc swing_of {model s power} {
+    dict with model {}
+    return [expr {$irf * [load_of $model $s] * pow(10.0, ($power + 8.0) / 10.0)}]
+}
+
+# Park-Miller generator, so the noise does not depend on Tcl's rand
+proc uniform {} {
+    set ::noise_state [expr {($::noise_state * 16807) % 2147483647}]
+    return [expr {2.0 * $::noise_state / 2147483647.0 - 1.0}]
+}
+
+proc coupled_detector {model z s power} {
+    dict incr ::calls [list $z $s $power]
+    set value [zero_of $model $z $s]
+    if {$power ne "off"} {
+        set value [expr {$value + [swing_of $model $s $power]}]
+    }
+    return [expr {$value + [dict get $model noise] * [uniform]}]
+}
+
+proc coupled_trim {model args} {
+    set ::calls [dict create]
+    return [kited::trim::search [list coupled_detector $model] {*}$args]
+}
+
+# Noiseless nearest codes by exhaustive search, the swing at z = 8 and
+# the zero level at the chosen s
+proc nearest {model} {
+    set best_s 0
+    for {set s 1} {$s <= 15} {incr s} {
+        if {abs([swing_of $model $s -8] - 0.1) < abs([swing_of $model $best_s -8] - 0.1)} {
+            set best_s $s
+        }
+    }
+    set best_z 0
+    for {set z 1} {$z <= 15} {incr z} {
+        if {abs([zero_of $model $z $best_s] - 0.15) < abs([zero_of $model $best_z $best_s] - 0.15)} {
+            set best_z $z
+        }
+    }
+    return [list $best_s $best_z]
+}
+
+#-----------------------------------------------------------------------
+# Zero level moving with both codes
+#-----------------------------------------------------------------------
+
+# Swing 90 mV at mid-range gives s = 10 (R_L 1.108 of mid). The zero
+# code must be found at that load, z = 7. A search that held R_L at
+# s = 8 would pick z = 9.
+test trim-5.1 {mid-range codes with the zero level set by both codes} -body {
+    codes [coupled_trim [coupled]]
+} -result {10 7 {}}
+
+test trim-5.2 {exhaustive search agrees} -body {
+    nearest [coupled]
+} -result {10 7}
+
+test trim-5.3 {S8 at the final s and z = 8, V0 at the final codes} -body {
+    set model [coupled]
+    set result [coupled_trim $model]
+    list [near [dict get $result swing_mv] [expr {1000.0 * [swing_of $model 10 -8]}] 1e-9] \
+        [near [dict get $result zero_mv] [expr {1000.0 * [zero_of $model 7 10]}] 1e-9]
+} -result {ok ok}
+
+# The power read back at -8 dBm and 27 C from the stored values is exact,
+# because S8 holds no zero-code step.
+test trim-5.4 {hold reads 0 dB at the trim conditions} -body {
+    set model [coupled]
+    set result [coupled_trim $model]
+    set s [dict get $result s]
+    set z [dict get $result z]
+    set vout [coupled_detector $model $z $s -8]
+    near [kited::fit::hold $vout [expr {[dict get $result zero_mv] / 1000.0}] \
+        [expr {[dict get $result swing_mv] / 1000.0}]] 0.0 1e-9
+} -result ok
+
+test trim-5.5 {check passes both codes in mid-range} -body {
+    kited::trim::check [coupled_trim [coupled]]
+} -result {}
+
+test trim-5.6 {codes spread over the process} -body {
+    set result {}
+    foreach {irf iz} {7e-6 12e-6  8e-6 16e-6  11e-6 14e-6  10e-6 11e-6} {
+        set model [coupled irf $irf iz $iz]
+        set found [coupled_trim $model]
+        lappend result [expr {[list [dict get $found s] [dict get $found z]] eq [nearest $model]}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test trim-5.7 {at most 5 RF readings, none repeated} -body {
+    set worst 0
+    set repeat 0
+    foreach args {{} {irf 7e-6} {irf 14e-6} {irf 3e-6} {reversed 1} {reversed 1 irf 7e-6}} {
+        set result [coupled_trim [coupled {*}$args]]
+        lassign [call_counts] rf off count
+        set worst [expr {max($worst, $rf)}]
+        set repeat [expr {max($repeat, $count)}]
+    }
+    list [expr {$worst <= 5}] $repeat
+} -result {1 1}
+
+#-----------------------------------------------------------------------
+# Coupled detector at the rails
+#-----------------------------------------------------------------------
+
+test trim-6.1 {weak swing ends s on 15} -body {
+    codes [coupled_trim [coupled irf 5e-6]]
+} -result {15 3 s}
+
+test trim-6.2 {strong swing ends s on 0} -body {
+    codes [coupled_trim [coupled irf 20e-6]]
+} -result {0 15 {s z}}
+
+test trim-6.3 {low zero current ends z on 15} -body {
+    codes [coupled_trim [coupled iz 9e-6]]
+} -result {10 15 z}
+
+test trim-6.4 {high zero current ends z on 0} -body {
+    codes [coupled_trim [coupled iz 20e-6]]
+} -result {10 0 z}
+
+test trim-6.5 {check fails at the s rail} -body {
+    kited::trim::check [coupled_trim [coupled irf 5e-6]]
+} -returnCodes error -match glob -result {*trim code at a rail (s = 15)*}
+
+test trim-6.6 {check fails at the z rail} -body {
+    kited::trim::check [coupled_trim [coupled iz 20e-6]]
+} -returnCodes error -match glob -result {*trim code at a rail (z = 0)*}
+
+#-----------------------------------------------------------------------
+# Reversed swing code
+#-----------------------------------------------------------------------
+
+# With R_L falling as s rises, a swing above target at s = 8 leaves the
+# search at 0, where the neighbour check alone would step to 1 (141 mV
+# against 146 mV at s = 0).
+test trim-7.1 {reversed code, swing above target at mid-scale, ends on 0} -body {
+    set result [coupled_trim [coupled reversed 1 irf 11e-6]]
+    list [dict get $result s] [dict get $result reversed] \
+        [expr {"s" in [dict get $result out_of_range]}]
+} -result {0 s 1}
+
+test trim-7.2 {reversed code, swing below target at mid-scale, ends on 15} -body {
+    set result [coupled_trim [coupled reversed 1 irf 7e-6]]
+    list [dict get $result s] [dict get $result reversed] \
+        [expr {"s" in [dict get $result out_of_range]}]
+} -result {15 s 1}
+
+test trim-7.3 {check fails on a reversed code ending on 0} -body {
+    kited::trim::check [coupled_trim [coupled reversed 1 irf 11e-6]]
+} -returnCodes error -match glob -result {*trim code at a rail (s = 0*reading falls as the code rises (s)*}
+
+test trim-7.4 {check fails on a reversed code ending on 15} -body {
+    kited::trim::check [coupled_trim [coupled reversed 1 irf 7e-6]]
+} -returnCodes error -match glob -result {*trim code at a rail (s = 15*reading falls as the code rises (s)*}
+
+test trim-7.5 {reversed zero code} -body {
+    set result [trim [model 0.0545 0.005 0.2 -0.005]]
+    list [dict get $result z] [dict get $result reversed]
+} -result {0 z}
+
+#-----------------------------------------------------------------------
+# Noisy readings
+#-----------------------------------------------------------------------
+
+# Uniform noise of 1 mV on every reading against steps of about 4 mV
+# (swing) and 6 mV (zero level). Twenty fixed seeds.
+test trim-8.1 {1 mV noise lands within one code of the noiseless answer} -body {
+    set noisy_misses {}
+    foreach args {{} {irf 7.5e-6} {irf 10.5e-6 iz 15e-6} {iz 12.5e-6}} {
+        lassign [nearest [coupled {*}$args]] s_clean z_clean
+        for {set seed 1} {$seed <= 20} {incr seed} {
+            set result [coupled_trim [coupled {*}$args noise 1e-3 seed [expr {$seed * 7919}]]]
+            if {abs([dict get $result s] - $s_clean) > 1
+                    || abs([dict get $result z] - $z_clean) > 1
+                    || [llength [dict get $result reversed]] > 0} {
+                lappend noisy_misses [list $args $seed [codes $result]]
+            }
+        }
+    }
+    set noisy_misses
+} -result {}
+
+test trim-8.2 {noisy search is repeatable for a fixed seed} -body {
+    set first  [codes [coupled_trim [coupled noise 1e-3 seed 4242]]]
+    set second [codes [coupled_trim [coupled noise 1e-3 seed 4242]]]
+    expr {$first eq $second}
+} -result 1
+
+#-----------------------------------------------------------------------
+# Callback faults
+#-----------------------------------------------------------------------
+
+proc faulty {fault_at reply z s power} {
+    incr ::fault_count
+    if {$::fault_count == $fault_at} {
+        if {$reply eq "error"} {
+            error "simulator stopped"
+        }
+        return $reply
+    }
+    return [coupled_detector [coupled] $z $s $power]
+}
+
+proc faulty_trim {fault_at reply} {
+    set ::fault_count 0
+    set ::calls [dict create]
+    kited::trim::search [list faulty $fault_at $reply]
+}
+
+test trim-9.1 {callback errors on a later reading} -body {
+    faulty_trim 3 error
+} -returnCodes error -match glob -result {*measure failed at z=* s=* power=*: simulator stopped*}
+
+test trim-9.2 {callback returns two numbers} -body {
+    faulty_trim 2 {0.1 0.2}
+} -returnCodes error -match glob -result {*reading at z=8 s=8 power=off is not a number*}
+
+test trim-9.3 {callback returns a value with a unit} -body {
+    faulty_trim 4 150mV
+} -returnCodes error -match glob -result {*reading at z=* is not a number: "150mV"*}
+
+test trim-9.4 {callback returns nan} -body {
+    faulty_trim 5 nan
+} -returnCodes error -match glob -result {*reading at z=* is not a finite number*}
+
+test trim-9.5 {callback returns Inf} -body {
+    faulty_trim 1 Inf
+} -returnCodes error -match glob -result {*reading at z=8 s=8 power=-8 is not a finite number*}
+
+test trim-9.6 {callback returns an error message as its value} -body {
+    faulty_trim 6 {Error: no such vector}
+} -returnCodes error -match glob -result {*is not a number*}
+
+test trim-9.7 {callback returns hex} -body {
+    faulty_trim 1 0x10
+} -returnCodes error -match glob -result {*reading at z=8 s=8 power=-8 is not a number*}
+
+test trim-9.8 {measure command names no procedure} -body {
+    kited::trim::search no_such_measure
+} -returnCodes error -match glob -result {*measure failed at z=8 s=8 power=-8: invalid command name "no_such_measure"*}
 
 cleanupTests

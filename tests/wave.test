@@ -268,4 +268,238 @@ test settle-2.7 {truncated times} -body {
     kited::wave::settle {0 1 2} {0 1 1 1} 0 1 0.01
 } -returnCodes error -match glob -result {*times has 3 points but values has 4*}
 
+#-----------------------------------------------------------------------
+# Rise time on uneven grids and slow edges
+#-----------------------------------------------------------------------
+
+# Step plus ripple on a grid whose spacing cycles through 7 to 31 ps,
+# as an adaptive time step gives
+proc uneven_step {t_end t_step base step tau ripple} {
+    set times {}
+    set values {}
+    set time 0.0
+    set index 0
+    while {$time <= $t_end} {
+        set value $base
+        if {$time > $t_step} {
+            set value [expr {$value + $step * (1.0 - exp(-($time - $t_step) / $tau))}]
+        }
+        set value [expr {$value + $ripple * sin(2.0 * $::pi * 2.44e9 * $time)}]
+        lappend times $time
+        lappend values $value
+        set time [expr {$time + (7 + 8 * ($index % 4)) * 1e-12}]
+        incr index
+    }
+    return [list $times $values]
+}
+
+test rise-3.1 {uneven grid, 10 ns first-order step under ripple} -body {
+    lassign [uneven_step 120e-9 10e-9 0.15 0.14 10e-9 0.05] times values
+    near_relative [kited::wave::rise $times $values $carrier_period 10e-9] \
+        [expr {10e-9 * log(9.0)}] 0.02
+} -result ok
+
+test rise-3.2 {20 ns step reads 44 ns, not half or double} -body {
+    lassign [step_wave 250e-9 10e-9 0.15 0.14 20e-9 0.03] times values
+    set rise [kited::wave::rise $times $values $carrier_period 10e-9]
+    list [near_relative $rise [expr {20e-9 * log(9.0)}] 0.02] \
+        [expr {$rise > 30e-9 && $rise < 60e-9}]
+} -result {ok 1}
+
+test rise-3.3 {delayed start counts in neither edge} -body {
+    lassign [step_wave 60e-9 3e-9 0.15 0.05 5e-9 0.05] times values
+    set early [kited::wave::rise $times $values $carrier_period 3e-9]
+    lassign [step_wave 60e-9 3e-9 0.15 0.05 5e-9 0.05] times values
+    set shifted {}
+    foreach value $values time $times {
+        lappend shifted [expr {$time < 3e-9 ? [lindex $values 0] : $value}]
+    }
+    near [kited::wave::rise $times $shifted $carrier_period 3e-9] $early 1e-12
+} -result ok
+
+# Before the carrier there is no ripple. A one-period window that
+# straddles the carrier start holds part of a ripple period, which moves
+# the 10 % crossing by a fraction of a period.
+test rise-3.6 {ripple starting with the step reads within one period} -body {
+    lassign [step_wave 60e-9 3e-9 0.15 0.05 5e-9 0.05] times values
+    set onset {}
+    foreach value $values time $times {
+        lappend onset [expr {$time < 3e-9 ? [lindex $values 0] : $value}]
+    }
+    near [kited::wave::rise $times $onset $carrier_period 3e-9] \
+        [expr {5e-9 * log(9.0)}] $carrier_period
+} -result ok
+
+test rise-3.7 {ripple a tenth of the step, starting with it} -body {
+    lassign [step_wave 250e-9 10e-9 0.15 0.15 25e-9 0.015] times values
+    set onset {}
+    foreach value $values time $times {
+        lappend onset [expr {$time < 10e-9 ? [lindex $values 0] : $value}]
+    }
+    near [kited::wave::rise $times $onset $carrier_period 10e-9] \
+        [expr {25e-9 * log(9.0)}] $carrier_period
+} -result ok
+
+# A ramp from 0 to 1 over 10 ns reads 8 ns, and a linear fall read as
+# a rise must fail in either order of the edge levels.
+test rise-3.4 {linear ramp, 10 to 90 % is 80 % of the ramp} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set time [expr {$i * 10e-12}]
+        lappend times $time
+        lappend values [expr {min(1.0, max(0.0, ($time - 5e-9) / 10e-9))}]
+    }
+    near_relative [kited::wave::rise $times $values $carrier_period 5e-9] 8e-9 0.05
+} -result ok
+
+test rise-3.5 {linear fall} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set time [expr {$i * 10e-12}]
+        lappend times $time
+        lappend values [expr {1.0 - min(1.0, max(0.0, ($time - 5e-9) / 10e-9))}]
+    }
+    kited::wave::rise $times $values $carrier_period 5e-9
+} -returnCodes error -match glob -result {*step is downward*}
+
+#-----------------------------------------------------------------------
+# Settling of the zero-input level after enable
+#-----------------------------------------------------------------------
+
+# Wake from a parked output at 0 V: first-order rise to 150 mV with a
+# 0.2 us time constant, enabled at 0.2 us, read to 1 %.
+test settle-3.1 {wake to 1 % of 150 mV in tau ln 100} -body {
+    lassign [exponential 6.2e-6 5e-9 0.2e-6 0.15 0.2e-6] times values
+    near_relative [kited::wave::settle $times $values 0.2e-6 0.15 0.01] \
+        [expr {0.2e-6 * log(100.0)}] 0.005
+} -result ok
+
+test settle-3.2 {overshoot decays through the upper edge} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set time [expr {$i * 10e-9}]
+        lappend times $time
+        set value 0.0
+        if {$time > 1e-6} {
+            set value [expr {0.15 * (1.0 + 0.5 * exp(-($time - 1e-6) / 1e-6))}]
+        }
+        lappend values $value
+    }
+    near_relative [kited::wave::settle $times $values 1e-6 0.15 0.01] \
+        [expr {1e-6 * log(50.0)}] 0.005
+} -result ok
+
+test settle-3.3 {undershoot decays through the lower edge} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set time [expr {$i * 10e-9}]
+        lappend times $time
+        set value 0.3
+        if {$time > 1e-6} {
+            set value [expr {0.15 * (1.0 - 0.5 * exp(-($time - 1e-6) / 1e-6))}]
+        }
+        lappend values $value
+    }
+    near_relative [kited::wave::settle $times $values 1e-6 0.15 0.01] \
+        [expr {1e-6 * log(50.0)}] 0.005
+} -result ok
+
+test settle-3.4 {settled level taken from the wrong run ends outside} -body {
+    lassign [exponential 6.2e-6 5e-9 0.2e-6 0.15 0.2e-6] times values
+    kited::wave::settle $times $values 0.2e-6 0.16 0.01
+} -returnCodes error -match glob -result {*ends outside the band*}
+
+#-----------------------------------------------------------------------
+# Waveform file
+#-----------------------------------------------------------------------
+
+proc table_file {name text} {
+    return [makeFile $text $name [temporaryDirectory]]
+}
+
+test table-1.1 {two columns as wrdata writes them} -body {
+    set path [table_file good.dat \
+        " 0.000000e+00  1.500000e-01 \n 1.000000e-09  1.510000e-01 \n 3.000000e-09  1.530000e-01 "]
+    kited::wave::read_table $path
+} -result {{0.0 1e-9 3e-9} {0.15 0.151 0.153}}
+
+test table-1.2 {repeated time keeps the later value} -body {
+    set path [table_file repeat.dat "0 0.1\n1e-9 0.2\n1e-9 0.25\n2e-9 0.3\n"]
+    kited::wave::read_table $path
+} -result {{0.0 1e-9 2e-9} {0.1 0.25 0.3}}
+
+test table-2.1 {missing file} -body {
+    kited::wave::read_table [file join [temporaryDirectory] no_such.dat]
+} -returnCodes error -match glob -result {*no_such.dat is missing or unreadable*}
+
+test table-2.2 {empty file} -body {
+    kited::wave::read_table [table_file empty.dat ""]
+} -returnCodes error -match glob -result {*holds 0 points, at least 3 needed*}
+
+test table-2.3 {header line} -body {
+    kited::wave::read_table [table_file header.dat "time v(vout)\n0 0.1\n1e-9 0.2\n2e-9 0.3\n"]
+} -returnCodes error -match glob -result {*time on line 1 is not a number*}
+
+test table-2.4 {three columns} -body {
+    kited::wave::read_table [table_file wide.dat "0 0.1 0\n1e-9 0.2 1e-9\n2e-9 0.3 2e-9\n"]
+} -returnCodes error -match glob -result {*line 1 does not hold two columns*}
+
+test table-2.5 {truncated last line} -body {
+    kited::wave::read_table [table_file cut.dat "0 0.1\n1e-9 0.2\n2e-9 0.3\n3e-9\n"]
+} -returnCodes error -match glob -result {*line 4 does not hold two columns*}
+
+test table-2.6 {garbled value} -body {
+    kited::wave::read_table [table_file nan.dat "0 0.1\n1e-9 nan\n2e-9 0.3\n"]
+} -returnCodes error -match glob -result {*value on line 2 is not a finite number*}
+
+test table-2.7 {times running backwards} -body {
+    kited::wave::read_table [table_file back.dat "0 0.1\n2e-9 0.2\n1e-9 0.3\n"]
+} -returnCodes error -match glob -result {*not strictly increasing at element 2*}
+
+test table-2.8 {unbalanced brace} -body {
+    kited::wave::read_table [table_file brace.dat "0 0.1\n1e-9 \{0.2\n2e-9 0.3\n"]
+} -returnCodes error -match glob -result {*line 2 does not hold two columns*}
+
+test table-2.9 {empty name} -body {
+    kited::wave::read_table ""
+} -returnCodes error -match glob -result {*file name is empty*}
+
+#-----------------------------------------------------------------------
+# Excursion from the final level
+#-----------------------------------------------------------------------
+
+test excursion-1.1 {slow tail under ripple, read on the smoothed wave} -body {
+    lassign [step_wave 400e-9 10e-9 0.15 0.2 100e-9 0.05] times values
+    set high [expr {0.15 + 0.2 * (1.0 - exp(-390e-9 / 100e-9))}]
+    set expected [expr {0.2 * (exp(-340e-9 / 100e-9) - exp(-390e-9 / 100e-9))}]
+    near_relative [kited::wave::excursion $times $values $carrier_period 350e-9 $high] \
+        $expected 0.05
+} -result ok
+
+test excursion-1.2 {undershoot counts as much as overshoot} -body {
+    set up   [kited::wave::excursion {0 1 2 3 4} {1.0 1.0 1.02 1.0 1.0} 0.5 1 1.0]
+    set down [kited::wave::excursion {0 1 2 3 4} {1.0 1.0 0.98 1.0 1.0} 0.5 1 1.0]
+    list [near $up $down 1e-12] [expr {$up > 0.005}]
+} -result {ok 1}
+
+test excursion-1.3 {flat wave has none} -body {
+    kited::wave::excursion {0 1 2 3 4} {0.5 0.5 0.5 0.5 0.5} 1 2 0.5
+} -result 0.0
+
+test excursion-2.1 {t_from outside the record} -body {
+    kited::wave::excursion {0 1 2 3} {0 1 1 1} 1 5 1
+} -returnCodes error -match glob -result {*t_from 5.0 lies outside the record*}
+
+test excursion-2.2 {garbled level} -body {
+    kited::wave::excursion {0 1 2 3} {0 1 1 1} 1 1 high
+} -returnCodes error -match glob -result {*level is not a number*}
+
+test excursion-2.3 {truncated values} -body {
+    kited::wave::excursion {0 1 2 3} {0 1 1} 1 1 1
+} -returnCodes error -match glob -result {*times has 4 points but values has 3*}
+
 cleanupTests

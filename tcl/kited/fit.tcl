@@ -55,3 +55,47 @@ proc kited::fit::squarelaw {powers_dbm outputs_v} {
         deviations   $deviations \
         worst_index  $worst_index]
 }
+
+#-----------------------------------------------------------------------
+# Smallest rise between adjacent levels
+#-----------------------------------------------------------------------
+
+# Outputs in sweep order, lowest power first. A fall gives a negative
+# step, which is returned as it is. Ties go to the lower index.
+proc kited::fit::min_step {outputs_v} {
+    set where kited::fit::min_step
+    set outputs [kited::check::numbers $where outputs_v $outputs_v 2]
+    set smallest {}
+    set smallest_index 0
+    set index 0
+    foreach lower [lrange $outputs 0 end-1] upper [lrange $outputs 1 end] {
+        set step [expr {$upper - $lower}]
+        if {$smallest eq "" || $step < $smallest} {
+            set smallest $step
+            set smallest_index $index
+        }
+        incr index
+    }
+    return [dict create step_v $smallest index $smallest_index]
+}
+
+#-----------------------------------------------------------------------
+# Power read back from the stored trim values
+#-----------------------------------------------------------------------
+
+# The loop knows only the 27 C trim, so the power is read from the
+# absolute output as P = reference + 10 log10((vout - v0) / s8), with s8
+# the swing at the reference power and v0 the no-RF level at the final
+# codes. The result is P - reference in dB.
+proc kited::fit::hold {vout_v v0_v s8_v} {
+    set where kited::fit::hold
+    set vout [kited::check::number   $where vout_v $vout_v]
+    set v0   [kited::check::number   $where v0_v   $v0_v]
+    set s8   [kited::check::positive $where s8_v   $s8_v]
+    set above [expr {$vout - $v0}]
+    if {$above <= 0.0} {
+        error "$where: output $vout V is not above the stored zero level\
+            $v0 V, so no power can be read"
+    }
+    return [expr {10.0 * log10($above / $s8)}]
+}

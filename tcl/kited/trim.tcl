@@ -46,6 +46,12 @@ proc kited::trim::zero {state_name z s} {
 # Rising quantity only. A bit is kept while the reading stays at or
 # below target, so the code ends as the highest one at or below target
 # and the nearest code is either it or the one above.
+#
+# A code whose reading falls as it rises (a reversed DAC) would leave
+# the search at 0 with the neighbour check then stepping to 1, off the
+# rail. The direction is therefore checked on the code and a neighbour,
+# both already read, and a reversed code stays where the search left it
+# and is listed under reversed.
 proc kited::trim::approximate {state_name kind target} {
     upvar 1 $state_name state
     set code 0
@@ -54,6 +60,14 @@ proc kited::trim::approximate {state_name kind target} {
         if {[read_code state $kind $trial] <= $target} {
             set code $trial
         }
+    }
+
+    # Direction
+    set lower [expr {$code < 15 ? $code : 14}]
+    set upper [expr {$lower + 1}]
+    if {[read_code state $kind $upper] <= [read_code state $kind $lower]} {
+        dict lappend state reversed $kind
+        return $code
     }
 
     # Neighbour check
@@ -82,8 +96,10 @@ proc kited::trim::read_code {state_name kind code} {
 #-----------------------------------------------------------------------
 
 # The swing is trimmed first with z at mid-scale, then z with s held.
-# swing_mv is the swing read at z = 8, because reading it again at the
-# final z would cost a sixth RF reading.
+# swing_mv is the swing at the final s read at z = 8 (S8) and zero_mv is
+# the no-RF level at the final codes (V0). The power read back from the
+# absolute output uses both, and S8 taken at z = 8 holds no zero-code
+# steps because swing readings subtract a no-RF level at the same codes.
 proc kited::trim::search {measure args} {
     set where kited::trim::search
     if {[string trim $measure] eq ""} {
@@ -111,20 +127,20 @@ proc kited::trim::search {measure args} {
 
     # Search
     set state [dict create measure $measure power $power cache {} \
-        rf_count 0 off_count 0 z 8 s 0]
+        rf_count 0 off_count 0 z 8 s 0 reversed {}]
     set s [approximate state s $swing_target]
     dict set state s $s
     set swing [swing state 8 $s]
     set z [approximate state z $zero_target]
     set zero [zero state $z $s]
 
-    # Rails
+    # Rails and reversed codes
+    set reversed [dict get $state reversed]
     set out_of_range {}
-    if {$s == 0 || $s == 15} {
-        lappend out_of_range s
-    }
-    if {$z == 0 || $z == 15} {
-        lappend out_of_range z
+    foreach {name code} [list s $s z $z] {
+        if {$code == 0 || $code == 15 || $name in $reversed} {
+            lappend out_of_range $name
+        }
     }
 
     return [dict create \
@@ -134,7 +150,8 @@ proc kited::trim::search {measure args} {
         zero_mv      [expr {1000.0 * $zero}] \
         readings     [dict create rf [dict get $state rf_count] \
                           off [dict get $state off_count]] \
-        out_of_range $out_of_range]
+        out_of_range $out_of_range \
+        reversed     $reversed]
 }
 
 proc kited::trim::check {result} {
@@ -146,12 +163,28 @@ proc kited::trim::check {result} {
     if {[llength $names] == 0} {
         return
     }
-    set codes {}
+    set rails {}
     foreach name $names {
         if {![dict exists $result $name]} {
             error "$where: result names $name out of range but holds no $name code"
         }
-        lappend codes "$name = [dict get $result $name]"
+        set code [dict get $result $name]
+        if {$code == 0 || $code == 15} {
+            lappend rails "$name = $code"
+        }
     }
-    error "$where: trim code at a rail ([join $codes {, }])"
+    set parts {}
+    if {[llength $rails] > 0} {
+        lappend parts "trim code at a rail ([join $rails {, }])"
+    }
+    if {[dict exists $result reversed] && [llength [dict get $result reversed]] > 0} {
+        lappend parts "reading falls as the code rises\
+            ([join [dict get $result reversed] {, }])"
+    }
+    if {[llength $parts] == 0} {
+        error "$where: result names [join $names {, }] out of range\
+            with no rail and no reversed code"
+    }
+    set message "$where: [join $parts {; }]"
+    error $message
 }

@@ -1,5 +1,5 @@
 #=======================================================================
-# wave.tcl  Waveform averages, rise time and settling
+# wave.tcl  Waveform files, averages, rise time and settling
 #=======================================================================
 
 namespace eval kited::wave {
@@ -277,4 +277,79 @@ proc kited::wave::settle {times values t_start final tolerance} {
     set edge [expr {$v0 > $band_high ? $band_high : $band_low}]
     set exit [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
     return [expr {max(0.0, $exit - $t_start)}]
+}
+
+#-----------------------------------------------------------------------
+# Waveform file
+#-----------------------------------------------------------------------
+
+# Reads the two columns (time, value) that ngspice's wrdata writes for
+# one vector. A repeated time point, which ngspice writes at some
+# breakpoints, keeps its later value. Every other line must hold exactly
+# two numbers, so a truncated or mixed file fails rather than yield a
+# shorter wave.
+proc kited::wave::read_table {path {min_count 3}} {
+    set where kited::wave::read_table
+    if {[string trim $path] eq ""} {
+        error "$where: file name is empty"
+    }
+    if {![file readable $path]} {
+        error "$where: $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set times {}
+    set values {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            error "$where: $path line $number does not hold two columns:\
+                \"[string range $line 0 79]\""
+        }
+        lassign $line time value
+        set time  [kited::check::number $where "time on line $number"  $time]
+        set value [kited::check::number $where "value on line $number" $value]
+        if {[llength $times] > 0 && $time == [lindex $times end]} {
+            lset values end $value
+            continue
+        }
+        lappend times $time
+        lappend values $value
+    }
+    if {[llength $times] < $min_count} {
+        error "$where: $path holds [llength $times] points, at least\
+            $min_count needed"
+    }
+    kited::check::increasing $where "times in $path" $times
+    return [list $times $values]
+}
+
+#-----------------------------------------------------------------------
+# Largest excursion of the smoothed wave from a level
+#-----------------------------------------------------------------------
+
+# Read on the one-period moving average from t_from to the end of the
+# record, so carrier ripple does not count.
+proc kited::wave::excursion {times values period t_from level} {
+    set where kited::wave::excursion
+    lassign [checked $where $times $values] times values
+    set period [kited::check::positive $where period $period]
+    set t_from [kited::check::number $where t_from $t_from]
+    set level  [kited::check::number $where level $level]
+    within $where t_from $t_from $times
+
+    set smoothed [smooth $times $values $period]
+    set largest [expr {abs([value_at $times $smoothed $t_from] - $level)}]
+    foreach time $times value $smoothed {
+        if {$time >= $t_from} {
+            set largest [expr {max($largest, abs($value - $level))}]
+        }
+    }
+    return $largest
 }

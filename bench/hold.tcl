@@ -1,0 +1,28 @@
+#=======================================================================
+# hold.tcl  Power read at -8 dBm from the 27 C trim
+#=======================================================================
+# Integration: trapezoidal at reltol 1e-4 (set in session.tcl)
+source [file join [file dirname [info script]] session.tcl]
+
+bench::run {
+    set corner [bench::corner]
+    set vdd    [dict get $corner vdd]
+    set temp   [dict get $corner temp]
+    bench::open
+
+    # Trim, storing S8 and V0
+    set codes [bench::trim]
+    set z  [dict get $codes z]
+    set s  [dict get $codes s]
+    set s8 [expr {[dict get $codes swing_mv] / 1000.0}]
+    set v0 [expr {[dict get $codes zero_mv] / 1000.0}]
+
+    # Corner readings with the codes held
+    set vout [bench::reading $z $s -8 $vdd $temp]
+    set zero [bench::reading $z $s off $vdd $temp]
+    bench::figure vout_mv [expr {1000.0 * $vout}]
+
+    # Figures
+    bench::figure hold_db [kited::fit::hold $vout $v0 $s8]
+    bench::figure zero_mv [expr {1000.0 * $zero}]
+}

@@ -1,0 +1,251 @@
+=================
+1 Design review
+=================
+
+KITED is a square-law RF power detector whose plan was reviewed by hand
+calculation before any design work, and again after the first cut had been
+simulated and the plan repaired. Every case below failed for the plan or the
+first cut as it then stood, and the plan was changed as stated without easing
+any limit of the specification. The table gives each case with the test or run
+that covers it, which is not a claim that the test has passed, and marks every
+run at the slow and fast corners, in the mismatch run or at the crossings that
+is not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 29 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The cell's NMOS share the substrate, so the PTAT current is
+       U_T ln(K)/R_p (0.72 uA at R_p = 75 kohm, not 1 uA). With g(IC) near
+       0.77 and the gate capacitance in the divider, s = 8 gives 47 to 60 mV
+       at -8 dBm against 100 mV, s = 15 only 58 to 74 mV, and -5 dBm 122 to
+       156 mV against the 150 mV main-function row.
+     - serious
+     - Swing equation corrected. R_p is about 54 kohm, N is 3 and the
+       detector sits at IC 0.1 or less. The load DAC is centred from the
+       first-cut run so that s = 7.5 gives 100 mV at tt.
+     - ``law`` at tt (``detect_typical``, untrimmed swing at -8 dBm and both
+       codes printed). Trim tests at both rails.
+   * - R2
+     - The weak-inversion sink at the load node conducts in reverse by about
+       13 exp(-V0/U_T) of 1/R_L, which is 0.21 at ff and 85 C with V0 at
+       128 mV. -20 dBm then reads 0.8 dB low and the law error reaches 0.8 to
+       0.9 dB of its 1.0 dB limit. Sizing cannot remove it.
+     - serious
+     - A series rhigh R_s of about 20 kohm between fold and load lifts the
+       sink's drain by about 70 mV (ratio below 0.02). The buffer's NMOS
+       mirror has V_DS,sat of 0.1 V or less at 85 C. R22 ties R_s to R_L.
+     - ``law`` at the fast corner with z forced two steps below its trimmed
+       value (``law_error``, ``monotonic``), and the ff, 85 C, 1.08 V
+       crossing. Corner and crossing runs, not made yet.
+   * - R3
+     - At the slow corner R_b grows from 100 to 133 kohm and the gate network
+       to 1.09 pF, so 8 tau is 1.16 us. With the slower bias start, wake takes
+       1.95 to 2.04 us against 2 us.
+     - serious
+     - R_b is about 50 kohm, vgb is decoupled inside the core, and every wake
+       term is budgeted at the slow corner.
+     - ``wake`` (``wake_time``) at slow, and the ss, 0 C, 1.08 V crossing.
+       Corner and crossing runs, not made yet.
+   * - R4
+     - Long lv NMOS have n near 1.15 in the PSP card rather than 1.37, so x at
+       -5 dBm is 1.8 at 27 C and 2.0 at 0 C. The I0 excess left after the fit
+       is 0.6 to 0.7 dB.
+     - serious
+     - The divider is set for x of 1.5 or less at -5 dBm and 0 C, counting
+       the simulated n and the gate capacitance, with the detector at IC 0.1
+       or less. R21 tightens k.
+     - ``law`` at slow and fast (``law_error``, deviation printed at each
+       level). Corner runs, not made yet.
+   * - R5
+     - 20 nA a path over 13 analog paths and 9 inverters comes to about
+       300 nA against 200 nA at ff and 85 C, where a minimum-length NMOS leaks
+       up to about 30 nA/um.
+     - serious
+     - At most 8 nA a path, listed path by path. Each path stacks its gated-off
+       analog device with a narrow minimum-length device held off. The four
+       swing-switch inverters that R13 keeps are counted.
+     - ``pd`` (``powerdown_current``) at the fast corner, its only corner,
+       with codes 0000 and 1111 and each block's share printed.
+   * - R6
+     - 300 ns RF windows, trims that repeat every no-RF reading at a 20 ps
+       step, the core's analog configuration and the planted faults need
+       4,100 to 4,400 CPU seconds, about 35 minutes on 2 cores.
+     - serious
+     - RF readings are 150 ns. No-RF readings are short coarse transients,
+       never an operating point, because the PTAT cell has a zero-current
+       state. A trim makes at most five RF runs, and the core's analog row is
+       its short AC input-resistance bench.
+     - A whole sign-off run with two jobs, timed and recorded in the design
+       notes, not made yet. Trim test trim-2.2 (at most five RF readings).
+   * - R7
+     - With codes held, -5 dBm at ss, 1.08 V and 0 C puts the load at 0.39 to
+       0.42 V, 30 mV under the planned 0.45 V buffer ceiling before the tail
+       switch takes its share.
+     - minor
+     - The load span is stated as 0.12 to 0.42 V, and the buffer's input
+       ceiling must be 0.47 V or more there, switch included.
+     - ``law`` at slow, with vout following the load node within 1 mV at
+       -5 dBm. Corner run, not made yet.
+   * - R8
+     - R_L follows the sheet resistance and the reference share of the zero
+       current does not, so V0 at mid codes is about 130 mV at fast and 174 mV
+       at slow before mismatch, outside the 130 to 170 mV stretch window.
+     - minor
+     - None. No allowed device removes it without spoiling the temperature
+       null of V0. The stretch row stays printed as unmet.
+     - ``untrimmed`` (``zero_untrimmed``, stretch), 8 samples at tt, slow and
+       fast. Slow and fast runs, not made yet.
+   * - R9
+     - Code 15 of the zero DAC reached +21.9% where the fast corner needs up
+       to +22%.
+     - minor
+     - The DAC is centred on z = 7.5 and covers 0.7 to 1.3 of nominal. R20
+       widens it further.
+     - The trim's rail report, and the trim tests at both rails (trim-3.1 to
+       trim-3.7).
+   * - R10
+     - The detector's inversion level rises by about 37% at 85 C, so the hold
+       at -8 dBm is -0.9 to -1.25 dB for IC from 0.01 to 0.3, plus -0.1 dB
+       from the sink.
+     - minor
+     - The budget line is restated as 1.2 dB and the detector is kept at
+       IC 0.1 or less. R14 and R23 carry it further.
+     - ``hold`` (``gain_hold``) at fast and ``gain_hold_mismatch`` at 85 C.
+       Corner and mismatch runs, not made yet.
+   * - R11
+     - The self-biased PTAT cell had no start-up scheme, so its zero-current
+       state could not be ruled out.
+     - minor
+     - A start-up device injects current while the cell is below a fifth of
+       its current and is released by the cell.
+     - ``startup`` (``bias_startup``), enable step and supply ramp at every
+       corner. Slow and fast runs, not made yet.
+   * - R12
+     - The hold bench subtracted the corner's own no-RF output. A part trimmed
+       to 150 mV and 250 mV at -8 dBm, whose zero falls 20 mV and gain 1.5 dB
+       at 85 C, reads -1.5 dB and passes, while a loop that knows only the
+       27 C values reads 2.9 dB low.
+     - serious
+     - The trim stores the zero level and the -8 dBm output at 27 C, and the
+       hold reads the power from the absolute output. The budget carries a
+       5 mV zero-drift line (1.55 dB in all). R19 corrects the stored values.
+     - ``hold`` (``gain_hold``) at every corner and ``gain_hold_mismatch``.
+       Slow, fast and mismatch runs, not made yet.
+   * - R13
+     - A swing switch driven straight from its pin shorts its segment on a
+       high bit, so R_L falls as s rises. The search ends at s = 15 with
+       75 mV at -8 dBm, and the table can still pass.
+     - serious
+     - The switches are driven through inverters, so R_L rises with s. Every
+       trimmed bench fails when the trim ends on a rail.
+     - Trim tests at both rails (trim-3.1 to trim-3.7), and ``law`` printing
+       both codes.
+   * - R14
+     - In the first cut each detector unit carries 1.56 uA at a V_DS of about
+       0.6 V, while the vgb diode carries 1.02 uA at 0.19 V (drain-induced
+       barrier lowering at L = 1 um). The detector sits near IC 0.3 and the
+       swing at tt falls 1.7 dB from 27 to 85 C against 0.8 dB planned.
+     - serious
+     - The detector is brought to IC 0.1 or less (wider or longer units, or
+       less current), and IC is checked on the detector's own operating point.
+     - ``hold`` (``gain_hold``) at fast and ``gain_hold_mismatch`` at 85 C,
+       with the detector's gm/I_D printed in the design notes. Corner and
+       mismatch runs, not made yet.
+   * - R15
+     - In the first cut, s = 8 gives 59.5 mV at -8 dBm against 100 mV and
+       117 mV at -5 dBm against the 150 mV main-function row. At 27 C the
+       swing spreads from 0.80 (ff) to 1.17 (ss) of typical, which a 25% DAC
+       reaches only at its rails.
+     - serious
+     - The gain is raised by about 1.7 and the swing DAC is widened to 0.7 to
+       1.35 of nominal.
+     - ``law`` at every corner (``detect_typical`` at tt, untrimmed swing and
+       both codes printed), and the trim tests at both rails. Slow and fast
+       runs, not made yet.
+   * - R16
+     - In the first cut z = 8 gives 183.5 mV at tt, so 150 mV needs z near 3,
+       and the slow corner (198.5 mV) needs less still.
+     - serious
+     - The zero current is recentred so that z = 7.5 gives 150 mV at tt with
+       the rescaled load.
+     - ``law`` printing the zero code at every corner, and ``zero_level``.
+       Slow and fast runs, not made yet.
+   * - R17
+     - With enable low, the clamp on iref carries the 1 uA reference and its
+       10 Mohm from vdd, so the supply reads 1.17 uA at fast although the
+       specification excludes the reference.
+     - serious
+     - The pd bench subtracts the current that the reference draws out of the
+       iref pin and prints each block's share.
+     - ``pd`` (``powerdown_current``) at the fast corner with codes 0000 and
+       1111.
+   * - R18
+     - Mirror offsets (detector pair 32 um2 a side, PMOS diode and copies 3
+       and 9 um2, sink 12 um2 a side) add to 0.5 to 0.8 uA against 1.59 uA of
+       swing current at -8 dBm. Eight untrimmed first-cut samples at tt span
+       155 to 212 mV (16 mV sigma), and raising R_L by 1.7 gives 27 mV sigma
+       and 51 mV worst against the zero DAC's 45 mV.
+     - serious
+     - The offset at the load stays at 10 mV sigma or less at the trimmed
+       gain. Gain is raised on the detector side where possible, and the
+       mirrors and sink get more area and a lower gm/I_D.
+     - ``untrimmed`` (``zero_untrimmed``, 8 samples with their spread
+       printed) and ``zero_level_mismatch``. Mismatch run, not made yet.
+   * - R19
+     - The swing search runs at z = 8 and the zero search has no RF, so the
+       stored swing carries (8 - z) zero steps. At fast with z near 4 it reads
+       126 mV for a true 99 mV, and the hold reads -1.07 dB at 27 C before any
+       drift.
+     - serious
+     - The trim stores the swing S8 found at the final s (with z = 8) and V0
+       at the final codes. The hold reads
+       P = -8 dBm + 10 log10((vout - V0)/S8).
+     - Trim test trim-1.3, whose synthetic zero level moves with z, and
+       ``hold`` at fast. Corner run, not made yet.
+   * - R20
+     - V0 = I_z R_L, so the zero code must also cover the R_L span picked by
+       the swing code. At ff with wcs passives R_L is trimmed to about 0.78 of
+       mid, and 150 mV then needs 1.33 of the nominal zero current, beyond
+       the 1.30 of code 15.
+     - serious
+     - The zero DAC covers the process spread times the R_L span plus three
+       sigma of the R18 offset, about 0.6 to 1.5 of nominal with codes 1 to 14
+       usable.
+     - The ff crossing with wcs passives trimming without a rail (crossing,
+       not made yet), and the trim tests at both rails.
+   * - R21
+     - The first cut's divider is k = 0.254, simulated from the gate swing.
+       With n = 1.15, x at -5 dBm and 0 C is 1.64 against the 1.5 of R4, worth
+       about 0.5 dB of law error after the fit.
+     - minor
+     - k is 0.23 or less, with n taken from the detector's own operating
+       point.
+     - ``law`` at slow (``law_error``, deviation printed at each level).
+       Corner run, not made yet.
+   * - R22
+     - If R_L grows while R_s stays at 20 kohm, the sink's lift falls from
+       70 mV to about 48 mV and the reverse-conduction ratio of R2 rises to
+       0.024 (0.04 with the forced code).
+     - minor
+     - R_s is kept near 0.47 R_L, so the lift stays at 70 mV.
+     - The forced-code ``law`` run of R2 at the fast corner. Corner run, not
+       made yet.
+   * - R23
+     - Lowering IC from 0.3 to 0.1 returns only about 0.2 dB, so the 1.7 dB
+       loss from 27 to 85 C would stay near 1.5 dB and leave about 0.5 dB for
+       zero drift, supply and mismatch. The first cut's detector-to-diode
+       current ratio holds at 6.2 from 0 to 85 C, so barrier lowering does not
+       explain the excess.
+     - serious
+     - The cause of the drift beyond 1/T must be found, and a loss at tt still
+       above 1.0 dB compensated (for example a bias that rises faster than
+       PTAT, or a load whose ratio to R_p rises with temperature).
+     - ``hold`` (``gain_hold``) at fast and ``gain_hold_mismatch`` at 85 C.
+       Corner and mismatch runs, not made yet.
