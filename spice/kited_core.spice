@@ -18,14 +18,14 @@ XMsw   vsw   en_n  vdd   vdd   sg13_lv_pmos w=2u    l=0.13u        $ 17 uA at ab
 * with temperature.
 XCcd   rf    gd    cap_cmim    w=19.9u l=19.9u                    $ C_c 590 fF, k 0.22
 XCsd   gd    vss   cap_cmim    w=25.8u l=25.8u                    $ C_sh 1 pF
-XRbd   gd    vgb   vss   rhigh w=0.5u  l=2.9u                     $ R_b 10 kohm; the gate recovers from the varactor shift of the carrier in 25 ns
+XRbd   gd    vgb   vss   rhigh w=1u    l=2.9u                     $ R_b 5 kohm; the gate recovers from the varactor shift of the carrier in 14 ns
 Cw_gd  gd    vss   5f                                             $ estimated wire load
 
 * The replica's coupling capacitor goes to vss, so its gate sees the
 * same impedance without the carrier.
 XCcr   vss   gr    cap_cmim    w=19.9u l=19.9u                    $ matches C_c
 XCsr   gr    vss   cap_cmim    w=25.8u l=25.8u                    $ matches C_sh
-XRbr   gr    vgb   vss   rhigh w=0.5u  l=2.9u                     $ matches R_b
+XRbr   gr    vgb   vss   rhigh w=1u    l=2.9u                     $ matches R_b
 Cw_gr  gr    vss   5f                                             $ estimated wire load
 
 * Carrier leaking back through the detector's R_b must not reach the
