@@ -15,7 +15,7 @@ namespace eval bench {
     # Carrier and windows
     variable carrier    2.44e9
     variable t_rf       1.5e-6
-    variable rf_length  150e-9
+    variable rf_length  200e-9
     variable periods    20
     variable t_off      2.5e-6
     variable off_window 200e-9
@@ -119,7 +119,7 @@ proc bench::off_reading {z s vdd temp} {
 }
 
 # An RF run reads the mean output over the last 20 carrier periods of
-# 150 ns of carrier, and the no-RF level over the window just before the
+# 200 ns of carrier, and the no-RF level over the window just before the
 # carrier starts. Both go into the cache, so a swing costs one run.
 # Integration is trapezoidal at reltol 1e-4. At -8 dBm it read within
 # 0.4 mV of both methods at reltol 1e-5, while gear at reltol 1e-4 read

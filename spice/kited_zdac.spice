@@ -26,27 +26,27 @@ XNi0   zn0   z0    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter
 * Base current
 *-----------------------------------------------------------------------
 * 0.7 of the nominal zero current, always on while enabled.
-XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=0.9u l=14u      $ I_z0 0.46 uA; with the fold offset, z = 0 gives 0.55 of the centre current
+XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=1.35u l=14u      $ I_z0 0.46 uA; with the fold offset, z = 0 gives 0.55 of the centre current
 
 *-----------------------------------------------------------------------
 * Binary units
 *-----------------------------------------------------------------------
 * LSB unit 0.08 uA, 0.04 of nominal, so codes 0 to 15 span 0.7 to 1.3.
-XPu0a  c0    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ LSB unit, long for matching
-XPu1a  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 1 unit
-XPu1b  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 1 unit
-XPu2a  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 2 unit
-XPu2b  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 2 unit
-XPu2c  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 2 unit
-XPu2d  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 2 unit
-XPu3a  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 3 unit
-XPu3b  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 3 unit
-XPu3c  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 3 unit
-XPu3d  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 3 unit
-XPu3e  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 3 unit
-XPu3f  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 3 unit
-XPu3g  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 3 unit
-XPu3h  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.65u l=13u    $ bit 3 unit
+XPu0a  c0    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ LSB unit, long for matching
+XPu1a  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 1 unit
+XPu1b  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 1 unit
+XPu2a  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 2 unit
+XPu2b  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 2 unit
+XPu2c  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 2 unit
+XPu2d  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 2 unit
+XPu3a  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
+XPu3b  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
+XPu3c  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
+XPu3d  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
+XPu3e  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
+XPu3f  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
+XPu3g  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
+XPu3h  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
 
 *-----------------------------------------------------------------------
 * Bit switches
