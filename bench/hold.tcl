@@ -5,15 +5,9 @@
 source [file join [file dirname [info script]] session.tcl]
 
 bench::run {
-    set corner [bench::corner]
-    set vdd    [dict get $corner vdd]
-    set temp   [dict get $corner temp]
-    bench::open
+    bench::begin
 
-    # Trim, storing S8 and V0
-    set codes [bench::trim]
-    set z  [dict get $codes z]
-    set s  [dict get $codes s]
+    # Stored S8 and V0
     set s8 [expr {[dict get $codes swing_mv] / 1000.0}]
     set v0 [expr {[dict get $codes zero_mv] / 1000.0}]
 

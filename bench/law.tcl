@@ -5,15 +5,7 @@
 source [file join [file dirname [info script]] session.tcl]
 
 bench::run {
-    set corner [bench::corner]
-    set vdd    [dict get $corner vdd]
-    set temp   [dict get $corner temp]
-    bench::open
-
-    # Trim
-    set codes [bench::trim_search]
-    set z [dict get $codes z]
-    set s [dict get $codes s]
+    bench::begin trim_search
 
     # Untrimmed swing, already read by the first swing trial
     set zero_mid [bench::reading 8 8 off 1.2 27]

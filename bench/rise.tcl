@@ -5,13 +5,7 @@
 source [file join [file dirname [info script]] session.tcl]
 
 bench::run {
-    set corner [bench::corner]
-    set vdd    [dict get $corner vdd]
-    set temp   [dict get $corner temp]
-    bench::open
-    set codes [bench::trim]
-    set z [dict get $codes z]
-    set s [dict get $codes s]
+    bench::begin
 
     # Step run
     # Points are stored from 100 ns before the carrier, so the low level

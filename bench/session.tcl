@@ -231,6 +231,20 @@ proc bench::trim {} {
     return $result
 }
 
+# Opens the session at the corner and trims the part, leaving vdd, temp,
+# codes, z and s in the caller. law passes trim_search, so that it prints
+# the untrimmed swing before the rail check.
+proc bench::begin {{search trim}} {
+    upvar 1 vdd vdd temp temp codes codes z z s s
+    set corner [corner]
+    set vdd    [dict get $corner vdd]
+    set temp   [dict get $corner temp]
+    open
+    set codes [$search]
+    set z [dict get $codes z]
+    set s [dict get $codes s]
+}
+
 #-----------------------------------------------------------------------
 # Bench wrapper
 #-----------------------------------------------------------------------

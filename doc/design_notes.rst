@@ -64,7 +64,7 @@ The table below lists the numbers that differ from the plan.
      - scratch RF runs at s = 0, 7, 15
    * - Untrimmed zero level, 8 samples, z = s = 8
      - 10 mV sigma or less at the trimmed gain
-     - UNTRIMMED_SIGMA
+     - 8.0 mV sigma (143.5 to 168.4 mV)
      - ``untrimmed`` at tt
 
 2 Simulation cost
@@ -98,3 +98,171 @@ The carrier runs 200 ns rather than the planned 150 ns. At the slow corner
 the fold and load nodes settle with about 30 ns, so a 150 ns reading at
 -8 dBm still moved 1.2% in its last 25 ns, and the benches refuse a reading
 that moves more than 1% of its rise in that time.
+
+3 Design failures
+=================
+
+Each failure below was met in a run named with it, and is kept with its
+cause and fix. Figures are from the schematic.
+
+3.1 Detector above weak inversion
+---------------------------------
+
+The resized cut carried over from the first cut (12 um / 1 um detector
+units against an 8 um / 1 um vgb diode) drew 2.94 uA a unit, 11.8 uA a
+side, with gm U_T / I_D of 0.77. The detector sits at V_DS 0.65 V and the
+diode at 0.19 V, and at L = 1 um the higher drain voltage raises the
+current density 1.9 times. The swing was then so large that the trim ended
+on s = 0 and z = 15 (``law`` at tt). The detector and the vgb diode are now
+made of the same 16 um / 2 um unit, the density ratio (1.62) is counted in
+their unit counts, and the inversion level is read from gm n U_T / I_D on
+the detector itself with the measured n of 1.19.
+
+3.2 Divider set by the gate
+---------------------------
+
+With 512 um2 of detector a side, the gate capacitance in weak inversion
+(about 1.1 pF) against the 80 fF coupling capacitor gave k = 0.114 and only
+29 mV at -8 dBm and s = 8 (scratch RF run, tt). The coupling capacitor was
+resized for k = 0.22, and section 3.5 adds the MIM shunt.
+
+3.3 Offset against the swing
+----------------------------
+
+The detected current at -8 dBm is only about 12% of N I_D, so every
+mirror's error is magnified about eight times at the load. With N = 3 at
+3.3 uA a side, the estimate was 19 mV sigma at the load (6 mV from the
+detector pair and 12 mV from each PMOS mirror), against the 10 mV that the
+zero DAC allows. The fold ratio is now 1 with 11 uA a side, the PMOS mirrors
+run in strong inversion, and the sink is long and wide because the replica
+side carries no signal and may be slow. The untrimmed bench reads
+8.0 mV sigma at z = s = 8, whose swing is within 4% of the trimmed one.
+
+3.4 Slow tail after the carrier starts
+--------------------------------------
+
+The gate capacitance of the detector is nonlinear, so the carrier shifts the
+mean gate voltage and R_b restores it, drawing charge from vgb. With R_b at
+50 kohm the output was still rising 150 ns after the carrier started, and a
+-8 dBm reading came out 12.7% low against one taken after 900 ns (scratch
+run, tt). The envelope step also showed the tail (64.8 ns rise at tt). R_b
+is now 5 kohm, so the gate recovers in about 15 ns, and the vgb diode carries
+8 uA, so vgb recovers in about 27 ns. The vgb decoupling fell from 1 pF to
+0.3 pF, which still holds the carrier on vgb under 1 mV.
+
+3.5 Swing lost at 85 C
+----------------------
+
+At tt the swing at -8 dBm with codes held fell 1.6 dB from 27 to 85 C, with
+the detector already at IC 0.08. About 0.77 dB is the 1/T of a PTAT-biased
+weak-inversion detector. About 0.6 dB comes from the divider: the detector's
+gate capacitance rises by about 10% as the PTAT current raises its
+inversion level, and k fell from 0.221 to 0.198. The remaining 0.2 dB is the
+inversion-level factor and the falling density ratio of section 3.1 (1.37
+to 1.29 between 27 and 85 C at L = 2 um). Three changes were tried, each in
+a scratch run at tt, z = s = 8, 0/27/85 C:
+
+1. Inversion level alone (IC 0.08, R_b 50 kohm): -1.62 dB at 85 C.
+2. Detector current shaped as 2.2 PTAT less 1.2 reference, which rises 33%
+   faster than PTAT: -1.59 dB. The extra current raised the gate
+   capacitance and the inversion level, and the divider lost what the
+   current gained. At the slow corner the shaped current fell to 0.19 uA,
+   because the PTAT current is 0.63 uA there, so the shaping was removed.
+3. A 1 pF MIM shunt beside the gate, so the gate is half of the divider's
+   shunt arm, with R_b at 10 kohm: -1.36 dB.
+
+The third change is kept. In the mismatch run at tt and 85 C the gain hold
+reads -1.46 to -1.60 dB (``hold`` in the sign-off run), inside the 2 dB row but above
+the plan's 1.0 dB line for the drift. A larger MIM shunt would lower the
+divider's share further, at the cost of more input capacitance on the PA
+line.
+
+3.6 Output buffer offset and headroom
+-------------------------------------
+
+The five-transistor follower's output is 6.9 mV above its input at 0.12 V
+and 5.2 mV below it at 0.42 V at tt, and up to 8 mV at the corners (scratch
+DC runs of ``bench/buf_dc.sp``). The mirror diode sits at its V_GS (0.27 V)
+while the output follows the input, and the lv NMOS lose 0.3 to 0.6 of their
+current per volt of drain voltage at any length from 0.5 to 16 um, which
+holds the loop gain near 30. More than ten sizings did no better. The error
+is mostly a gain error of 3 to 4% that the trim absorbs, but the review's
+1 mV check at slow and -5 dBm is not met. At ss, 1.08 V and 0 C the input
+pair needs V_SG of 0.65 to 0.72 V, so at a 0.42 V input the tail keeps only
+35 mV and half its current, and the unity-gain frequency falls from 15.7 to
+9.1 MHz. It adds only about 3 ns to the rise at slow, which the core sets
+(section 3.11).
+
+3.7 Start-up with the larger gate networks
+------------------------------------------
+
+Once both gate networks hung on vgb, 1 uA could not charge them within 1 us
+at slow (1.53 us). A comparator on a copy of the vgb diode now switches a
+4 uA PTAT boost onto vgb until the diode carries 85% of its current. With
+the vgb diode at 8 uA, start-up takes 0.55 us at slow (``startup``).
+
+3.8 Systematic current at the fold node
+---------------------------------------
+
+The PMOS copy runs at a higher V_SD than its diode and the sink output at a
+lower V_DS than its diode, so the fold node carries a systematic 0.2 to
+0.6 uA that moves with the fold voltage (scratch op runs). It is up to a
+third of the zero current, and the zero DAC's base current is cut to make
+room for it. The sink's output conductance (about 5 uS) also sets the fold
+node's resistance, so the swing DAC spans 0.66 to 1.29 of its mid code
+rather than the ratio of its resistors.
+
+3.9 Power-down paths
+--------------------
+
+The core's supply switch leaked 13 nA at fast when 4 um wide, over the
+plan's 8 nA for one path. It is 3 um wide for the 22 uA that the core now
+draws, about 10 nA, and the whole circuit draws 34 to 42 nA at fast with the
+reference excluded (``pd``).
+
+3.10 Bench faults
+-----------------
+
+- ngspice's reset restores the deck's options, so a method set once was
+  silently lost and gear and trapezoidal runs agreed exactly. The method is
+  set again after every reset.
+- The first rise record began at 1.40063 us instead of 1.4 us and the
+  window average failed. The low level is read from the first stored point.
+- A test body that set a global variable emptied the list of listed misses.
+  The runner keeps its state in its own namespace.
+- An AC run started from an operating point can find the PTAT cell's
+  zero-current state. The input and stability decks compare the operating
+  point with a transient and print no figure when they differ.
+- A reversed swing code whose reading started above target ended on s = 1,
+  off the rail, and passed. The trim now checks the direction on two codes
+  it has already read and fails with "reading falls as the code rises".
+
+3.11 Rise time at the slow corner
+---------------------------------
+
+The envelope step takes 63.9 ns at slow against the 60 ns row (46.5 ns at
+tt, 35.5 ns at fast). At slow the load node alone takes 62 ns and the buffer
+adds about 3 ns, so the fold and load nodes set it. Two changes were tried
+in scratch runs, each read as the small-signal bandwidth from the detector
+drain to vout at ss, 1.08 V and 0 C:
+
+1. Shorter PMOS mirrors (1.5 um) without the bypass MIM, with the detector
+   at 11 uA: the detector diode's pole rose from 15.6 to 23.4 MHz and the
+   bandwidth at tt from 7.8 to 9.0 MHz. This change is kept.
+2. Every current and device of the signal path scaled by 1.35 and the
+   resistors by 1/1.35: the bandwidth at slow stayed at 6.9 MHz, because
+   the fold node's capacitance is mostly the sink's drain and grows with the
+   sink's width. This change was not kept.
+
+Removing the two 15 fF wire loads of the fold and load nodes raised the
+bandwidth by 13%, which shows how little capacitance these nodes carry
+beyond the sink. The next step is a sink whose drain capacitance does not
+scale with its area, such as a narrow cascode on the output side.
+
+4 Sign-off runs
+===============
+
+A whole ``signoff run signoff/kited.toml`` on this 8-core machine took
+CI_SIGNOFF of simulation in its specification check, and a whole
+``bash .ci/run`` on a fresh clone took CI_WALL. A run with -j 2 was not
+made.

@@ -7,9 +7,11 @@ calculation before any design work, and again after the first cut had been
 simulated and the plan repaired. Every case below failed for the plan or the
 first cut as it then stood, and the plan was changed as stated without easing
 any limit of the specification. The table gives each case with the test or run
-that covers it, which is not a claim that the test has passed, and marks every
-run at the slow and fast corners, in the mismatch run or at the crossings that
-is not made yet.
+that covers it, which is not a claim that the test has passed. Every sign-off
+run makes the benches at tt, slow and fast and the mismatch run, and the
+design notes give the result of each case where it was changed. The crossing
+runs and the review's own corner tests (forced zero code, the 1 mV follow
+check) are marked where they are not made yet.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +45,7 @@ is not made yet.
        mirror has V_DS,sat of 0.1 V or less at 85 C. R22 ties R_s to R_L.
      - ``law`` at the fast corner with z forced two steps below its trimmed
        value (``law_error``, ``monotonic``), and the ff, 85 C, 1.08 V
-       crossing. Corner and crossing runs, not made yet.
+       crossing. The forced-code run and the crossing are not made yet.
    * - R3
      - At the slow corner R_b grows from 100 to 133 kohm and the gate network
        to 1.09 pF, so 8 tau is 1.16 us. With the slower bias start, wake takes
@@ -51,8 +53,8 @@ is not made yet.
      - serious
      - R_b is about 50 kohm, vgb is decoupled inside the core, and every wake
        term is budgeted at the slow corner.
-     - ``wake`` (``wake_time``) at slow, and the ss, 0 C, 1.08 V crossing.
-       Corner and crossing runs, not made yet.
+     - ``wake`` (``wake_time``) at slow, and the ss, 0 C, 1.08 V crossing,
+       which is not made yet.
    * - R4
      - Long lv NMOS have n near 1.15 in the PSP card rather than 1.37, so x at
        -5 dBm is 1.8 at 27 C and 2.0 at 0 C. The I0 excess left after the fit
@@ -62,7 +64,7 @@ is not made yet.
        the simulated n and the gate capacitance, with the detector at IC 0.1
        or less. R21 tightens k.
      - ``law`` at slow and fast (``law_error``, deviation printed at each
-       level). Corner runs, not made yet.
+       level).
    * - R5
      - 20 nA a path over 13 analog paths and 9 inverters comes to about
        300 nA against 200 nA at ff and 85 C, where a minimum-length NMOS leaks
@@ -82,8 +84,9 @@ is not made yet.
        never an operating point, because the PTAT cell has a zero-current
        state. A trim makes at most five RF runs, and the core's analog row is
        its short AC input-resistance bench.
-     - A whole sign-off run with two jobs, timed and recorded in the design
-       notes, not made yet. Trim test trim-2.2 (at most five RF readings).
+     - A whole sign-off run, timed and recorded in the design notes (a run
+       with two jobs is not made yet). Trim test trim-2.2 (at most five RF
+       readings).
    * - R7
      - With codes held, -5 dBm at ss, 1.08 V and 0 C puts the load at 0.39 to
        0.42 V, 30 mV under the planned 0.45 V buffer ceiling before the tail
@@ -92,7 +95,7 @@ is not made yet.
      - The load span is stated as 0.12 to 0.42 V, and the buffer's input
        ceiling must be 0.47 V or more there, switch included.
      - ``law`` at slow, with vout following the load node within 1 mV at
-       -5 dBm. Corner run, not made yet.
+       -5 dBm. The follow check is not printed yet.
    * - R8
      - R_L follows the sheet resistance and the reference share of the zero
        current does not, so V0 at mid codes is about 130 mV at fast and 174 mV
@@ -101,7 +104,7 @@ is not made yet.
      - None. No allowed device removes it without spoiling the temperature
        null of V0. The stretch row stays printed as unmet.
      - ``untrimmed`` (``zero_untrimmed``, stretch), 8 samples at tt, slow and
-       fast. Slow and fast runs, not made yet.
+       fast.
    * - R9
      - Code 15 of the zero DAC reached +21.9% where the fast corner needs up
        to +22%.
@@ -118,7 +121,6 @@ is not made yet.
      - The budget line is restated as 1.2 dB and the detector is kept at
        IC 0.1 or less. R14 and R23 carry it further.
      - ``hold`` (``gain_hold``) at fast and ``gain_hold_mismatch`` at 85 C.
-       Corner and mismatch runs, not made yet.
    * - R11
      - The self-biased PTAT cell had no start-up scheme, so its zero-current
        state could not be ruled out.
@@ -126,7 +128,7 @@ is not made yet.
      - A start-up device injects current while the cell is below a fifth of
        its current and is released by the cell.
      - ``startup`` (``bias_startup``), enable step and supply ramp at every
-       corner. Slow and fast runs, not made yet.
+       corner.
    * - R12
      - The hold bench subtracted the corner's own no-RF output. A part trimmed
        to 150 mV and 250 mV at -8 dBm, whose zero falls 20 mV and gain 1.5 dB
@@ -137,7 +139,6 @@ is not made yet.
        hold reads the power from the absolute output. The budget carries a
        5 mV zero-drift line (1.55 dB in all). R19 corrects the stored values.
      - ``hold`` (``gain_hold``) at every corner and ``gain_hold_mismatch``.
-       Slow, fast and mismatch runs, not made yet.
    * - R13
      - A swing switch driven straight from its pin shorts its segment on a
        high bit, so R_L falls as s rises. The search ends at s = 15 with
@@ -156,8 +157,7 @@ is not made yet.
      - The detector is brought to IC 0.1 or less (wider or longer units, or
        less current), and IC is checked on the detector's own operating point.
      - ``hold`` (``gain_hold``) at fast and ``gain_hold_mismatch`` at 85 C,
-       with the detector's gm/I_D printed in the design notes. Corner and
-       mismatch runs, not made yet.
+       with the detector's gm/I_D printed in the design notes.
    * - R15
      - In the first cut, s = 8 gives 59.5 mV at -8 dBm against 100 mV and
        117 mV at -5 dBm against the 150 mV main-function row. At 27 C the
@@ -167,8 +167,7 @@ is not made yet.
      - The gain is raised by about 1.7 and the swing DAC is widened to 0.7 to
        1.35 of nominal.
      - ``law`` at every corner (``detect_typical`` at tt, untrimmed swing and
-       both codes printed), and the trim tests at both rails. Slow and fast
-       runs, not made yet.
+       both codes printed), and the trim tests at both rails.
    * - R16
      - In the first cut z = 8 gives 183.5 mV at tt, so 150 mV needs z near 3,
        and the slow corner (198.5 mV) needs less still.
@@ -176,7 +175,6 @@ is not made yet.
      - The zero current is recentred so that z = 7.5 gives 150 mV at tt with
        the rescaled load.
      - ``law`` printing the zero code at every corner, and ``zero_level``.
-       Slow and fast runs, not made yet.
    * - R17
      - With enable low, the clamp on iref carries the 1 uA reference and its
        10 Mohm from vdd, so the supply reads 1.17 uA at fast although the
@@ -197,7 +195,7 @@ is not made yet.
        gain. Gain is raised on the detector side where possible, and the
        mirrors and sink get more area and a lower gm/I_D.
      - ``untrimmed`` (``zero_untrimmed``, 8 samples with their spread
-       printed) and ``zero_level_mismatch``. Mismatch run, not made yet.
+       printed) and ``zero_level_mismatch``.
    * - R19
      - The swing search runs at z = 8 and the zero search has no RF, so the
        stored swing carries (8 - z) zero steps. At fast with z near 4 it reads
@@ -208,7 +206,7 @@ is not made yet.
        at the final codes. The hold reads
        P = -8 dBm + 10 log10((vout - V0)/S8).
      - Trim test trim-1.3, whose synthetic zero level moves with z, and
-       ``hold`` at fast. Corner run, not made yet.
+       ``hold`` at fast.
    * - R20
      - V0 = I_z R_L, so the zero code must also cover the R_L span picked by
        the swing code. At ff with wcs passives R_L is trimmed to about 0.78 of
@@ -228,15 +226,13 @@ is not made yet.
      - k is 0.23 or less, with n taken from the detector's own operating
        point.
      - ``law`` at slow (``law_error``, deviation printed at each level).
-       Corner run, not made yet.
    * - R22
      - If R_L grows while R_s stays at 20 kohm, the sink's lift falls from
        70 mV to about 48 mV and the reverse-conduction ratio of R2 rises to
        0.024 (0.04 with the forced code).
      - minor
      - R_s is kept near 0.47 R_L, so the lift stays at 70 mV.
-     - The forced-code ``law`` run of R2 at the fast corner. Corner run, not
-       made yet.
+     - The forced-code ``law`` run of R2 at the fast corner, not made yet.
    * - R23
      - Lowering IC from 0.3 to 0.1 returns only about 0.2 dB, so the 1.7 dB
        loss from 27 to 85 C would stay near 1.5 dB and leave about 0.5 dB for
@@ -248,4 +244,3 @@ is not made yet.
        above 1.0 dB compensated (for example a bias that rises faster than
        PTAT, or a load whose ratio to R_p rises with temperature).
      - ``hold`` (``gain_hold``) at fast and ``gain_hold_mismatch`` at 85 C.
-       Corner and mismatch runs, not made yet.

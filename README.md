@@ -4,15 +4,15 @@ KITED is a square-law RF power detector IP on IHP SG13G2 for the transmit power-
 
 ## 1 Block diagram
 
-The detector runs in weak inversion on a self-biased PTAT current set by rhigh, so its swing depends on a ratio of resistors and on the temperature alone. An undriven replica carries the same bias, and the difference of the two, folded three times, flows through a series resistor into a switched rhigh load.
+The detector runs in weak inversion on a self-biased PTAT current set by rhigh, so its swing depends on a ratio of resistors and on the temperature alone. An undriven replica carries the same bias, and the difference of the two, copied 1:1 by PMOS mirrors and an NMOS sink, flows through a series resistor into a switched rhigh load.
 
 ```
-rf ──┬── C_c ──┬── detector ── PMOS diode ══ PMOS copy x 3 ──┐
-     │        C_sh   (gate: R_b from vgb)                    │ fold
- PA line      │                                              ├── R_s ──┬── load ── buffer ── vout ── 2 pF
-             vss    replica ── PMOS diode ══ PMOS copy x 3 ──┤         │
-                    (own C_c, C_sh, R_b)     NMOS sink mirror┘        R_L (swing DAC s)
-                                             zero DAC z ─────┘
+rf ── C_c ──┬── detector ── PMOS diode ══ PMOS copy ──────────────────┐
+           C_sh  (gate: R_b from vgb)                                │ fold
+            │                                                        ├── R_s ──┬── load ── buffer ── vout ── 2 pF
+           vss   replica ── PMOS diode ══ PMOS copy ── NMOS sink ════┤         │
+                 (own C_c, C_sh, R_b)                                │        R_L (swing DAC s)
+                                                  zero DAC z ────────┘
 iref ── bias: reference mirrors, PTAT cell with start-up, enable ── vgb, vbz, vbb
 ```
 
@@ -21,7 +21,7 @@ The cells are listed below, one SPICE subcircuit a file under spice/.
 | Cell | Content |
 |---|---|
 | kited_core | detector and replica with their gate networks, PMOS mirrors, NMOS sink mirror |
-| kited_bias | reference mirrors, PTAT cell with start-up, enable inverter |
+| kited_bias | reference mirrors, PTAT cell with start-up, vgb diode with start-up boost, enable inverter |
 | kited_zdac | zero-input level current DAC |
 | kited_sdac | series resistor and switched load DAC |
 | kited_buf | PMOS-input five-transistor OTA follower |
@@ -29,16 +29,36 @@ The cells are listed below, one SPICE subcircuit a file under spice/.
 
 ## 2 Results
 
-The sign-off table is written by `make signoff` to build/signoff/kited/spec/table.md. Every figure comes from the schematic. Rows not yet met are listed in signoff/pending with their reasons.
+The table below gives each row of the specification at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss with wcs passives, 1.08 V, 0 C; fast: ff with bcs passives, 1.32 V, 85 C) and the worst of the mismatch samples where a row has them. Every figure comes from the schematic, in the run `signoff run signoff/kited.toml` that `make check` makes, and the trimmed rows use the codes that each corner's part trimmed to at 1.2 V and 27 C. The run writes the full table to build/signoff/kited/spec/table.md.
+
+| Row | Limit | tt | slow | fast | Mismatch, worst | Status |
+|---|---|---|---|---|---|---|
+| Law error, -20 to -5 dBm (dB) | 1.0 max | 0.12 | 0.14 | 0.27 | | met |
+| Output above zero at -5 dBm, typical (mV) | 150 min | 205.5 | | | | met |
+| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.19 | 6.64 | 3.96 | | met |
+| Gain hold at -8 dBm (dB) | within 2 | -0.05 | +0.22 | -1.04 | -1.60 (tt, 85 C) | met |
+| Zero-input level after trim (mV) | 120 to 180 | 148.4 | 152.5 | 162.5 | 146.4 to 155.9 | met |
+| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | 143.5 to 168.4 | 155.5 to 182.8 | 143.0 to 163.9 | 8 samples a corner | missed at slow (stretch) |
+| Rise time, 10 to 90% (ns) | 60 max | 46.5 | 63.9 | 35.5 | | missed at slow, pending |
+| Rise time, stretch (ns) | 35 max | 46.5 | 63.9 | 35.5 | | missed |
+| Input shunt resistance (kohm) | 1.5 min | 28.9 | 33.6 | 24.3 | | met |
+| Buffer phase margin into 2 pF (deg) | 60 min | 63.3 | 66.2 | 64.7 | | met |
+| Supply current, enabled (uA) | 160 max | 100.0 | | | | met |
+| Power-down current, reference excluded (nA) | 200 max | | | 41.8 | | met |
+| Wake to 1% of the zero level (us) | 2.0 max | 1.44 | 1.58 | 1.24 | | met |
+| Bias start-up to 90% (us) | 1.0 max | 0.22 | 0.55 | 0.04 | | met |
+| Model against transistors (dB) | 0.5 max | | | | | model not built, pending |
+
+The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 9, z = 6 at tt, s = 6, z = 7 at slow and s = 13, z = 6 at fast. Rows not yet met, and every part not built yet, are listed in signoff/pending with their reasons, and doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
 
 ## 3 Use
 
-Two commands serve a fresh machine. The first runs the main job, a trimmed sweep at typical that prints the output against power. The second passes the tests and the sign-off exactly as CI does.
+Two commands serve a fresh machine. The first runs the main job, a trimmed sweep at typical that prints the output against power. The second is the test command, which runs the Tcl tests and the sign-off exactly as CI does.
 
     make trim
-    bash .ci/run
+    make check
 
-`.ci/run` installs the distribution packages it needs, then runs `make check`, which runs the Tcl tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration in signoff/.
+`make check` runs the Tcl tests (`tclsh tests/all.tcl`, whose last line is 'N passed, N failed') and `signoff run` on every configuration in signoff/, then prints signoff/pending. `.ci/run` installs the distribution packages it needs and then calls `make check`.
 
 ## 4 Tools
 
