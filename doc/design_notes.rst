@@ -11,13 +11,13 @@ a scratch ngspice deck on the same cells and models where the note says so.
 1 Circuit as built
 ==================
 
-The detector and replica are one kit instance each (16 um / 2 um, m = 20,
-640 um2 a side) at about 11 uA, folded 1:1 through strong-inversion PMOS
-mirrors (11 um / 1.5 um) and a long NMOS sink (18 um / 6 um, m = 3). The
-gate divider is a 740 fF MIM coupling capacitor against a 1.25 pF MIM shunt
-and the detector's own gate capacitance (about 1.4 pF). The gate resistors
-are 5 kohm, and vgb comes from 22 detector units carrying 8 uA of PTAT
-current.
+The detector and replica are one kit instance each (16 um / 2 um, two
+fingers, m = 20, 640 um2 a side) at about 11 uA, folded 1:1 through
+strong-inversion PMOS mirrors (11 um / 1.5 um) and a cascoded NMOS sink
+(18 um / 6 um, m = 3, under 40 um / 2 um cascodes). The gate divider is a
+740 fF MIM coupling capacitor against a 1.25 pF MIM shunt and the
+detector's own gate capacitance (about 1.4 pF). The gate resistors are
+5 kohm, and vgb comes from 22 detector units carrying 8 uA of PTAT current.
 
 The table below lists the numbers that differ from the plan.
 
@@ -55,16 +55,15 @@ The table below lists the numbers that differ from the plan.
      - section 3.4
    * - R_L at s = 7.5, R_0, R_u, R_s
      - set from the first cut
-     - 93 kohm, 54 kohm, 5.2 kohm, 44 kohm
-     - section 3.5
-   * - Output resistance of the fold node
-     - well above R_s + R_L
-     - about 200 kohm (the sink's), so the swing DAC spans 0.66 to 1.29 of
-       mid code
-     - scratch RF runs at s = 0, 7, 15
+     - 65 kohm, 38 kohm, 3.6 kohm, 31 kohm
+     - section 3.11
+   * - Swing DAC span
+     - 0.7 to 1.35 of mid code
+     - 0.6 to 1.37 of mid code (swing at -8 dBm, s = 0, 7, 15)
+     - scratch RF runs at tt, z = 8
    * - Untrimmed zero level, 8 samples, z = s = 8
      - 10 mV sigma or less at the trimmed gain
-     - 8.0 mV sigma (143.5 to 168.4 mV)
+     - 7.2 mV sigma (163.7 to 184.6 mV)
      - ``untrimmed`` at tt
 
 2 Simulation cost
@@ -136,7 +135,7 @@ detector pair and 12 mV from each PMOS mirror), against the 10 mV that the
 zero DAC allows. The fold ratio is now 1 with 11 uA a side, the PMOS mirrors
 run in strong inversion, and the sink is long and wide because the replica
 side carries no signal and may be slow. The untrimmed bench reads
-8.0 mV sigma at z = s = 8, whose swing is within 4% of the trimmed one.
+7.2 mV sigma at z = s = 8, whose swing is within 4% of the trimmed one.
 
 3.4 Slow tail after the carrier starts
 --------------------------------------
@@ -172,7 +171,7 @@ a scratch run at tt, z = s = 8, 0/27/85 C:
    shunt arm, with R_b at 10 kohm: -1.36 dB.
 
 The third change is kept. In the mismatch run at tt and 85 C the gain hold
-reads -1.46 to -1.60 dB (``hold`` in the sign-off run), inside the 2 dB row but above
+reads -1.37 to -1.56 dB (``hold`` in the sign-off run), inside the 2 dB row but above
 the plan's 1.0 dB line for the drift. A larger MIM shunt would lower the
 divider's share further, at the cost of more input capacitance on the PA
 line.
@@ -208,9 +207,9 @@ The PMOS copy runs at a higher V_SD than its diode and the sink output at a
 lower V_DS than its diode, so the fold node carries a systematic 0.2 to
 0.6 uA that moves with the fold voltage (scratch op runs). It is up to a
 third of the zero current, and the zero DAC's base current is cut to make
-room for it. The sink's output conductance (about 5 uS) also sets the fold
-node's resistance, so the swing DAC spans 0.66 to 1.29 of its mid code
-rather than the ratio of its resistors.
+room for it. Before the sink was cascoded (section 3.11) its output
+conductance also set the fold node's resistance, and the swing DAC spanned
+only 0.66 to 1.29 of its mid code.
 
 3.9 Power-down paths
 --------------------
@@ -240,11 +239,12 @@ reference excluded (``pd``).
 3.11 Rise time at the slow corner
 ---------------------------------
 
-The envelope step takes 63.9 ns at slow against the 60 ns row (46.5 ns at
-tt, 35.5 ns at fast). At slow the load node alone takes 62 ns and the buffer
-adds about 3 ns, so the fold and load nodes set it. Two changes were tried
-in scratch runs, each read as the small-signal bandwidth from the detector
-drain to vout at ss, 1.08 V and 0 C:
+The envelope step took 63.9 ns at slow against the 60 ns row (46.5 ns at
+tt, 35.5 ns at fast, sign-off run before the change). At slow the load node
+alone took 62 ns and the buffer added about 3 ns, so the fold and load
+nodes set it. Three changes were tried, the first two in scratch runs read
+as the small-signal bandwidth from the detector drain to vout at ss, 1.08 V
+and 0 C:
 
 1. Shorter PMOS mirrors (1.5 um) without the bypass MIM, with the detector
    at 11 uA: the detector diode's pole rose from 15.6 to 23.4 MHz and the
@@ -256,13 +256,53 @@ drain to vout at ss, 1.08 V and 0 C:
 
 Removing the two 15 fF wire loads of the fold and load nodes raised the
 bandwidth by 13%, which shows how little capacitance these nodes carry
-beyond the sink. The next step is a sink whose drain capacitance does not
-scale with its area, such as a narrow cascode on the output side.
+beyond the sink. The sink's output conductance (about 5 uS) also took a
+third of the signal current, so R_L had to be larger than the swing needs.
+
+3. Both sides of the sink cascoded, and every device of the signal path
+   drawn with two fingers, which halves its drain area. The cascode keeps
+   the sink's drain capacitance and conductance off the fold node, the
+   whole signal current reaches R_L, and R_L fell to 0.7 of its value for
+   the same swing. This change is kept: the rise at slow is 49.3 ns (``rise``
+   in the sign-off run).
+
+3.12 Finger count of the vgb diode
+----------------------------------
+
+With the detector drawn with two fingers and the vgb diode with one, the
+detector current fell from 10.9 to 6.9 uA at the same vgb (scratch op run,
+tt). The diode and the comparator copy of its current now use the same
+two-finger unit as the detector, so the current ratio is a ratio of unit
+counts again.
+
+3.13 Cascode bias at the hot corner
+-----------------------------------
+
+The first cascode bias was a long narrow diode in strong inversion. Its
+V_GS falls more slowly with temperature than the weak-inversion cascodes',
+so at fast and 85 C the bottom devices sat at 0.13 V and the output cascode
+kept only 0.10 V at the zero level (3.2 U_T). As the carrier raised the
+fold node the cascode left its triode edge and the sink took back part of
+the signal, which read -20 dBm 0.63 dB low and -5 dBm 1.09 dB high, against
+the 1.0 dB law row (``law`` at fast). vcas now comes from a diode of the
+cascodes' own length (3 um / 2 um at 2 uA), which puts the bottom devices at
+63 mV at tt and 84 mV at fast and leaves the output cascode 0.15 V there.
+
+3.14 Wake through the zero DAC bias
+-----------------------------------
+
+With the zero DAC's units at 1.25 um / 13 um and its base at 4.1 um / 14 um,
+their gates added up to about 300 um2, and the 1 uA vbz diode took 2.3 us
+to pull them down from the supply at slow, against the 2 us wake row
+(``wake`` at slow, the zero level settling last). The units are now
+0.6 um / 6.24 um and the base 1.6 um / 6.83 um, with the same ratios and a
+quarter of the gate area, and the zero level settles 0.70 us after enable
+at slow (``wake``).
 
 4 Sign-off runs
 ===============
 
 A whole ``signoff run signoff/kited.toml`` on this 8-core machine took
-CI_SIGNOFF of simulation in its specification check, and a whole
+572 s in its specification check, and a whole
 ``bash .ci/run`` on a fresh clone took CI_WALL. A run with -j 2 was not
 made.

@@ -67,7 +67,7 @@ XSS    ks    en    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ; stacked with the st
 *-----------------------------------------------------------------------
 XMG    gd    pgate vdd   vdd  sg13_lv_pmos w=2u l=4u m=8   ; 8 uA of PTAT current; vgb recovers from the carrier's varactor shift in 20 ns
 XSG    vgb   en_n  gd    vdd  sg13_lv_pmos w=2u l=0.13u    ; series cut, few mV at 8 uA
-XMD    vgb   vgb   vss   vss  sg13_lv_nmos w=16u l=2u m=22 ; 22 detector units; the detector runs 1.6 times denser at its higher V_DS
+XMD    vgb   vgb   vss   vss  sg13_lv_nmos w=16u l=2u ng=2 m=22 ; 22 detector units; the detector runs 1.6 times denser at its higher V_DS
 XPG    vgb   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; turns the detector off
 
 * vgb carries the core's decoupling and both gate networks (about 5 pF),
@@ -76,7 +76,7 @@ XPG    vgb   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; turns the detector 
 * 85% of its current, and meanwhile a 4 uA PTAT copy charges vgb.
 XMGc   gc    pgate vdd   vdd  sg13_lv_pmos w=1u l=7u       ; 0.29 uA, sets the release at 85% of the diode current
 XSGc   gsense en_n gc    vdd  sg13_lv_pmos w=0.3u l=0.13u  ; series cut
-XMGn   gsense vgb  vss   vss  sg13_lv_nmos w=16u l=2u      ; one third of the diode, 0.34 uA when settled
+XMGn   gsense vgb  vss   vss  sg13_lv_nmos w=16u l=2u ng=2      ; one third of the diode, 0.34 uA when settled
 XPGs   gsense en_n vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; holds the boost off when disabled
 XMGi1  gboost gsense vdd vdd  sg13_lv_pmos w=0.3u l=0.13u  ; inverter, minimum size
 XMGi2  gboost gsense vss vss  sg13_lv_nmos w=0.15u l=0.13u ; inverter, minimum size

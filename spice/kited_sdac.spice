@@ -7,33 +7,33 @@
 * Series resistor
 *-----------------------------------------------------------------------
 * Lifts the cascoded sink drain about 70 mV above the load node.
-XRs    fold  load  vss   rhigh w=1u    l=32u                 $ R_s 44 kohm, 0.47 R_L
+XRs    fold  load  vss   rhigh w=1u    l=22.5u               $ R_s 31 kohm, 0.47 R_L
 
 *-----------------------------------------------------------------------
 * Fixed part of the load
 *-----------------------------------------------------------------------
-XR0    load  t0    vss   rhigh w=1u    l=39.5u               $ R_0 54 kohm, swing 0.66 of mid code
+XR0    load  t0    vss   rhigh w=1u    l=27.6u               $ R_0 38 kohm, swing 0.6 of mid code
 
 *-----------------------------------------------------------------------
 * Switched segments
 *-----------------------------------------------------------------------
 * A segment is in circuit while its bit is high, so R_L rises with s.
-* Segments are built from one unit (R_u 5.2 kohm) for matching.
-XR3a   t0    t1a   vss   rhigh w=1u    l=3.66u               $ bit 3 segment, unit
-XR3b   t1a   t1b   vss   rhigh w=1u    l=3.66u               $ unit
-XR3c   t1b   t1c   vss   rhigh w=1u    l=3.66u               $ unit
-XR3d   t1c   t1d   vss   rhigh w=1u    l=3.66u               $ unit
-XR3e   t1d   t1e   vss   rhigh w=1u    l=3.66u               $ unit
-XR3f   t1e   t1f   vss   rhigh w=1u    l=3.66u               $ unit
-XR3g   t1f   t1g   vss   rhigh w=1u    l=3.66u               $ unit
-XR3h   t1g   t1    vss   rhigh w=1u    l=3.66u               $ unit
-XR2a   t1    t2a   vss   rhigh w=1u    l=3.66u               $ bit 2 segment, unit
-XR2b   t2a   t2b   vss   rhigh w=1u    l=3.66u               $ unit
-XR2c   t2b   t2c   vss   rhigh w=1u    l=3.66u               $ unit
-XR2d   t2c   t2    vss   rhigh w=1u    l=3.66u               $ unit
-XR1a   t2    t3a   vss   rhigh w=1u    l=3.66u               $ bit 1 segment, unit
-XR1b   t3a   t3    vss   rhigh w=1u    l=3.66u               $ unit
-XR0a   t3    vss   vss   rhigh w=1u    l=3.66u               $ bit 0 segment, unit at the grounded end
+* Segments are built from one unit (R_u 3.6 kohm) for matching.
+XR3a   t0    t1a   vss   rhigh w=1u    l=2.56u               $ bit 3 segment, unit
+XR3b   t1a   t1b   vss   rhigh w=1u    l=2.56u               $ unit
+XR3c   t1b   t1c   vss   rhigh w=1u    l=2.56u               $ unit
+XR3d   t1c   t1d   vss   rhigh w=1u    l=2.56u               $ unit
+XR3e   t1d   t1e   vss   rhigh w=1u    l=2.56u               $ unit
+XR3f   t1e   t1f   vss   rhigh w=1u    l=2.56u               $ unit
+XR3g   t1f   t1g   vss   rhigh w=1u    l=2.56u               $ unit
+XR3h   t1g   t1    vss   rhigh w=1u    l=2.56u               $ unit
+XR2a   t1    t2a   vss   rhigh w=1u    l=2.56u               $ bit 2 segment, unit
+XR2b   t2a   t2b   vss   rhigh w=1u    l=2.56u               $ unit
+XR2c   t2b   t2c   vss   rhigh w=1u    l=2.56u               $ unit
+XR2d   t2c   t2    vss   rhigh w=1u    l=2.56u               $ unit
+XR1a   t2    t3a   vss   rhigh w=1u    l=2.56u               $ bit 1 segment, unit
+XR1b   t3a   t3    vss   rhigh w=1u    l=2.56u               $ unit
+XR0a   t3    vss   vss   rhigh w=1u    l=2.56u               $ bit 0 segment, unit at the grounded end
 
 *-----------------------------------------------------------------------
 * Segment switches

@@ -25,33 +25,34 @@ XNi0   zn0   z0    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter
 *-----------------------------------------------------------------------
 * Base current
 *-----------------------------------------------------------------------
-* 0.7 of the nominal zero current, always on while enabled.
-XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=1.35u l=14u      $ I_z0 0.46 uA; with the fold offset, z = 0 gives 0.55 of the centre current
+* Always on while enabled. The fold node carries a further 0.3 to 0.6 uA
+* of mirror error, so z = 0 gives about 0.6 of the level at mid code.
+XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=1.6u l=6.83u    $ base 0.5 uA
 
 *-----------------------------------------------------------------------
 * Binary units
 *-----------------------------------------------------------------------
-* LSB unit 0.08 uA, 0.04 of nominal, so codes 0 to 15 span 0.7 to 1.3.
-XPu0a  c0    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ LSB unit, long for matching
-XPu1a  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 1 unit
-XPu1b  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 1 unit
-XPu2a  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 2 unit
-XPu2b  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 2 unit
-XPu2c  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 2 unit
-XPu2d  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 2 unit
-XPu3a  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
-XPu3b  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
-XPu3c  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
-XPu3d  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
-XPu3e  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
-XPu3f  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
-XPu3g  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
-XPu3h  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.98u l=13u    $ bit 3 unit
+* LSB unit 0.2 uA, so codes 0 to 15 span about 0.6 to 1.5 of mid code.
+XPu0a  c0    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ LSB unit, long for matching
+XPu1a  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 1 unit
+XPu1b  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 1 unit
+XPu2a  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 2 unit
+XPu2b  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 2 unit
+XPu2c  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 2 unit
+XPu2d  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 2 unit
+XPu3a  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 3 unit
+XPu3b  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 3 unit
+XPu3c  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 3 unit
+XPu3d  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 3 unit
+XPu3e  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 3 unit
+XPu3f  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 3 unit
+XPu3g  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 3 unit
+XPu3h  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 3 unit
 
 *-----------------------------------------------------------------------
 * Bit switches
 *-----------------------------------------------------------------------
-XPs0   out   zn0   c0    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ drop negligible at 0.16 uA
+XPs0   out   zn0   c0    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ drop negligible at 0.2 uA
 XPs1   out   zn1   c1    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ bit 1 switch
 XPs2   out   zn2   c2    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ bit 2 switch
 XPs3   out   zn3   c3    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ bit 3 switch

@@ -4,7 +4,7 @@ KITED is a square-law RF power detector IP on IHP SG13G2 for the transmit power-
 
 ## 1 Block diagram
 
-The detector runs in weak inversion on a self-biased PTAT current set by rhigh, so its swing depends on a ratio of resistors and on the temperature alone. An undriven replica carries the same bias, and the difference of the two, copied 1:1 by PMOS mirrors and an NMOS sink, flows through a series resistor into a switched rhigh load.
+The detector runs in weak inversion on a self-biased PTAT current set by rhigh, so its swing depends on a ratio of resistors and on the temperature alone. An undriven replica carries the same bias, and the difference of the two, copied 1:1 by PMOS mirrors and a cascoded NMOS sink, flows through a series resistor into a switched rhigh load.
 
 ```
 rf ── C_c ──┬── detector ── PMOS diode ══ PMOS copy ──────────────────┐
@@ -33,23 +33,23 @@ The table below gives each row of the specification at the three sign-off corner
 
 | Row | Limit | tt | slow | fast | Mismatch, worst | Status |
 |---|---|---|---|---|---|---|
-| Law error, -20 to -5 dBm (dB) | 1.0 max | 0.12 | 0.14 | 0.27 | | met |
-| Output above zero at -5 dBm, typical (mV) | 150 min | 205.5 | | | | met |
-| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.19 | 6.64 | 3.96 | | met |
-| Gain hold at -8 dBm (dB) | within 2 | -0.05 | +0.22 | -1.04 | -1.60 (tt, 85 C) | met |
-| Zero-input level after trim (mV) | 120 to 180 | 148.4 | 152.5 | 162.5 | 146.4 to 155.9 | met |
-| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | 143.5 to 168.4 | 155.5 to 182.8 | 143.0 to 163.9 | 8 samples a corner | missed at slow (stretch) |
-| Rise time, 10 to 90% (ns) | 60 max | 46.5 | 63.9 | 35.5 | | missed at slow, pending |
-| Rise time, stretch (ns) | 35 max | 46.5 | 63.9 | 35.5 | | missed |
-| Input shunt resistance (kohm) | 1.5 min | 28.9 | 33.6 | 24.3 | | met |
+| Law error, -20 to -5 dBm (dB) | 1.0 max | 0.08 | 0.10 | 0.50 | | met |
+| Output above zero at -5 dBm, typical (mV) | 150 min | 202.1 | | | | met |
+| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.15 | 6.43 | 3.43 | | met |
+| Gain hold at -8 dBm (dB) | within 2 | -0.04 | +0.07 | -0.96 | -1.56 (tt, 85 C) | met |
+| Zero-input level after trim (mV) | 120 to 180 | 153.8 | 141.8 | 167.6 | 144.9 to 158.7 | met |
+| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | 163.7 to 184.6 | 173.5 to 197.2 | 165.3 to 179.9 | 8 samples a corner | missed (stretch) |
+| Rise time, 10 to 90% (ns) | 60 max | 42.1 | 49.3 | 37.8 | | met |
+| Rise time, stretch (ns) | 35 max | 42.1 | 49.3 | 37.8 | | missed (stretch) |
+| Input shunt resistance (kohm) | 1.5 min | 26.5 | 30.9 | 22.2 | | met |
 | Buffer phase margin into 2 pF (deg) | 60 min | 63.3 | 66.2 | 64.7 | | met |
-| Supply current, enabled (uA) | 160 max | 100.0 | | | | met |
+| Supply current, enabled (uA) | 160 max | 103.0 | | | | met |
 | Power-down current, reference excluded (nA) | 200 max | | | 41.8 | | met |
-| Wake to 1% of the zero level (us) | 2.0 max | 1.44 | 1.58 | 1.24 | | met |
-| Bias start-up to 90% (us) | 1.0 max | 0.22 | 0.55 | 0.04 | | met |
+| Wake to 1% of the zero level (us) | 2.0 max | 0.66 | 0.70 | 0.51 | | met |
+| Bias start-up to 90% (us) | 1.0 max | 0.22 | 0.55 | 0.05 | | met |
 | Model against transistors (dB) | 0.5 max | | | | | model not built, pending |
 
-The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 9, z = 6 at tt, s = 6, z = 7 at slow and s = 13, z = 6 at fast. Rows not yet met, and every part not built yet, are listed in signoff/pending with their reasons, and doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
+The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 9, z = 6 at tt, s = 6, z = 6 at slow and s = 13, z = 5 at fast. The untrimmed stretch row stays unmet, because R_L follows the sheet resistance of rhigh while the reference share of the zero current does not. Rows not yet met, and every part not built yet, are listed in signoff/pending with their reasons, and doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
 
 ## 3 Use
 
