@@ -61,6 +61,10 @@ The table below lists the numbers that differ from the plan.
      - 0.7 to 1.35 of mid code
      - 0.6 to 1.37 of mid code (swing at -8 dBm, s = 0, 7, 15)
      - scratch RF runs at tt, z = 8
+   * - Input shunt resistance at 2.44 GHz
+     - 215 kohm in the first cut
+     - 26.5 kohm, because C_c grew from 80 to 740 fF
+     - ``input`` at tt
    * - Untrimmed zero level, 8 samples, z = s = 8
      - 10 mV sigma or less at the trimmed gain
      - 7.2 mV sigma (163.7 to 184.6 mV)
@@ -70,8 +74,8 @@ The table below lists the numbers that differ from the plan.
 =================
 
 The first cut had 192 MOS instances. Parallel units of one function are now
-one kit instance with m, one instance for each side of a ratio, which leaves
-109. One RF reading (1.5 us of no-RF settling and then the carrier) was
+one kit instance with m, one instance for each side of a ratio, which left
+109 (113 with the sink cascodes of section 3.11). One RF reading (1.5 us of no-RF settling and then the carrier) was
 timed on one thread with the same models and stimulus.
 
 .. list-table::
@@ -84,14 +88,14 @@ timed on one thread with the same models and stimulus.
    * - First cut, 192 MOS, gear, reltol 1e-4
      - 150 ns
      - 50.0 s
-   * - As built, 109 MOS, trapezoidal, reltol 1e-4
+   * - 109 MOS, trapezoidal, reltol 1e-4
      - 200 ns
      - 23.1 s
 
 The trapezoidal method read -8 dBm within 0.4 mV of both methods at
 reltol 1e-5, while gear at reltol 1e-4 read 2.3 to 2.8 mV low and took 1.6
 times as long, so every command bench uses it and says so. The decks keep
-gear from the configuration, because they carry no carrier.
+gear from the configuration.
 
 The carrier runs 200 ns rather than the planned 150 ns. At the slow corner
 the fold and load nodes settle with about 30 ns, so a 150 ns reading at
@@ -133,8 +137,8 @@ mirror's error is magnified about eight times at the load. With N = 3 at
 3.3 uA a side, the estimate was 19 mV sigma at the load (6 mV from the
 detector pair and 12 mV from each PMOS mirror), against the 10 mV that the
 zero DAC allows. The fold ratio is now 1 with 11 uA a side, the PMOS mirrors
-run in strong inversion, and the sink is long and wide because the replica
-side carries no signal and may be slow. The untrimmed bench reads
+run in strong inversion, and the sink is long and wide, with its cascode
+keeping that area off the fold node (section 3.11). The untrimmed bench reads
 7.2 mV sigma at z = s = 8, whose swing is within 4% of the trimmed one.
 
 3.4 Slow tail after the carrier starts
@@ -171,8 +175,8 @@ a scratch run at tt, z = s = 8, 0/27/85 C:
    shunt arm, with R_b at 10 kohm: -1.36 dB.
 
 The third change is kept. In the mismatch run at tt and 85 C the gain hold
-reads -1.37 to -1.56 dB (``hold`` in the sign-off run), inside the 2 dB row but above
-the plan's 1.0 dB line for the drift. A larger MIM shunt would lower the
+reads -1.37 to -1.56 dB (``hold`` in the sign-off run), inside the 2 dB
+row but above the plan's 1.0 dB line for the drift. A larger MIM shunt would lower the
 divider's share further, at the cost of more input capacitance on the PA
 line.
 
@@ -215,8 +219,8 @@ only 0.66 to 1.29 of its mid code.
 --------------------
 
 The core's supply switch leaked 13 nA at fast when 4 um wide, over the
-plan's 8 nA for one path. It is 3 um wide for the 22 uA that the core now
-draws, about 10 nA, and the whole circuit draws 34 to 42 nA at fast with the
+plan's 8 nA for one path. It is 3 um wide for the 46 uA that the core now
+draws (a 30 mV drop), about 10 nA, and the whole circuit draws 34 to 42 nA at fast with the
 reference excluded (``pd``).
 
 3.10 Bench faults
@@ -254,11 +258,11 @@ and 0 C:
    the fold node's capacitance is mostly the sink's drain and grows with the
    sink's width. This change was not kept.
 
-Removing the two 15 fF wire loads of the fold and load nodes raised the
-bandwidth by 13%, which shows how little capacitance these nodes carry
-beyond the sink. The sink's output conductance (about 5 uS) also took a
-third of the signal current, so R_L had to be larger than the swing needs.
-
+   Removing the two 15 fF wire loads of the fold and load nodes raised
+   the bandwidth by 13%, which shows how little capacitance these nodes
+   carry beyond the sink. The sink's output conductance (about 5 uS) also
+   took a third of the signal current, so R_L had to be larger than the
+   swing needs.
 3. Both sides of the sink cascoded, and every device of the signal path
    drawn with two fingers, which halves its drain area. The cascode keeps
    the sink's drain capacitance and conductance off the fold node, the
@@ -302,7 +306,19 @@ at slow (``wake``).
 4 Sign-off runs
 ===============
 
-A whole ``signoff run signoff/kited.toml`` on this 8-core machine took
-572 s in its specification check, and a whole
-``bash .ci/run`` on a fresh clone took CI_WALL. A run with -j 2 was not
-made.
+The table below gives the time of whole sign-off runs of the same circuit
+on this 8-core machine. Each ended SIGNOFF OPEN, with only the items of
+signoff/pending open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Run
+     - Time
+   * - ``signoff run signoff/kited.toml``, all 8 cores
+     - 572 s in its specification check
+   * - ``signoff run signoff/kited.toml -j 2``
+     - 2121 s in its specification check
+   * - ``bash .ci/run`` on a fresh clone, all 8 cores
+     - CI_WALL wall time

@@ -11,7 +11,10 @@ that covers it, which is not a claim that the test has passed. Every sign-off
 run makes the benches at tt, slow and fast and the mismatch run, and the
 design notes give the result of each case where it was changed. The crossing
 runs and the review's own corner tests (forced zero code, the 1 mV follow
-check) are marked where they are not made yet.
+check) are marked where they are not made yet. Where the circuit as built
+departs from a fix below (R_b of 5 kohm, a fold ratio of 1, R_s of
+31 kohm, a cascoded sink), the design notes give the change and its
+reason.
 
 .. list-table::
    :header-rows: 1
