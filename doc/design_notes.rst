@@ -321,4 +321,4 @@ signoff/pending open.
    * - ``signoff run signoff/kited.toml -j 2``
      - 2121 s in its specification check
    * - ``bash .ci/run`` on a fresh clone, all 8 cores
-     - CI_WALL wall time
+     - 564 s wall time (tests and sign-off)
