@@ -6,7 +6,7 @@ BENCH   ?= law
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim trim test signoff check clean
+.PHONY: sim trim test signoff check crossings clean
 
 # One bench at one corner while designing
 sim:
@@ -18,6 +18,10 @@ trim:
 
 test:
 	tclsh tests/all.tcl
+
+# Shortest benches at the process, passive and supply crossings, outside CI
+crossings:
+	tclsh crossings/run.tcl
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

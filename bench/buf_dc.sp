@@ -1,4 +1,7 @@
 * kited_buf follower error, supply and power-down current
+*=======================================================================
+* buf_dc.sp  Buffer follower error and power-down current
+*=======================================================================
 .include spice/kited_buf.spice
 .option method=gear reltol=1e-4
 
@@ -58,6 +61,7 @@ let floor = err_420 - 3
 meas tran ceiling_v find v(node) when err=floor fall=1 from=330u to=510u
 
 echo "err_mv_120 = $&err_120"
+echo "err_mv_250 = $&err_250"
 echo "err_mv_420 = $&err_420"
 echo "err_mv_470 = $&err_470"
 echo "idd_ua = $&idd_on"

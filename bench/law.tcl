@@ -2,9 +2,21 @@
 # law.tcl  Trimmed sweep, -20 to -5 dBm, square-law error
 #=======================================================================
 # Integration: trapezoidal at reltol 1e-4 (set in session.tcl)
+# With --zero-offset N the sweep runs N zero-code steps from the
+# trimmed code, which moves the zero level and the sink's drain.
 source [file join [file dirname [info script]] session.tcl]
 
 bench::run {
+    set offset 0
+    if {$argc == 2 && [lindex $argv 0] eq "--zero-offset"} {
+        set offset [lindex $argv 1]
+        if {![string is integer -strict $offset]} {
+            error "law: --zero-offset needs an integer, got \"$offset\""
+        }
+    } elseif {$argc != 0} {
+        error "law: usage: tclsh bench/law.tcl ?--zero-offset N?"
+    }
+
     bench::begin trim_search
 
     # Untrimmed swing, already read by the first swing trial
@@ -12,6 +24,13 @@ bench::run {
     set rf_mid   [bench::reading 8 8 -8 1.2 27]
     bench::figure untrimmed_swing_mv [expr {1000.0 * ($rf_mid - $zero_mid)}]
     kited::trim::check $codes
+
+    # Forced zero code
+    set z [expr {$z + $offset}]
+    if {$z < 0 || $z > 15} {
+        error "law: zero code $z is off the DAC"
+    }
+    bench::figure zero_code $z
 
     # Sweep at the corner
     set zero [bench::reading $z $s off $vdd $temp]
@@ -25,6 +44,15 @@ bench::run {
         lappend levels $out
         lappend above [expr {$out - $zero}]
     }
+
+    # Buffer and sink headroom
+    lassign [bench::node_levels $z $s $vdd $temp {vout xdut.load xdut.fold xdut.xcore.kb}] \
+        out_off load_off fold_off sink_off
+    set load_top [bench::load_level $z $s -5 $vdd $temp]
+    bench::figure follow_zero_mv [expr {1000.0 * ($out_off - $load_off)}]
+    bench::figure follow_mv [expr {1000.0 * ([lindex $levels end] - $load_top)}]
+    bench::figure lift_mv [expr {1000.0 * ($fold_off - $load_off)}]
+    bench::figure cascode_vds_mv [expr {1000.0 * ($fold_off - $sink_off)}]
 
     # Figures
     set fit [kited::fit::squarelaw $powers $above]

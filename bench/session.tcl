@@ -11,11 +11,13 @@ namespace eval bench {
     variable serial 0
     variable cache
     array set cache {}
+    variable load_cache
+    array set load_cache {}
 
     # Carrier and windows
     variable carrier    2.44e9
     variable t_rf       1.5e-6
-    variable rf_length  200e-9
+    variable rf_length  300e-9
     variable periods    20
     variable t_off      2.5e-6
     variable off_window 200e-9
@@ -119,7 +121,7 @@ proc bench::off_reading {z s vdd temp} {
 }
 
 # An RF run reads the mean output over the last 20 carrier periods of
-# 200 ns of carrier, and the no-RF level over the window just before the
+# 300 ns of carrier, and the no-RF level over the window just before the
 # carrier starts. Both go into the cache, so a swing costs one run.
 # Integration is trapezoidal at reltol 1e-4. At -8 dBm it read within
 # 0.4 mV of both methods at reltol 1e-5, while gear at reltol 1e-4 read
@@ -131,11 +133,14 @@ proc bench::rf_reading {z s power vdd temp} {
     variable periods
     variable off_window
     variable cache
+    variable load_cache
     set_conditions $z $s $vdd $temp [list rfon 1 prf $power trf $t_rf ten 0 enable 1]
     set t_end [expr {$t_rf + $rf_length}]
-    send "save v(vout)"
+    send "save v(vout) v(xdut.load)"
     send "tran 20p $t_end 0 1n"
     set rf  [measure avg "v(vout) from=[expr {$t_end - $periods / $carrier}] to=$t_end"]
+    set load_cache([key $z $s $power $vdd $temp]) \
+        [measure avg "v(xdut.load) from=[expr {$t_end - $periods / $carrier}] to=$t_end"]
     set off [measure avg "v(vout) from=[expr {$t_rf - $off_window}] to=$t_rf"]
 
     # Settled before the carrier
@@ -193,6 +198,31 @@ proc bench::reading {z s power vdd temp} {
 
 proc bench::reading_at {vdd temp z s power} {
     return [reading $z $s $power $vdd $temp]
+}
+
+# Buffer input under the carrier, from the same run as the output
+proc bench::load_level {z s power vdd temp} {
+    variable load_cache
+    reading $z $s $power $vdd $temp
+    set key [key $z $s $power $vdd $temp]
+    if {![info exists load_cache($key)]} {
+        error "bench: no load-node level for z=$z s=$s power=$power"
+    }
+    return $load_cache($key)
+}
+
+# Inner nets with no RF, averaged like an off reading
+proc bench::node_levels {z s vdd temp nodes} {
+    variable t_off
+    variable off_window
+    set_conditions $z $s $vdd $temp {rfon 0 ten 0 enable 1}
+    send "save [join [lmap node $nodes {string cat v( $node )}]]"
+    send "tran 10n $t_off 0 10n"
+    set levels {}
+    foreach node $nodes {
+        lappend levels [measure avg "v($node) from=[expr {$t_off - $off_window}] to=$t_off"]
+    }
+    return $levels
 }
 
 #-----------------------------------------------------------------------

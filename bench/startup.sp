@@ -22,6 +22,13 @@ Xdut   vdd   0     rf iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
 .control
 set num_threads=1
 
+* A bias still in its zero-current state at the end of a run has not
+* started, however flat its current, and counts as the whole time left
+* in the run. The cell carries 0.6 to 1.9 uA and the vgb diode 5 to
+* 15 uA over the corners and crossings, and a dead cell a few nA.
+let cell_floor = 0.3u
+let gate_floor = 2.5u
+
 *-----------------------------------------------------------------------
 * Enable step
 *-----------------------------------------------------------------------
@@ -42,6 +49,12 @@ if tgate_a > tcell_a
   let last_a = tgate_a
 end
 let start_a = (last_a - edge_a) * 1e6
+if cell_set_a < cell_floor
+  let start_a = (3u - edge_a) * 1e6
+end
+if gate_set_a < gate_floor
+  let start_a = (3u - edge_a) * 1e6
+end
 let cell_ua = cell_set_a * 1e6
 let gate_ua = gate_set_a * 1e6
 echo "cell_ua = $&cell_ua"
@@ -77,6 +90,12 @@ let start_b = (last_b - edge_b) * 1e6
 if start_b < 0
   let start_b = 0
 end
+if cell_set_b < cell_floor
+  let start_b = (4u - edge_b) * 1e6
+end
+if gate_set_b < gate_floor
+  let start_b = (4u - edge_b) * 1e6
+end
 echo "start_ramp1_us = $&start_b"
 set start_ramp1 = "$&start_b"
 
@@ -101,6 +120,12 @@ end
 let start_c = (last_c - edge_c) * 1e6
 if start_c < 0
   let start_c = 0
+end
+if cell_set_c < cell_floor
+  let start_c = (13u - edge_c) * 1e6
+end
+if gate_set_c < gate_floor
+  let start_c = (13u - edge_c) * 1e6
 end
 echo "start_ramp10_us = $&start_c"
 set start_ramp10 = "$&start_c"

@@ -55,19 +55,23 @@ The table below lists the numbers that differ from the plan.
      - section 3.4
    * - R_L at s = 7.5, R_0, R_u, R_s
      - set from the first cut
-     - 65 kohm, 38 kohm, 3.6 kohm, 31 kohm
-     - section 3.11
+     - 75 kohm, 48 kohm, 3.6 kohm, 60 kohm
+     - sections 3.11, 3.15 and 3.16
    * - Swing DAC span
      - 0.7 to 1.35 of mid code
-     - 0.6 to 1.37 of mid code (swing at -8 dBm, s = 0, 7, 15)
-     - scratch RF runs at tt, z = 8
+     - 0.62 to 1.38 of mid code (R_L at s = 0 and 15)
+     - section 3.15
+   * - Zero DAC span
+     - 0.6 to 1.5 of nominal
+     - 0.3 to 1.7 of mid code (base of one 0.2 uA unit)
+     - section 3.15
    * - Input shunt resistance at 2.44 GHz
      - 215 kohm in the first cut
      - 26.5 kohm, because C_c grew from 80 to 740 fF
      - ``input`` at tt
    * - Untrimmed zero level, 8 samples, z = s = 8
      - 10 mV sigma or less at the trimmed gain
-     - 7.2 mV sigma (163.7 to 184.6 mV)
+     - 8.5 mV sigma (162.2 to 185.3 mV)
      - ``untrimmed`` at tt
 
 2 Simulation cost
@@ -97,10 +101,11 @@ reltol 1e-5, while gear at reltol 1e-4 read 2.3 to 2.8 mV low and took 1.6
 times as long, so every command bench uses it and says so. The decks keep
 gear from the configuration.
 
-The carrier runs 200 ns rather than the planned 150 ns. At the slow corner
+The carrier runs 300 ns rather than the planned 150 ns. At the slow corner
 the fold and load nodes settle with about 30 ns, so a 150 ns reading at
 -8 dBm still moved 1.2% in its last 25 ns, and the benches refuse a reading
-that moves more than 1% of its rise in that time.
+that moves more than 1% of its rise in that time. At the fast corner a
+200 ns reading at low power still carried a slower tail (section 3.18).
 
 3 Design failures
 =================
@@ -138,8 +143,10 @@ mirror's error is magnified about eight times at the load. With N = 3 at
 detector pair and 12 mV from each PMOS mirror), against the 10 mV that the
 zero DAC allows. The fold ratio is now 1 with 11 uA a side, the PMOS mirrors
 run in strong inversion, and the sink is long and wide, with its cascode
-keeping that area off the fold node (section 3.11). The untrimmed bench reads
-7.2 mV sigma at z = s = 8, whose swing is within 4% of the trimmed one.
+keeping that area off the fold node (section 3.11). The untrimmed bench read
+7.2 mV sigma at z = s = 8, whose swing was then within 4% of the trimmed
+one. It reads 8.5 mV sigma since the swing DAC was recentred (section
+3.15), where s = 8 gives 5% more R_L than the trimmed s = 7.
 
 3.4 Slow tail after the carrier starts
 --------------------------------------
@@ -175,7 +182,8 @@ a scratch run at tt, z = s = 8, 0/27/85 C:
    shunt arm, with R_b at 10 kohm: -1.36 dB.
 
 The third change is kept. In the mismatch run at tt and 85 C the gain hold
-reads -1.37 to -1.56 dB (``hold`` in the sign-off run), inside the 2 dB
+read -1.37 to -1.56 dB (``hold`` in the sign-off run), and -1.49 to
+-1.70 dB once R_s had grown to 60 kohm (section 3.16), inside the 2 dB
 row but above the plan's 1.0 dB line for the drift. A larger MIM shunt would lower the
 divider's share further, at the cost of more input capacitance on the PA
 line.
@@ -183,18 +191,44 @@ line.
 3.6 Output buffer offset and headroom
 -------------------------------------
 
-The five-transistor follower's output is 6.9 mV above its input at 0.12 V
-and 5.2 mV below it at 0.42 V at tt, and up to 8 mV at the corners (scratch
-DC runs of ``bench/buf_dc.sp``). The mirror diode sits at its V_GS (0.27 V)
-while the output follows the input, and the lv NMOS lose 0.3 to 0.6 of their
-current per volt of drain voltage at any length from 0.5 to 16 um, which
-holds the loop gain near 30. More than ten sizings did no better. The error
-is mostly a gain error of 3 to 4% that the trim absorbs, but the review's
-1 mV check at slow and -5 dBm is not met. At ss, 1.08 V and 0 C the input
-pair needs V_SG of 0.65 to 0.72 V, so at a 0.42 V input the tail keeps only
-35 mV and half its current, and the unity-gain frequency falls from 15.7 to
-9.1 MHz. It adds only about 3 ns to the rise at slow, which the core sets
-(section 3.11).
+The first follower had one 40 um finger a side (40 um / 0.5 um) over a
+20 um / 2 um mirror. At ss, 1.08 V and 0 C the pair needed V_SG of 0.65 to
+0.72 V, so at a 0.42 V input the tail kept 35 mV and half its current, and
+the unity-gain frequency fell to 9.1 MHz. The models give a single wide
+PMOS finger a threshold up to 0.2 V above that of 4 um fingers (0.61 V
+against 0.42 V at slow, l = 0.5 um), which was most of the loss. The pair
+is now 40 fingers of 4 um / 0.3 um a side in weak inversion and the mirror
+8 fingers of 4 um / 2 um. The input ceiling at slow rose from 0.496 to
+0.542 V and the unity-gain frequency from 9.1 to 16.9 MHz, with a phase
+margin of 61.7 deg or more (``stability`` at the three corners and the six
+crossings).
+
+The follower's output was 6.9 mV above its input at 0.12 V and 5.2 mV below
+it at 0.42 V at tt, and up to 8 mV off at the corners (scratch DC runs of
+``bench/buf_dc.sp``). The mirror diode sits at its V_GS while the output
+follows the input, and the lv NMOS mirror loses about 0.5 of its current per
+volt of drain voltage near 0.42 V (still 0.3 at l = 8 um, and 1 to 1.7 near
+0.12 V), which holds the loop gain near 35. Four sizings were tried with
+``bench/buf_dc.sp`` and ``stability`` at the three corners:
+
+1. Longer pair and mirror (4 um / 1 um by 50, mirror 4 um / 8 um by 8):
+   6.4 mV at 0.12 V and -0.5 mV at 0.42 V at slow, but a phase margin of 35
+   to 44 deg, because the pair's 0.86 pF gate works against the 80 to
+   100 kohm load resistance and the mirror added 3.4 pF.
+2. A small fingered pair (4 um / 0.5 um by 10): 62 to 64 deg, but -2.1 mV
+   at slow and -6.3 mV at fast at 0.42 V, with gm/I_D only 20.
+3. A weak-inversion mirror (4 um / 4 um by 12) under the present pair:
+   -2.05 mV at slow at 0.42 V and 54.6 deg at fast.
+4. The present sizes: 7.0, 2.4 and -2.4 mV at 0.12, 0.25 and 0.42 V at
+   slow.
+
+Three extra fingers on the output side of the pair would put the zero of
+the error at 0.42 V, but they move the whole curve without changing its
+slope, so that was not kept. In the whole circuit the output at -5 dBm at
+slow is 0.37 V, where it reads 0.93 mV below the load node (``law`` at
+slow, the buffer_follow row). The error's mean is part of the zero level
+that the trim sets, and its slope is a gain error of 3 to 4% that the
+swing trim takes up.
 
 3.7 Start-up with the larger gate networks
 ------------------------------------------
@@ -303,11 +337,101 @@ to pull them down from the supply at slow, against the 2 us wake row
 quarter of the gate area, and the zero level settles 0.70 us after enable
 at slow (``wake``).
 
+3.15 Swing DAC short with slow transistors and bcs passives
+-----------------------------------------------------------
+
+At the ss, 0 C crossings with bcs passives the swing trim ended on s = 15
+with 99.1 mV against the 100 mV target, so every trimmed bench stopped on
+the rail, while the ff crossings with wcs passives trimmed at s = 5
+(``wake`` in the crossing runs, R_0 38 kohm). The rhigh ratios cancel in
+the swing, but the divider k follows the MIM against the detector's gate
+capacitance, and the swing follows k squared. R_0 rose to 48.6 kohm and
+R_u to 4.0 kohm, so the codes that the crossings need sit two codes from
+either rail, and the zero DAC's base fell from 0.5 uA to one 0.2 uA unit,
+so that the zero trim lands near z = 7.5 at tt. The trimmed R_L, and with
+it every trimmed figure, is unchanged. doc/crossings.rst gives the codes
+at each crossing.
+
+3.16 Sink headroom at the lowest zero level
+-------------------------------------------
+
+With the zero code forced two steps below its trimmed value at fast, the
+law error was 1.09 dB against the 1.0 dB row (``forced`` at fast, R_s
+31 kohm). The lift across R_s was 53 mV and the output cascode kept
+119 mV (3.9 U_T at 85 C), so its gain was about 11. The sink's output then
+rose 0.11 uA for the first 6.6 mV of fold rise (scratch transient at
+-17 dBm), which took back more than half of the signal current at the
+bottom of the sweep and less at the top: -20 dBm read 0.67 dB low and
+-5 dBm 1.09 dB high. R_s follows R_L in its material but not in its code,
+and the fast corner trims to the highest R_L. Three values of R_s were run
+(``forced`` at fast, ``rise`` at slow):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20 20
+
+   * - R_s
+     - Forced-code law error
+     - Output cascode V_DS
+     - Lift at the zero level
+     - Rise at slow
+   * - 31 kohm
+     - 1.09 dB
+     - 119 mV
+     - 53 mV
+     - 49.3 ns
+   * - 46 kohm
+     - 0.92 dB
+     - 128 mV
+     - 72 mV
+     - 51.0 ns
+   * - 60 kohm
+     - 0.67 dB
+     - 139 mV
+     - 87 mV
+     - 53.2 ns
+
+The 31 kohm run read 200 ns of carrier and the other two 300 ns (section
+3.18). The sign-off run reads 0.66 dB, with 140 mV across the cascode and a
+lift of 87 mV. R_s is now 60 kohm (0.8 of R_L at mid code). It costs 4 ns of rise at slow,
+because it raises the fold node's resistance, and lifts the fold node to
+about 0.69 V at -5 dBm at slow (from the lift and the load level that
+``law`` prints there), which leaves the PMOS copy about 0.36 V. The trimmed
+law at fast follows the same cause: 0.77 dB with R_s at 31 kohm and the
+recentred DACs of section 3.15, whose zero trim landed 6 mV lower than
+before, and 0.28 dB with R_s at 46 kohm.
+
+3.17 Start-up bench and a cell that never starts
+------------------------------------------------
+
+The planted circuit fault (the start-up device's stacked cut wired to en_n)
+leaves the PTAT cell at 0.6 nA at slow, and the startup bench still read
+0.65 us and passed, because it timed each run's approach to its own final
+current. A run whose settled cell current is under 0.3 uA, or whose vgb
+diode carries under 2.5 uA, now counts as the whole rest of that run. The
+cell carries 0.6 to 1.9 uA and the diode 5 to 15 uA over the corners and
+crossings. The faulted circuit reads 4.0 us at slow and 1.76 us at tt,
+where it creeps up on leakage, and the clean one 0.55 us at slow.
+
+3.18 Slow tail of the low-power readings
+----------------------------------------
+
+At the forced zero code at fast, the -17 dBm reading still moved 51.5 uV in
+the last 25 ns of a 200 ns carrier, 1.01% of its 5.1 mV rise, and the bench
+stopped. When the carrier starts, vgb dips by about 7 uV and recovers over
+a few hundred nanoseconds (scratch transient). The detector sees this
+through its own gate network and the PMOS mirror, and the replica through
+the same network and the sink, whose gate node carries about 5 pF of
+bottom-device gates. The two paths settle at different speeds, which
+leaves a tail of about 4% of a small rise at fast. The carrier now runs
+300 ns in every RF reading, and the same 1% check passes.
+
 4 Sign-off runs
 ===============
 
-The table below gives the time of whole sign-off runs of the same circuit
-on this 8-core machine. Each ended SIGNOFF OPEN, with only the items of
+The table below gives the time of whole sign-off runs on this 8-core
+machine, the first three on the circuit before the changes of sections
+3.15 to 3.18. Each ended SIGNOFF OPEN, with only the items of
 signoff/pending open.
 
 .. list-table::
@@ -322,3 +446,6 @@ signoff/pending open.
      - 2121 s in its specification check
    * - ``bash .ci/run`` on a fresh clone, all 8 cores
      - 564 s wall time (tests and sign-off)
+   * - ``signoff run signoff/kited.toml``, all 8 cores, with 300 ns RF
+       readings, the forced-code bench and the planted fault
+     - 1079 s in its specification check, 8 s in its fault check

@@ -7,14 +7,15 @@ calculation before any design work, and again after the first cut had been
 simulated and the plan repaired. Every case below failed for the plan or the
 first cut as it then stood, and the plan was changed as stated without easing
 any limit of the specification. The table gives each case with the test or run
-that covers it, which is not a claim that the test has passed. Every sign-off
-run makes the benches at tt, slow and fast and the mismatch run, and the
-design notes give the result of each case where it was changed. The crossing
-runs and the review's own corner tests (forced zero code, the 1 mV follow
-check) are marked where they are not made yet. Where the circuit as built
-departs from a fix below (R_b of 5 kohm, a fold ratio of 1, R_s of
-31 kohm, a cascoded sink), the design notes give the change and its
-reason.
+that covers it. The sign-off run is ``signoff run signoff/kited.toml`` as
+``make check`` makes it, with its benches at tt, slow and fast and the
+eight-sample mismatch run at tt, 0 and 85 C. The crossing runs are
+``make crossings``, made once outside CI and recorded in the crossings
+record (doc/crossings.rst). The design notes give the result of each case
+where it was changed, and the README's results table gives every row of
+the last sign-off run. Where the circuit as built departs from a fix below
+(R_b of 5 kohm, a fold ratio of 1, R_s of 60 kohm, a cascoded sink), the
+design notes give the change and its reason.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +47,9 @@ reason.
      - A series rhigh R_s of about 20 kohm between fold and load lifts the
        sink's drain by about 70 mV (ratio below 0.02). The buffer's NMOS
        mirror has V_DS,sat of 0.1 V or less at 85 C. R22 ties R_s to R_L.
-     - ``law`` at the fast corner with z forced two steps below its trimmed
-       value (``law_error``, ``monotonic``), and the ff, 85 C, 1.08 V
-       crossing. The forced-code run and the crossing are not made yet.
+     - ``forced`` (the law with z forced two steps below its trimmed value)
+       at fast in the sign-off run, held by the project's row
+       law_error_forced_zero, and ``law`` at the ff, 85 C, 1.08 V crossing.
    * - R3
      - At the slow corner R_b grows from 100 to 133 kohm and the gate network
        to 1.09 pF, so 8 tau is 1.16 us. With the slower bias start, wake takes
@@ -56,8 +57,8 @@ reason.
      - serious
      - R_b is about 50 kohm, vgb is decoupled inside the core, and every wake
        term is budgeted at the slow corner.
-     - ``wake`` (``wake_time``) at slow, and the ss, 0 C, 1.08 V crossing,
-       which is not made yet.
+     - ``wake`` (``wake_time``) at slow in the sign-off run (the slow corner
+       is the ss, 0 C, 1.08 V crossing), and ``wake`` at the other crossings.
    * - R4
      - Long lv NMOS have n near 1.15 in the PSP card rather than 1.37, so x at
        -5 dBm is 1.8 at 27 C and 2.0 at 0 C. The I0 excess left after the fit
@@ -87,8 +88,8 @@ reason.
        never an operating point, because the PTAT cell has a zero-current
        state. A trim makes at most five RF runs, and the core's analog row is
        its short AC input-resistance bench.
-     - A whole sign-off run, timed and recorded in the design notes (a run
-       with two jobs is not made yet). Trim test trim-2.2 (at most five RF
+     - Whole sign-off runs on all cores and with two jobs, timed and
+       recorded in the design notes. Trim test trim-2.2 (at most five RF
        readings).
    * - R7
      - With codes held, -5 dBm at ss, 1.08 V and 0 C puts the load at 0.39 to
@@ -97,8 +98,9 @@ reason.
      - minor
      - The load span is stated as 0.12 to 0.42 V, and the buffer's input
        ceiling must be 0.47 V or more there, switch included.
-     - ``law`` at slow, with vout following the load node within 1 mV at
-       -5 dBm. The follow check is not printed yet.
+     - ``law`` at slow in the sign-off run, which prints vout less the load
+       node at -5 dBm, held within 1 mV by the project's row buffer_follow.
+       The buffer's ceiling at slow comes from ``bench/buf_dc.sp``.
    * - R8
      - R_L follows the sheet resistance and the reference share of the zero
        current does not, so V0 at mid codes is about 130 mV at fast and 174 mV
@@ -219,8 +221,8 @@ reason.
      - The zero DAC covers the process spread times the R_L span plus three
        sigma of the R18 offset, about 0.6 to 1.5 of nominal with codes 1 to 14
        usable.
-     - The ff crossing with wcs passives trimming without a rail (crossing,
-       not made yet), and the trim tests at both rails.
+     - ``law`` and ``hold`` at the ff crossings with wcs passives, which trim
+       without a rail (crossing runs), and the trim tests at both rails.
    * - R21
      - The first cut's divider is k = 0.254, simulated from the gate swing.
        With n = 1.15, x at -5 dBm and 0 C is 1.64 against the 1.5 of R4, worth
@@ -235,7 +237,8 @@ reason.
        0.024 (0.04 with the forced code).
      - minor
      - R_s is kept near 0.47 R_L, so the lift stays at 70 mV.
-     - The forced-code ``law`` run of R2 at the fast corner, not made yet.
+     - ``forced`` at fast in the sign-off run, which prints the lift across
+       R_s and the output cascode's V_DS at the forced zero level.
    * - R23
      - Lowering IC from 0.3 to 0.1 returns only about 0.2 dB, so the 1.7 dB
        loss from 27 to 85 C would stay near 1.5 dB and leave about 0.5 dB for

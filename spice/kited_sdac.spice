@@ -6,40 +6,42 @@
 *-----------------------------------------------------------------------
 * Series resistor
 *-----------------------------------------------------------------------
-* Lifts the cascoded sink drain about 70 mV above the load node.
-XRs    fold  load  vss   rhigh w=1u    l=22.5u               $ R_s 31 kohm, 0.47 R_L
+* Lifts the sink's output cascode 100 to 135 mV above the load node at
+* the zero level. At fast, two zero steps below the trim, the cascode
+* still keeps 0.14 V, which holds the law there to 0.66 dB.
+XRs    fold  load  vss   rhigh w=1u    l=43.6u               $ R_s 60 kohm, 0.8 R_L at mid code
 
 *-----------------------------------------------------------------------
 * Fixed part of the load
 *-----------------------------------------------------------------------
-XR0    load  t0    vss   rhigh w=1u    l=27.6u               $ R_0 38 kohm, swing 0.6 of mid code
+XR0    load  t0    vss   rhigh w=1u    l=35.3u               $ R_0 48.6 kohm, swing 0.62 of mid code
 
 *-----------------------------------------------------------------------
 * Switched segments
 *-----------------------------------------------------------------------
 * A segment is in circuit while its bit is high, so R_L rises with s.
-* Segments are built from one unit (R_u 3.6 kohm) for matching.
-XR3a   t0    t1a   vss   rhigh w=1u    l=2.56u               $ bit 3 segment, unit
-XR3b   t1a   t1b   vss   rhigh w=1u    l=2.56u               $ unit
-XR3c   t1b   t1c   vss   rhigh w=1u    l=2.56u               $ unit
-XR3d   t1c   t1d   vss   rhigh w=1u    l=2.56u               $ unit
-XR3e   t1d   t1e   vss   rhigh w=1u    l=2.56u               $ unit
-XR3f   t1e   t1f   vss   rhigh w=1u    l=2.56u               $ unit
-XR3g   t1f   t1g   vss   rhigh w=1u    l=2.56u               $ unit
-XR3h   t1g   t1    vss   rhigh w=1u    l=2.56u               $ unit
-XR2a   t1    t2a   vss   rhigh w=1u    l=2.56u               $ bit 2 segment, unit
-XR2b   t2a   t2b   vss   rhigh w=1u    l=2.56u               $ unit
-XR2c   t2b   t2c   vss   rhigh w=1u    l=2.56u               $ unit
-XR2d   t2c   t2    vss   rhigh w=1u    l=2.56u               $ unit
-XR1a   t2    t3a   vss   rhigh w=1u    l=2.56u               $ bit 1 segment, unit
-XR1b   t3a   t3    vss   rhigh w=1u    l=2.56u               $ unit
-XR0a   t3    vss   vss   rhigh w=1u    l=2.56u               $ bit 0 segment, unit at the grounded end
+* Segments are built from one unit (R_u 4.0 kohm) for matching.
+XR3a   t0    t1a   vss   rhigh w=1u    l=2.85u               $ bit 3 segment, unit
+XR3b   t1a   t1b   vss   rhigh w=1u    l=2.85u               $ unit
+XR3c   t1b   t1c   vss   rhigh w=1u    l=2.85u               $ unit
+XR3d   t1c   t1d   vss   rhigh w=1u    l=2.85u               $ unit
+XR3e   t1d   t1e   vss   rhigh w=1u    l=2.85u               $ unit
+XR3f   t1e   t1f   vss   rhigh w=1u    l=2.85u               $ unit
+XR3g   t1f   t1g   vss   rhigh w=1u    l=2.85u               $ unit
+XR3h   t1g   t1    vss   rhigh w=1u    l=2.85u               $ unit
+XR2a   t1    t2a   vss   rhigh w=1u    l=2.85u               $ bit 2 segment, unit
+XR2b   t2a   t2b   vss   rhigh w=1u    l=2.85u               $ unit
+XR2c   t2b   t2c   vss   rhigh w=1u    l=2.85u               $ unit
+XR2d   t2c   t2    vss   rhigh w=1u    l=2.85u               $ unit
+XR1a   t2    t3a   vss   rhigh w=1u    l=2.85u               $ bit 1 segment, unit
+XR1b   t3a   t3    vss   rhigh w=1u    l=2.85u               $ unit
+XR0a   t3    vss   vss   rhigh w=1u    l=2.85u               $ bit 0 segment, unit at the grounded end
 
 *-----------------------------------------------------------------------
 * Segment switches
 *-----------------------------------------------------------------------
 * Each switch shorts its segment while the bit is low, and stays under
-* a tenth of R_u with the gate at vdd.
+* a twentieth of R_u with the gate at vdd.
 XNs3   t0    sn3   t1    vss   sg13_lv_nmos w=4u l=0.13u     $ about 180 ohm near ground
 XNs2   t1    sn2   t2    vss   sg13_lv_nmos w=4u l=0.13u     $ about 180 ohm
 XNs1   t2    sn1   t3    vss   sg13_lv_nmos w=4u l=0.13u     $ about 180 ohm

@@ -26,13 +26,13 @@ XNi0   zn0   z0    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter
 * Base current
 *-----------------------------------------------------------------------
 * Always on while enabled. The fold node carries a further 0.3 to 0.6 uA
-* of mirror error, so z = 0 gives about 0.6 of the level at mid code.
-XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=1.6u l=6.83u    $ base 0.5 uA
+* of mirror error, so z = 0 gives about 0.3 of the level at mid code.
+XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ base 0.2 uA, one unit, trims at z near 7.5 at tt
 
 *-----------------------------------------------------------------------
 * Binary units
 *-----------------------------------------------------------------------
-* LSB unit 0.2 uA, so codes 0 to 15 span about 0.6 to 1.5 of mid code.
+* LSB unit 0.2 uA, so codes 0 to 15 span about 0.3 to 1.7 of mid code.
 XPu0a  c0    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ LSB unit, long for matching
 XPu1a  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 1 unit
 XPu1b  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=6.24u   $ bit 1 unit

@@ -33,23 +33,30 @@ The table below gives each row of the specification at the three sign-off corner
 
 | Row | Limit | tt | slow | fast | Mismatch, worst | Status |
 |---|---|---|---|---|---|---|
-| Law error, -20 to -5 dBm (dB) | 1.0 max | 0.08 | 0.10 | 0.50 | | met |
-| Output above zero at -5 dBm, typical (mV) | 150 min | 202.1 | | | | met |
-| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.15 | 6.43 | 3.43 | | met |
-| Gain hold at -8 dBm (dB) | within 2 | -0.04 | +0.07 | -0.96 | -1.56 (tt, 85 C) | met |
-| Zero-input level after trim (mV) | 120 to 180 | 153.8 | 141.8 | 167.6 | 144.9 to 158.7 | met |
-| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | 163.7 to 184.6 | 173.5 to 197.2 | 165.3 to 179.9 | 8 samples a corner | missed (stretch) |
-| Rise time, 10 to 90% (ns) | 60 max | 42.1 | 49.3 | 37.8 | | met |
-| Rise time, stretch (ns) | 35 max | 42.1 | 49.3 | 37.8 | | missed (stretch) |
+| Law error, -20 to -5 dBm (dB) | 1.0 max | 0.07 | 0.06 | 0.15 | | met |
+| Output above zero at -5 dBm, typical (mV) | 150 min | 205.9 | | | | met |
+| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.28 | 6.64 | 4.04 | | met |
+| Gain hold at -8 dBm (dB) | within 2 | -0.02 | +0.20 | -1.11 | -1.70 (tt, 85 C) | met |
+| Zero-input level after trim (mV) | 120 to 180 | 151.3 | 151.9 | 160.6 | 144.8 to 156.0 | met |
+| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | 162.2 to 185.3 | 173.1 to 199.2 | 160.7 to 178.4 | 8 samples a corner | missed (stretch) |
+| Rise time, 10 to 90% (ns) | 60 max | 47.7 | 52.1 | 39.8 | | met |
+| Rise time, stretch (ns) | 35 max | 47.7 | 52.1 | 39.8 | | missed (stretch) |
 | Input shunt resistance (kohm) | 1.5 min | 26.5 | 30.9 | 22.2 | | met |
-| Buffer phase margin into 2 pF (deg) | 60 min | 63.3 | 66.2 | 64.7 | | met |
-| Supply current, enabled (uA) | 160 max | 103.0 | | | | met |
-| Power-down current, reference excluded (nA) | 200 max | | | 41.8 | | met |
-| Wake to 1% of the zero level (us) | 2.0 max | 0.66 | 0.70 | 0.51 | | met |
+| Buffer phase margin into 2 pF (deg) | 60 min | 66.1 | 69.6 | 61.8 | | met |
+| Supply current, enabled (uA) | 160 max | 108.0 | | | | met |
+| Power-down current, reference excluded (nA) | 200 max | | | 42.0 | | met |
+| Wake to 1% of the zero level (us) | 2.0 max | 0.70 | 0.70 | 0.56 | | met |
 | Bias start-up to 90% (us) | 1.0 max | 0.22 | 0.55 | 0.05 | | met |
 | Model against transistors (dB) | 0.5 max | | | | | model not built, pending |
 
-The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 9, z = 6 at tt, s = 6, z = 6 at slow and s = 13, z = 5 at fast. The untrimmed stretch row stays unmet, because R_L follows the sheet resistance of rhigh while the reference share of the zero current does not. Rows not yet met, and every part not built yet, are listed in signoff/pending with their reasons, and doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
+The project holds two more rows of its own, from the design review's corner tests. They are given below from the same run.
+
+| Row | Limit | Corner | Figure | Status |
+|---|---|---|---|---|
+| Law error with the zero code two steps below its trim (dB) | 1.0 max | fast | 0.66 | met |
+| Output less the buffer's input at -5 dBm (mV) | within 1 | slow | -0.93 | met |
+
+The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 7, z = 7 at tt, s = 4, z = 8 at slow and s = 11, z = 6 at fast. The untrimmed stretch row stays unmet, because R_L follows the sheet resistance of rhigh while the reference share of the zero current does not. The circuit was also run once at the crossings of process, passives and supply (`make crossings`, recorded in doc/crossings.rst), where every row holds but the gain hold at fast and 85 C with a 1.08 V supply (-2.19 dB), which stands in signoff/pending. Rows not yet met, and every part not built yet, are listed in signoff/pending with their reasons, and doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
 
 ## 3 Use
 
@@ -57,6 +64,8 @@ Two commands serve a fresh machine. The first runs the main job, a trimmed sweep
 
     make trim
     make check
+
+`make crossings` runs the shortest bench of each block, and the trimmed benches, at the process, passive and supply crossings that the specification's ranges allow. It is not part of CI, and doc/crossings.rst records its last run.
 
 `make check` runs the Tcl tests (`tclsh tests/all.tcl`, whose last line is 'N passed, N failed') and `signoff run` on every configuration in signoff/, then prints signoff/pending. `.ci/run` installs the distribution packages it needs and then calls `make check`.
 
