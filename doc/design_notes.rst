@@ -346,10 +346,11 @@ the rail, while the ff crossings with wcs passives trimmed at s = 5
 (``wake`` in the crossing runs, R_0 38 kohm). The rhigh ratios cancel in
 the swing, but the divider k follows the MIM against the detector's gate
 capacitance, and the swing follows k squared. R_0 rose to 48.6 kohm and
-R_u to 4.0 kohm, so the codes that the crossings need sit two codes from
+R_u to 4.0 kohm, so the codes that the crossings need sit three codes from
 either rail, and the zero DAC's base fell from 0.5 uA to one 0.2 uA unit,
-so that the zero trim lands near z = 7.5 at tt. The trimmed R_L, and with
-it every trimmed figure, is unchanged. doc/crossings.rst gives the codes
+so that the zero trim lands near z = 7.5 at tt. The trim reaches the same
+R_L and zero current as before at other codes, so the trimmed figures move
+only by the trim's own steps. doc/crossings.rst gives the codes
 at each crossing.
 
 3.16 Sink headroom at the lowest zero level
@@ -393,13 +394,16 @@ and the fast corner trims to the highest R_L. Three values of R_s were run
 
 The 31 kohm run read 200 ns of carrier and the other two 300 ns (section
 3.18). The sign-off run reads 0.66 dB, with 140 mV across the cascode and a
-lift of 87 mV. R_s is now 60 kohm (0.8 of R_L at mid code). It costs 4 ns of rise at slow,
-because it raises the fold node's resistance, and lifts the fold node to
-about 0.69 V at -5 dBm at slow (from the lift and the load level that
-``law`` prints there), which leaves the PMOS copy about 0.36 V. The trimmed
-law at fast follows the same cause: 0.77 dB with R_s at 31 kohm and the
-recentred DACs of section 3.15, whose zero trim landed 6 mV lower than
-before, and 0.28 dB with R_s at 46 kohm.
+lift of 87 mV.
+
+R_s is now 60 kohm (0.8 of R_L at mid code). It costs about 4 ns of rise at
+slow (52.1 ns in the sign-off run), because it raises the fold node's
+resistance, and lifts the fold node to about 0.69 V at -5 dBm at slow (from
+the lift and the load level that ``law`` prints there), which leaves the
+PMOS copy about 0.36 V. The trimmed law at fast follows the same cause. It
+read 0.77 dB with R_s at 31 kohm and the first recentring of section 3.15,
+whose zero trim landed 6 mV lower than before, 0.28 dB with R_s at
+46 kohm, and reads 0.15 dB at 60 kohm in the sign-off run.
 
 3.17 Start-up bench and a cell that never starts
 ------------------------------------------------
@@ -449,3 +453,7 @@ signoff/pending open.
    * - ``signoff run signoff/kited.toml``, all 8 cores, with 300 ns RF
        readings, the forced-code bench and the planted fault
      - 1079 s in its specification check, 8 s in its fault check
+   * - ``bash .ci/run`` on a fresh clone of the same circuit, all 8 cores,
+       with the mismatch runs
+     - 1033 s wall time (tests and sign-off), 1018 s in the specification
+       check
