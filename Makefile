@@ -6,7 +6,29 @@ BENCH   ?= law
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim trim test signoff check crossings clean
+.PHONY: sim trim test signoff check crossings layout extracted layout-plot clean
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Core layout from the kit's device generators; Magic leaves out two
+# rhigh layers, which the second step adds
+layout:
+	mkdir -p build/layout && rm -f build/layout/kited_core.gds build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kited_core.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	grep "kited_core:" build/layout/magic.log
+	$(PYTHON_EXE) layout/fix_rhigh.py build/layout/kited_core.gds build/layout/kited_core.gds
+
+# Core layout picture in the documents
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/kited_core.gds doc/kited_core_layout.png
+
+# Capacitance-only netlist of the drawn core for the benches, with
+# parallel fingers folded into m
+extracted: layout
+	signoff extract signoff/core.toml kited_core
+	$(PYTHON_EXE) layout/merge_parallel.py build/extracted/kited_core.spice build/layout/kited_core.spice
 
 # One bench at one corner while designing
 sim:
@@ -23,7 +45,7 @@ test:
 crossings:
 	tclsh crossings/run.tcl
 
-signoff:
+signoff: extracted
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "--- signoff/pending"
 	@cat signoff/pending

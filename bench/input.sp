@@ -52,6 +52,6 @@ if $bias_ok = 1
   echo "rshunt_kohm = $&rshunt_k"
 end
 echo "cin_ff = $&cin_ff"
-echo "source = schematic"
+echo "source = extracted kited_core, other cells schematic"
 .endc
 .end

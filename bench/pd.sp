@@ -52,6 +52,6 @@ foreach code $codes
   echo "iref_code{$code}_na = $&nref"
   echo "vout_off_code{$code}_mv = $&vout_mv"
 end
-echo "source = schematic"
+echo "source = extracted kited_core, other cells schematic"
 .endc
 .end

@@ -290,6 +290,6 @@ proc bench::run {body} {
         puts stderr "bench failed: $message"
         exit 1
     }
-    puts "source = schematic"
+    puts "source = extracted kited_core, other cells schematic"
     exit 0
 }

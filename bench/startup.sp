@@ -141,6 +141,6 @@ if $start_ramp10 > start
   let start = $start_ramp10
 end
 echo "start_us = $&start"
-echo "source = schematic"
+echo "source = extracted kited_core, other cells schematic"
 .endc
 .end

@@ -26,6 +26,6 @@ end
 echo "idd_norf_ua = $&idd_norf"
 echo "idd_rf_ua = $&idd_rf"
 echo "idd_ua = $&idd"
-echo "source = schematic"
+echo "source = extracted kited_core, other cells schematic"
 .endc
 .end

@@ -17,6 +17,6 @@ tran 10n 2.5u 0 10n
 meas tran zero_v avg v(vout) from=2.3u to=2.5u
 let zero = zero_v * 1000
 echo "zero_mv = $&zero"
-echo "source = schematic"
+echo "source = extracted kited_core, other cells schematic"
 .endc
 .end

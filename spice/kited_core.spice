@@ -1,6 +1,8 @@
 *=======================================================================
 * kited_core.spice  Detector, replica and subtraction mirrors
 *=======================================================================
+* Drawn by layout/kited_core.tcl. The benches simulate its extracted
+* netlist, so this schematic carries no estimated wire loads.
 .subckt kited_core vdd vss rf vgb en en_n fold
 
 *-----------------------------------------------------------------------
@@ -19,19 +21,16 @@ XMsw   vsw   en_n  vdd   vdd   sg13_lv_pmos w=3u    l=0.13u        $ 46 uA at 30
 XCcd   rf    gd    cap_cmim    w=22.2u l=22.2u                    $ C_c 740 fF, k 0.22
 XCsd   gd    vss   cap_cmim    w=28.9u l=28.9u                    $ C_sh 1.25 pF
 XRbd   gd    vgb   vss   rhigh w=1u    l=2.9u                     $ R_b 5 kohm; the gate recovers from the varactor shift of the carrier in 14 ns
-Cw_gd  gd    vss   5f                                             $ estimated wire load
 
 * The replica's coupling capacitor goes to vss, so its gate sees the
 * same impedance without the carrier.
 XCcr   vss   gr    cap_cmim    w=22.2u l=22.2u                    $ matches C_c
 XCsr   gr    vss   cap_cmim    w=28.9u l=28.9u                    $ matches C_sh
 XRbr   gr    vgb   vss   rhigh w=1u    l=2.9u                     $ matches R_b
-Cw_gr  gr    vss   5f                                             $ estimated wire load
 
 * Carrier leaking back through the detector's R_b must not reach the
 * replica gate, so vgb is held by a MIM inside the cell.
 XCvgb  vgb   vss   cap_cmim    w=14.1u l=14.1u                    $ 0.3 pF, carrier on vgb below 1 mV
-Cw_vgb vgb   vss   10f                                            $ estimated wire load
 
 *-----------------------------------------------------------------------
 * Detector and replica
@@ -51,8 +50,6 @@ XPd    dd    dd    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ detec
 XPc    fold  dd    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ detector copy
 XPe    dr    dr    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ replica diode
 XPf    sk    dr    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ replica copy
-Cw_dd  dd    vss   10f                                            $ estimated wire load
-Cw_dr  dr    vss   10f                                            $ estimated wire load
 
 *-----------------------------------------------------------------------
 * NMOS sink mirror
@@ -70,8 +67,5 @@ XNck   fold  vcas  kb    vss   sg13_lv_nmos w=40u   l=2u ng=4          $ output 
 XPv    vcas  dr    vsw   vsw   sg13_lv_pmos w=2u    l=1.5u             $ 2 uA replica copy
 XNv    vcas  vcas  vss   vss   sg13_lv_nmos w=3u    l=2u               $ vcas diode, 2.4 times the cascode density
 XNsw   nsrc  en    vss   vss   sg13_lv_nmos w=9u    l=0.13u       $ foot switch, 11 uA at a few mV; second cut on the sink path
-Cw_sk  sk    vss   10f                                            $ estimated wire load
-Cw_vc  vcas  vss   5f                                             $ estimated wire load
-Cw_fd  fold  vss   15f                                            $ estimated wire load
 
 .ends kited_core
