@@ -4,8 +4,8 @@
 
 These notes keep the numbers of the KITED schematic that differ from the
 plan, the cost of its simulations and every design failure met so far with
-its cause and fix. Figures come from the schematic. Each names the run that
-made it: ``signoff sim signoff/kited.toml BENCH --corner C`` for one bench, or
+its cause and fix. Figures in sections 1 to 4 come from the schematic and
+those of section 5 from the extracted core. Each names the run that made it: ``signoff sim signoff/kited.toml BENCH --corner C`` for one bench, or
 a scratch ngspice deck on the same cells and models where the note says so.
 
 1 Circuit as built
@@ -457,3 +457,124 @@ signoff/pending open.
        with the mismatch runs
      - 1033 s wall time (tests and sign-off), 1018 s in the specification
        check
+   * - ``signoff run signoff/kited.toml``, all 8 cores, extracted core with
+       its fingers folded into m
+     - 1062 s in its specification check, 1071 s wall time
+   * - ``signoff run signoff/core.toml``, all 8 cores
+     - 10 s wall time, with the planted layout fault
+
+5 Drawn core
+============
+
+kited_core is drawn by layout/kited_core.tcl from the kit's Magic
+generators, one subcell a device row, and wired by rectangles on fixed
+tracks: metal3 across each row and metal4 columns to the right of the
+devices. The detector and replica are four rows of ten two-finger units
+that share their sources, alternating detector and replica along each row
+and between rows, with a tied dummy finger at each row end. Each PMOS
+mirror is one row of diode, copy, copy, diode around the copy's drain,
+with shorted dummies at both ends, and the two mirrors sit mirrored about
+the array's centre line. The sink is two rows of three fingers a side in
+pairs around shared sources, the second row mirrored, and its cascodes
+are placed diode side, output pair, diode side. The detector and replica
+gate networks are the same drawing side by side, with C_sh below, C_c
+above and R_b in the gap between them. The layout measures 139 um by
+110 um (15,352 um2), of which the gate networks take about a third.
+
+5.1 Extracted against schematic
+-------------------------------
+
+The table below compares the rows of the last schematic sign-off run with
+the run on the extracted core (``signoff run signoff/kited.toml``). The
+schematic carried estimated wire loads on eight core nodes, which the
+layout replaces. The trim codes moved from s = 7, 4, 11 and z = 7, 8, 6 at
+tt, slow and fast to s = 8, 5, 13 and z = 6, 7, 5, because the gate nodes
+carry 168 fF (gd) and 170 fF (gr) of extracted capacitance against 5 fF
+estimated, which by estimate lowers the divider k by about 5% and the
+swing by about 10% before trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row (tt / slow / fast)
+     - Schematic
+     - Extracted core
+   * - Law error (dB)
+     - 0.07 / 0.06 / 0.15
+     - 0.08 / 0.05 / 0.23
+   * - Output above zero at -5 dBm, tt (mV)
+     - 205.9
+     - 199.3
+   * - Smallest step (mV)
+     - 6.28 / 6.64 / 4.04
+     - 6.07 / 6.56 / 3.89
+   * - Gain hold (dB), mismatch worst
+     - -0.02 / +0.20 / -1.11, -1.70
+     - -0.05 / +0.16 / -1.10, -1.68
+   * - Zero level after trim (mV), mismatch range
+     - 151.3 / 151.9 / 160.6, 144.8 to 156.0
+     - 145.3 / 147.1 / 158.1, 144.0 to 154.7
+   * - Rise time (ns)
+     - 47.7 / 52.1 / 39.8
+     - 51.4 / 57.3 / 43.2
+   * - Input shunt (kohm)
+     - 26.5 / 30.9 / 22.2
+     - 29.2 / 34.0 / 24.4
+   * - Supply current, tt (uA)
+     - 108.0
+     - 107.7
+   * - Wake (us)
+     - 0.70 / 0.70 / 0.56
+     - 0.75 / 0.76 / 0.58
+   * - Law error at the forced zero code, fast (dB)
+     - 0.66
+     - 0.94
+   * - Output less buffer input, slow (mV)
+     - -0.93
+     - -0.64
+
+The forced-code row keeps 0.06 dB of margin at fast, because the lower
+trimmed zero code (z = 5) puts the forced code at 3, where the sink's
+output cascode has the least drain voltage. The rise time at slow keeps
+2.7 ns.
+
+5.2 Output node wiring
+----------------------
+
+The first drawing took fold out to a metal4 column in the shared channel,
+on metal3 tracks across the whole mirror and cascode rows. It carried
+24 fF of wiring against the 15 fF estimate, and the rise at tt read
+55.3 ns in ``signoff sim signoff/kited.toml rise --corner tt`` (44.0 ns on
+the schematic without wire loads in the same session). Scratch step runs
+on that drawing's extracted netlist at fixed codes (s = 8, z = 6, tt) put the parts
+apart by zeroing one group of extracted capacitors at a time: the fold
+wiring was worth 5.6 ns, the dd and dr wiring 1.7 ns and the gate nodes
+1.1 ns, with 7.7 ns for all of them. fold now rises on one metal4 wire
+from the copy's drain through the output cascode to its pin, and the
+cascode's drains were moved to the inner diffusions (7.6 um2 against
+10.6 um2). fold carries 11.6 fF, and the bench reads 51.4 ns at tt.
+
+5.3 Shorted dummies in Magic's netlist
+--------------------------------------
+
+Magic gives a dummy whose three terminals share one net the junction
+area of the whole net. The PMOS dummies tied to dd and dr each carry
+about 57 um2 and 410 um of perimeter, about the area of the detector
+array's drains on that net, which are also counted on their own devices.
+Zeroing these junctions in the scratch step run moved the rise by 0.6 ns,
+so the dummies were kept as drawn and the count is left high.
+
+5.4 Simulation of the extracted core
+------------------------------------
+
+Magic's netlist holds 130 finger instances for the core's 17 devices, and
+the whole-circuit step run then took 113 s on one thread (scratch deck,
+tt) against 66 s with layout/merge_parallel.py, which folds fingers of
+the same nets, model and size into one instance with m = N and the mean
+junctions per finger. Both read a 190.8 mV step and a 45.8 ns rise. The
+folded netlist is the one the benches simulate (``extracted`` in
+signoff/kited.toml). It keeps every extracted capacitor, and the kit
+gives an m = N instance the mismatch of N units summed, as it gives the
+schematic's own instances. tests/merge.test checks the fold on a small
+netlist with a finger written drain for source, and on garbled input.
