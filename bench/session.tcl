@@ -278,8 +278,9 @@ proc bench::begin {{search trim}} {
 #-----------------------------------------------------------------------
 # Bench wrapper
 #-----------------------------------------------------------------------
-# Every figure a command bench prints comes from the schematic netlist
-# that the sign-off command supplies.
+# Every figure a command bench prints comes from the netlists that the
+# sign-off command supplies: the extracted core and the other cells'
+# schematics.
 proc bench::run {body} {
     if {[catch {uplevel 1 $body} message]} {
         catch bench::close

@@ -462,6 +462,9 @@ signoff/pending open.
      - 1062 s in its specification check, 1071 s wall time
    * - ``signoff run signoff/core.toml``, all 8 cores
      - 10 s wall time, with the planted layout fault
+   * - ``bash .ci/run`` on a fresh clone with the drawn core, all 8 cores
+     - 1139 s wall time (tests, layout, extraction and both sign-off
+       configurations), 1114 s in the specification check
 
 5 Drawn core
 ============
