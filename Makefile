@@ -6,7 +6,7 @@ BENCH   ?= law
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim trim test signoff check crossings layout extracted layout-plot clean
+.PHONY: sim trim test model signoff check crossings layout extracted layout-plot datasheet-plots clean
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -22,7 +22,12 @@ layout:
 
 # Core layout picture in the documents
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/kited_core.gds doc/kited_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/kited_core.gds doc/datasheet_layout.png
+
+# Datasheet plots from the last sign-off run; the system Python has
+# matplotlib and klayout
+datasheet-plots: layout
+	/usr/bin/python3 doc/plots.py build/signoff/kited
 
 # Capacitance-only netlist of the drawn core for the benches, with
 # parallel fingers folded into m
@@ -34,9 +39,15 @@ extracted: layout
 sim:
 	signoff sim signoff/kited.toml $(BENCH) --corner $(CORNER)
 
-# Trimmed sweep at typical, output against power
-trim:
-	signoff sim signoff/kited.toml law --corner tt
+# Trim of the typical part on the transistor circuit, then its sweep
+trim: extracted
+	tclsh trim/kited_trim.tcl
+
+# Self-checking testbench of the real-number model in Icarus
+model:
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/kited_tb.vvp model/kited.sv model/kited_tb.sv
+	vvp -n build/model/kited_tb.vvp
 
 test:
 	tclsh tests/all.tcl
@@ -50,7 +61,7 @@ signoff: extracted
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-check: test signoff
+check: test model signoff
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 These notes keep the numbers of the KITED schematic that differ from the
 plan, the cost of its simulations and every design failure met so far with
 its cause and fix. Figures in sections 1 to 4 come from the schematic and
-those of section 5 from the extracted core. Each names the run that made it: ``signoff sim signoff/kited.toml BENCH --corner C`` for one bench, or
+those of sections 5 and 6 from the extracted core. Each names the run that made it: ``signoff sim signoff/kited.toml BENCH --corner C`` for one bench, or
 a scratch ngspice deck on the same cells and models where the note says so.
 
 1 Circuit as built
@@ -581,3 +581,67 @@ signoff/kited.toml). It keeps every extracted capacitor, and the kit
 gives an m = N instance the mismatch of N units summed, as it gives the
 schematic's own instances. tests/merge.test checks the fold on a small
 netlist with a finger written drain for source, and on garbled input.
+
+6 Model and trim command
+========================
+
+The real-number model (model/kited.sv) has a settled output
+R_L(s) (I_Z0 + z I_Zu + K P) + V_os, a first-order envelope pole and a
+wake delay. The command bench ``model`` trims the tt part on the
+transistors and then fits the static parameters in one deck of separate
+blocks at the trimmed codes. The core and the zero DAC drive a swing DAC
+through their own ammeters, a second swing DAC fed by 2 uA gives R_L at
+s = 0 and 15, and the buffer follows a held 0.25 V input. K is the
+geometric mean of the core's current rise over the carrier power at the
+six powers of the sweep, so that every power weighs alike in dB. The pole
+is the 10 to 90% rise of a whole-circuit step over ln 9, and the wake
+delay is the whole circuit's wake to 1% less ln 100 time constants. The
+model then runs in Icarus at the same codes.
+
+The table below gives the fit of ``signoff sim signoff/kited.toml model
+--corner tt`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Fitted
+     - Model default
+   * - R_LOAD_0, R_LOAD_STEP (kohm)
+     - 52.96, 4.33
+     - 48.6, 4.0
+   * - I_ZERO_0, I_ZERO_STEP (uA)
+     - 0.337, 0.210
+     - 0.6, 0.2
+   * - K_DETECT (uA/mW)
+     - 7.22
+     - 7.8
+   * - V_OFFSET (mV)
+     - +1.04
+     - -0.6
+   * - TAU (ns), T_WAKE (us)
+     - 23.4, 0.645
+     - 23, 0.64
+
+The model's output above zero lies within 0.135 dB of the transistor
+sweep from -20 to -5 dBm (worst at -11 dBm), against the 0.5 dB row. Its
+zero level reads 141.0 mV against 145.3 mV, because R_L is fitted as a
+straight line through s = 0 and 15 and the buffer's offset is read at
+0.25 V. The bench took 15.7 minutes on one thread while two other runs
+shared the machine, most of it in the nine block runs. The model's own
+defaults are round values near this fit, and its testbench (``make
+model``) holds them as its expected values.
+
+The trim command (trim/kited_trim.tcl, ``make trim``) runs the trim search
+through a callback that returns one settled output: the transistor
+circuit at tt, the model (``--model``) or a user file (``--callback``). On
+the transistor circuit it reached s = 8 and z = 6 with V0 145.302 mV and
+S8 99.160 mV in 11 readings, as the sign-off run's tt part did, and on
+the model with its defaults s = 8 and z = 6 with V0 144.480 mV and S8
+99.639 mV.
+
+The second planted circuit fault (tests/faults/buffer_mirror_unit.patch)
+takes one unit from the output side of the buffer's mirror. The follow
+row then reads 3.82 mV at slow against 1 mV (``signoff sim
+signoff/kited.toml law --corner slow`` on a patched copy).

@@ -1,0 +1,528 @@
+=================
+ KITED datasheet
+=================
+
+Square-law RF power detector for the transmit power-control loop of a
+2.4 GHz radio, on IHP SG13G2.
+
+1 Description
+=============
+
+KITED taps the 50 ohm line between a PA driver and its output stage and
+turns the carrier into an envelope voltage that rises with the carrier
+power. A capacitive divider drives the gate of a common-source NMOS
+detector in weak inversion, whose mean drain current grows with the square
+of the gate amplitude. The gate is biased through rhigh from vgb, and an
+undriven replica with its own identical gate network carries the same bias
+current. PMOS mirrors copy both currents 1:1, a cascoded NMOS sink turns
+the replica copy into a sink, and the difference flows through a series
+rhigh resistor into a grounded, switched rhigh load. The output above the
+zero-input level is therefore nearly proportional to the carrier power in
+mW.
+
+The detector bias comes from a self-biased PTAT cell built with rhigh, so
+the sheet resistance of rhigh and the mobility cancel from the swing. A
+binary-weighted current DAC adds the zero-input current into the fold node,
+and the load is a switched resistor DAC. Two 4-bit pin codes therefore set
+the zero-input level (z) and the swing (s). Both are found once at 1.2 V and 27 C and then
+held. A PMOS-input five-transistor OTA in unity gain drives the output into
+the next stage. All devices are sg13_lv MOS, rhigh and cap_cmim from the
+PDK.
+
+2 Pins
+======
+
+The macro has the pins below. The code pins are static logic levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Name
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - Positive supply
+   * - vss
+     - supply
+     - Ground
+   * - rf
+     - analog input
+     - Tap on the 50 ohm PA line, AC-coupled inside
+   * - iref
+     - analog input
+     - Bias reference, current sunk from the pin
+   * - en
+     - digital input
+     - High enables, low powers the macro down
+   * - z3 z2 z1 z0
+     - digital input
+     - Zero-input level code (z3 is the MSB), held after trim
+   * - s3 s2 s1 s0
+     - digital input
+     - Swing code (s3 is the MSB), held after trim, load resistance rises with s
+   * - vout
+     - analog output
+     - Envelope voltage, pulled to vss while en is low
+
+3 Operating conditions
+======================
+
+The macro is specified under the conditions below. The carrier power is
+the available power of the 50 ohm source that drives the PA line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage (vdd)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - Carrier frequency, from a 50 ohm line
+     -
+     - 2.44
+     -
+     - GHz
+   * - Carrier power
+     - -20
+     -
+     - -5
+     - dBm
+   * - Reference current (iref)
+     -
+     - 1
+     -
+     - uA
+   * - Load capacitance (vout)
+     -
+     - 2
+     -
+     - pF
+
+4 Electrical characteristics
+============================
+
+The figures below come from two sign-off runs. The run
+``signoff run signoff/kited.toml`` simulates the whole circuit at three
+corners: tt (tt devices, 1.2 V, 27 C), slow (ss devices with wcs passives,
+1.08 V, 0 C) and fast (ff devices with bcs passives, 1.32 V, 85 C). Its
+mismatch run holds eight fixed-seed samples at tt and 1.2 V, each at 0 C
+and at 85 C. In this run kited_core is the extracted netlist of its layout
+(capacitance only, parallel fingers folded into m) and the other four
+cells are their schematics, which the table calls the extracted core. The
+sign-off command's own table labels these rows "met on the schematic", and
+its notes name the four cells simulated from their SPICE netlists, among
+which kited_core is not. The run ``signoff run signoff/core.toml``
+simulates the extracted core alone. Every trimmed row uses the codes that
+each corner's part trimmed to at 1.2 V and 27 C (section 5).
+
+In the table, typical is the tt figure. Minimum and maximum are the
+extremes over the corners and mismatch samples at which a row is run, so a
+row run at one condition other than tt shows the same figure in both, and a
+row run at tt alone gives its figure as typical only. The limits are the
+specification's, and the last three rows are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 7 7 7 6 11 20
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Law error
+     - -20 to -5 dBm in 3 dB steps, output above the zero-input level
+       against a unit-slope fit in dB
+     - 0.05
+     - 0.08
+     - 0.23
+     - dB
+     - 1.0 max
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Output above the zero-input level
+     - -5 dBm, tt
+     -
+     - 199.3
+     -
+     - mV
+     - 150 min
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Smallest step
+     - Rise between adjacent levels, no RF and -20 to -5 dBm
+     - 3.89
+     - 6.07
+     - 6.56
+     - mV
+     - 1.0 min
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Gain hold
+     - -8 dBm, power read with the stored S8 and V0, codes held,
+       corners and 16 mismatch samples
+     - -1.68
+     - -0.05
+     - +0.78
+     - dB
+     - -2.0 to +2.0
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Zero-input level after trim
+     - No RF, codes held, corners and 16 mismatch samples
+     - 144.0
+     - 145.3
+     - 158.1
+     - mV
+     - 120 to 180
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Untrimmed zero-input level
+     - z = s = 8, no RF, eight mismatch samples at each corner
+     - 154.9
+     -
+     - 192.3
+     - mV
+     - 130 to 170, stretch
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Rise time
+     - Step from no RF to -5 dBm, 10 to 90%
+     - 43.2
+     - 51.4
+     - 57.3
+     - ns
+     - 60 max
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Rise time, stretch
+     - As above
+     - 43.2
+     - 51.4
+     - 57.3
+     - ns
+     - 35 max, stretch
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Input shunt resistance
+     - 2.44 GHz, z = s = 8
+     - 24.4
+     - 29.2
+     - 34.0
+     - kohm
+     - 1.5 min
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Buffer phase margin
+     - Loop gain into 2 pF
+     - 61.8
+     - 66.1
+     - 69.6
+     - deg
+     - 60 min
+     - schematic (bias and buffer), ``signoff run signoff/kited.toml``
+   * - Supply current, enabled
+     - Codes 1111, the larger of no RF and -5 dBm, tt
+     -
+     - 107.7
+     -
+     - uA
+     - 160 max
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Power-down current
+     - en low, reference excluded, codes 0000 and 1111, fast
+     - 34.3
+     -
+     - 41.9
+     - nA
+     - 200 max
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Wake time
+     - en rising to within 1% of the settled zero-input level, no RF
+     - 0.58
+     - 0.75
+     - 0.76
+     - us
+     - 2.0 max
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Bias start-up
+     - PTAT cell and vgb diode to 90% of their settled currents after an
+       en step or a 1 us or 10 us supply ramp, the slowest
+     - 0.05
+     - 0.23
+     - 0.56
+     - us
+     - 1.0 max
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Model against transistors
+     - -20 to -5 dBm, trimmed, tt
+     -
+     - 0.13
+     -
+     - dB
+     - 0.5 max
+     - model against the extracted core, ``signoff sim signoff/kited.toml model --corner tt``
+   * - Law error, zero code two steps below its trim
+     - As the law error, fast
+     - 0.94
+     -
+     - 0.94
+     - dB
+     - 1.0 max
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Output less buffer input
+     - -5 dBm, slow
+     - -0.64
+     -
+     - -0.64
+     - mV
+     - -1.0 to +1.0
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Input shunt resistance of the core alone
+     - 2.44 GHz, vgb from a copy of the bias diode, fold into a swing DAC
+       load of middle value
+     - 26.8
+     - 29.4
+     - 31.4
+     - kohm
+     - 1.5 min
+     - extracted core, ``signoff run signoff/core.toml``
+
+Every binding row that has a figure is met at the three corners and on
+the mismatch samples. Two stretch rows are not met. The untrimmed
+zero-input level lies outside 130 to 170 mV in 18 of the 24 samples,
+because R_L follows the sheet resistance of rhigh while the reference share
+of the zero current does not. The rise time exceeds 35 ns at every corner.
+The model agreement row comes from a run of the model bench alone on the
+same netlists, made after the sign-off run on record.
+
+The gain hold also misses at one crossing of the operating conditions. At
+ff, 85 C and 1.08 V the power reads 2.09 dB (bcs passives) and 2.19 dB
+(wcs passives) low. These figures come from ``make crossings`` on the
+schematic, run once before the core was drawn (Crossings, section 4.2),
+and the case stands open.
+
+.. image:: datasheet_output.png
+
+The output above the zero-input level rises in proportion to the carrier
+power at every corner. Made by doc/plots.py from the law bench of
+``signoff run signoff/kited.toml`` on the extracted core.
+
+.. image:: datasheet_law_error.png
+
+Each point is the deviation of the trimmed output from the unit-slope fit,
+against the 1 dB limit. Made by doc/plots.py from the law bench of
+``signoff run signoff/kited.toml`` on the extracted core.
+
+.. image:: datasheet_gain_hold.png
+
+The power read at -8 dBm with the 27 C trim stays within 2 dB at each
+corner's temperature and on every mismatch sample. Made by doc/plots.py
+from the gain-hold rows of ``signoff run signoff/kited.toml`` on the
+extracted core.
+
+5 Trim procedure
+================
+
+Each part is trimmed once at 1.2 V and 27 C from settled outputs alone. An
+RF reading is the mean output over the last 20 carrier periods of a 300 ns
+carrier, and a no-RF reading is the mean output of a settled transient.
+The swing is the -8 dBm reading less the no-RF reading at the same codes.
+The procedure runs in two steps:
+
+1. With z at 8, s is found by successive approximation on the swing at
+   -8 dBm. A bit is kept while the swing stays at or below 100 mV, and the
+   final code is then compared with the code above it, keeping the one
+   nearer 100 mV.
+2. With s held, z is found the same way on the no-RF output, nearest
+   150 mV.
+
+The trim stores two values with the codes. S8 is the swing at -8 dBm at
+the final s and z = 8, and V0 is the no-RF output at the final codes, both
+at 27 C. In use the carrier power is read back from the absolute output as
+
+    P = -8 dBm + 10 log10((vout - V0) / S8)
+
+so a drift of the zero-input level counts against the gain hold, while the
+zero code's own step does not. A code that ends on 0 or 15 is out of
+range, and so is a code whose reading falls as it rises. The trim check
+then fails with "trim code at a rail" or "reading falls as the code
+rises", and every trimmed bench fails with it rather than report figures
+from a part that could not be trimmed.
+
+The codes and stored values that each corner's part reached in
+``signoff run signoff/kited.toml`` (extracted core, trimmed at 1.2 V and
+27 C with that corner's devices and passives) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 25 25
+
+   * - Corner
+     - s
+     - z
+     - S8 (mV)
+     - V0 (mV)
+   * - tt
+     - 8
+     - 6
+     - 99.16
+     - 145.30
+   * - slow
+     - 5
+     - 7
+     - 97.82
+     - 150.10
+   * - fast
+     - 13
+     - 5
+     - 100.24
+     - 146.19
+
+``make trim`` trims a tt part at 1.2 V and 27 C on the extracted core and
+the schematic cells, and prints its codes, V0, S8 and the output at each
+power from -20 to -5 dBm. The search takes a callback that returns one
+settled output, so the same procedure can trim the model or a measured
+part.
+
+6 Model
+=======
+
+The real-number SystemVerilog model ``kited_model`` (model/kited.sv) maps
+the available carrier power (prf_dbm), en and the two codes to vout for
+the chip's simulations. Its settled output is
+
+    v = R_L(s) (I_Z0 + z I_Zu + K P) + V_os,    R_L(s) = R_L0 + s R_Lu
+
+with P the available carrier power in mW. The output follows the settled
+value through a first-order envelope pole TAU. After en rises it is held
+at 0 V for the wake delay T_WAKE, and it stays at 0 V while en is low. The
+parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 56
+
+   * - Parameter
+     - Symbol
+     - Unit
+     - Meaning
+   * - R_LOAD_0
+     - R_L0
+     - ohm
+     - Load resistance at s = 0
+   * - R_LOAD_STEP
+     - R_Lu
+     - ohm
+     - Load resistance added per swing code step
+   * - I_ZERO_0
+     - I_Z0
+     - A
+     - Current into the load at z = 0 with no carrier
+   * - I_ZERO_STEP
+     - I_Zu
+     - A
+     - Zero DAC step
+   * - K_DETECT
+     - K
+     - A/mW
+     - Detected current per mW of available carrier power
+   * - V_OFFSET
+     - V_os
+     - V
+     - Buffer offset, output less buffer input
+   * - TAU
+     - 
+     - s
+     - Time constant of the envelope pole
+   * - T_WAKE
+     - 
+     - s
+     - Time the output is held low after en rises
+   * - T_STEP
+     - 
+     - s
+     - Update interval of the output
+
+The command bench ``model`` fits the parameters at tt. The static ones
+come from block simulations of the core, the two DACs and the buffer, and
+TAU and T_WAKE from a step and an enable edge of the whole circuit. The
+bench then runs the model at the trimmed codes in Icarus and compares its
+output above the zero-input level with a transistor sweep of the whole
+circuit from -20 to -5 dBm, which gives the model agreement row of
+section 4. ``make model`` runs the model's self-checking testbench.
+
+The fit at tt (``signoff sim signoff/kited.toml model --corner tt``, on the
+extracted core) is listed below. With it the model's output above zero
+lies within 0.13 dB of the transistors from -20 to -5 dBm, and its zero
+level is 141.0 mV against 145.3 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Parameter
+     - Fitted at tt
+     - Unit
+   * - R_LOAD_0
+     - 52.96
+     - kohm
+   * - R_LOAD_STEP
+     - 4.33
+     - kohm
+   * - I_ZERO_0
+     - 0.337
+     - uA
+   * - I_ZERO_STEP
+     - 0.210
+     - uA
+   * - K_DETECT
+     - 7.22
+     - uA/mW
+   * - V_OFFSET
+     - +1.04
+     - mV
+   * - TAU
+     - 23.4
+     - ns
+   * - T_WAKE
+     - 0.645
+     - us
+
+7 Layout
+========
+
+kited_core is drawn from the PDK's Magic device generators and measures
+139 um by 110 um (15,352 um2). The detector and replica take four rows of
+ten two-finger units at the lower right. The units share their sources
+and alternate between detector and replica along each row and between
+rows, with a tied dummy finger at each row end. Above them the two PMOS
+mirrors sit side by side, mirrored about the array's centre line, each one
+row of diode, copy, copy, diode with shorted dummies at both ends. The
+NMOS sink follows in two rows of three fingers a side, paired around
+shared sources, and its cascodes are placed at the top. The two gate
+networks are the same drawing side by side on the left, with C_sh at the
+bottom, C_c above it and R_b between them, and the vgb decoupling
+capacitor above. Rows are wired by metal3 tracks to metal4 columns right
+of the devices.
+
+``signoff run signoff/core.toml`` finds no DRC violation in the kit's
+KLayout deck and an LVS match of 21 devices and 7 ports against the core's
+schematic. Its DRC runs no antenna rules and no density rules on this cell.
+The same run catches its planted layout fault (replica gates contacted on
+the detector's gate pads) by LVS.
+
+.. image:: datasheet_layout.png
+
+The drawn core, with the gate networks on the left and the transistor rows
+on the right. Drawn by layout/plot_layout.py from the GDS that
+``make layout`` writes, whose geometry is the one that
+``signoff run signoff/core.toml`` checked.

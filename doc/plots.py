@@ -1,0 +1,322 @@
+#=======================================================================
+# plots.py  Datasheet figures from a sign-off run
+#=======================================================================
+# The doc/datasheet_*.png files are generated: this script draws the
+# output, law error and gain hold plots from a sign-off run folder, and
+# layout/plot_layout.py draws the layout plot from the core's GDS.
+# Run with /usr/bin/python3 doc/plots.py build/signoff/kited
+import csv
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parent.parent
+DOC = ROOT / "doc"
+GDS = ROOT / "build" / "layout" / "kited_core.gds"
+
+CORNERS = ("tt", "slow", "fast")
+POWERS = (-20, -17, -14, -11, -8, -5)
+STYLE = {"tt": ("#1f5fa8", "o"), "slow": ("#2a8a3e", "s"), "fast": ("#c0392b", "^")}
+NETLISTS = {"extracted kited_core, other cells schematic": "extracted core"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$")
+
+
+class PlotError(Exception):
+    pass
+
+
+#-----------------------------------------------------------------------
+# Run files
+#-----------------------------------------------------------------------
+
+def read_text(path):
+    if not path.is_file():
+        raise PlotError(f"missing file {path}")
+    return path.read_text()
+
+
+def printed_figures(path, names):
+    found = {}
+    for line in read_text(path).splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            name, text = match.groups()
+            if name in found:
+                raise PlotError(f"{path}: figure {name} is printed twice")
+            found[name] = text
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PlotError(f"{path}: no printed figure {', '.join(missing)}")
+    return found
+
+
+def number(path, name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise PlotError(f"{path}: {name} = {text} is not a finite number")
+    return value
+
+
+def netlist_of(path):
+    source = printed_figures(path, ["source"])["source"]
+    if source not in NETLISTS:
+        raise PlotError(f"{path}: unknown netlist in 'source = {source}'")
+    return NETLISTS[source]
+
+
+# The header of each simulation holds its process, temperature and supply
+def conditions(folder):
+    path = folder / "header.spice"
+    text = read_text(path)
+    process = re.search(r"cornerMOSlv\.lib\s+mos_(\w+?)(?:_mismatch)?\s*$", text, re.M)
+    temp = re.search(r"^\.temp\s+(\S+)\s*$", text, re.M)
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.M)
+    if not (process and temp and vdd):
+        raise PlotError(f"{path}: no process, .temp or vdd line")
+    return {"process": process.group(1),
+            "temp": number(path, ".temp", temp.group(1)),
+            "vdd": number(path, "vdd", vdd.group(1))}
+
+
+def label(corner, condition):
+    return f"{corner}: {condition['process']}, {condition['vdd']:g} V, {condition['temp']:g} C"
+
+
+def values_rows(run):
+    path = run / "spec" / "values.csv"
+    reader = csv.DictReader(read_text(path).splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+        raise PlotError(f"{path}: header lacks row, where, value or unit")
+    rows = list(reader)
+    for index, row in enumerate(rows, start=2):
+        if None in row or None in row.values():
+            raise PlotError(f"{path}: line {index} does not have the header's columns")
+    return path, rows
+
+
+#-----------------------------------------------------------------------
+# Trimmed law at the corners
+#-----------------------------------------------------------------------
+
+def law_sweeps(run):
+    sweeps = {}
+    netlists = set()
+    for corner in CORNERS:
+        folder = run / "spec" / "law" / corner
+        path = folder / "command.log"
+        names = ["zero_mv"]
+        names += [f"out_m{-power}_dbm_mv" for power in POWERS]
+        names += [f"deviation_m{-power}_dbm_db" for power in POWERS]
+        texts = printed_figures(path, names)
+        figures = {name: number(path, name, texts[name]) for name in names}
+        above = [figures[f"out_m{-power}_dbm_mv"] - figures["zero_mv"] for power in POWERS]
+        for power, value in zip(POWERS, above):
+            if value <= 0.0:
+                raise PlotError(f"{path}: output at {power} dBm is not above"
+                                f" the zero level ({value:.4g} mV)")
+        sweeps[corner] = {
+            "above": above,
+            "deviation": [figures[f"deviation_m{-power}_dbm_db"] for power in POWERS],
+            "condition": conditions(folder),
+        }
+        netlists.add(netlist_of(path))
+    if len(netlists) != 1:
+        raise PlotError(f"law logs name different netlists: {sorted(netlists)}")
+    return sweeps, netlists.pop()
+
+
+def axes(title, subtitle):
+    figure, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    figure.patch.set_facecolor("white")
+    ax.set_facecolor("white")
+    ax.grid(True, which="both", color="#dddddd", linewidth=0.6)
+    ax.set_title(f"{title}\n{subtitle}", fontsize=10)
+    return figure, ax
+
+
+def save(figure, folder, name):
+    figure.tight_layout()
+    figure.savefig(folder / name, facecolor="white")
+    plt.close(figure)
+
+
+def plot_output(sweeps, subtitle, folder):
+    figure, ax = axes("Output above the zero-input level, trimmed", subtitle)
+    for corner in CORNERS:
+        colour, marker = STYLE[corner]
+        ax.plot(POWERS, sweeps[corner]["above"], color=colour, marker=marker,
+                label=label(corner, sweeps[corner]["condition"]))
+    ax.set_yscale("log")
+    ax.set_xlabel("Available input power (dBm)")
+    ax.set_ylabel("vout - zero-input level (mV)")
+    ax.set_xticks(POWERS)
+    ax.legend(fontsize=8, loc="upper left")
+    save(figure, folder, "datasheet_output.png")
+
+
+def plot_law_error(sweeps, subtitle, folder):
+    figure, ax = axes("Deviation from the square-law fit, trimmed", subtitle)
+    for limit in (-1.0, 1.0):
+        ax.axhline(limit, color="#555555", linestyle="--", linewidth=1.0)
+    ax.text(POWERS[0], 1.03, "limit 1 dB", fontsize=8, color="#555555", va="bottom")
+    for corner in CORNERS:
+        colour, marker = STYLE[corner]
+        ax.plot(POWERS, sweeps[corner]["deviation"], color=colour, marker=marker,
+                label=label(corner, sweeps[corner]["condition"]))
+    ax.set_ylim(-1.3, 1.3)
+    ax.set_xlabel("Available input power (dBm)")
+    ax.set_ylabel("Deviation (dB)")
+    ax.set_xticks(POWERS)
+    ax.legend(fontsize=8, loc="lower right")
+    save(figure, folder, "datasheet_law_error.png")
+
+
+#-----------------------------------------------------------------------
+# Gain hold against temperature
+#-----------------------------------------------------------------------
+
+# A mismatch row's where reads "tt temp=85 sample 3", and its run folder
+# is the same text with spaces and '=' turned into '_'.
+MISMATCH = re.compile(r"^(\w+) temp=(-?[0-9.]+) sample (\d+)$")
+
+
+def gain_hold(run):
+    path, rows = values_rows(run)
+    corners = {}
+    samples = []
+    netlists = set()
+    for row in rows:
+        if row["row"] not in ("gain_hold", "gain_hold_mismatch"):
+            continue
+        where = row["where"].strip()
+        if row["unit"].strip() != "dB":
+            raise PlotError(f"{path}: {row['row']} at {where} is in {row['unit']}, not dB")
+        value = number(path, f"{row['row']} at {where}", row["value"].strip())
+        folder = run / "spec" / "hold" / re.sub(r"[ =]", "_", where)
+        netlists.add(netlist_of(folder / "command.log"))
+        condition = conditions(folder)
+
+        if row["row"] == "gain_hold":
+            if where not in CORNERS:
+                raise PlotError(f"{path}: gain_hold at unknown corner '{where}'")
+            if where in corners:
+                raise PlotError(f"{path}: gain_hold at {where} is listed twice")
+            corners[where] = (condition, value)
+            continue
+
+        match = MISMATCH.match(where)
+        if not match:
+            raise PlotError(f"{path}: cannot read where '{where}' of gain_hold_mismatch")
+        temp = float(match.group(2))
+        if temp != condition["temp"]:
+            raise PlotError(f"{path}: {where} ran at {condition['temp']:g} C"
+                            f" by its header, not {temp:g} C")
+        samples.append((match.group(1), temp, int(match.group(3)), value, condition["vdd"]))
+
+    missing = [corner for corner in CORNERS if corner not in corners]
+    if missing:
+        raise PlotError(f"{path}: no gain_hold row at {', '.join(missing)}")
+    temps = sorted({sample[1] for sample in samples})
+    if temps != [0.0, 85.0]:
+        raise PlotError(f"{path}: gain_hold_mismatch rows cover {temps} C, not 0 and 85 C")
+    counts = set()
+    for temp in temps:
+        numbers = sorted(sample[2] for sample in samples if sample[1] == temp)
+        if numbers != list(range(1, len(numbers) + 1)):
+            raise PlotError(f"{path}: gain_hold_mismatch samples at {temp:g} C"
+                            f" are numbered {numbers}")
+        counts.add(len(numbers))
+    if len(counts) != 1:
+        raise PlotError(f"{path}: gain_hold_mismatch has unequal sample counts at 0 and 85 C")
+    if len(netlists) != 1:
+        raise PlotError(f"hold logs name different netlists: {sorted(netlists)}")
+    return corners, samples, netlists.pop()
+
+
+def plot_gain_hold(corners, samples, subtitle, folder):
+    figure, ax = axes("Gain hold at -8 dBm, codes trimmed at 1.2 V and 27 C", subtitle)
+    for limit in (-2.0, 2.0):
+        ax.axhline(limit, color="#555555", linestyle="--", linewidth=1.0)
+    ax.text(-8, 2.05, "limit 2 dB", fontsize=8, color="#555555", va="bottom")
+
+    processes = "/".join(sorted({sample[0] for sample in samples}))
+    supplies = "/".join(f"{vdd:g}" for vdd in sorted({sample[4] for sample in samples}))
+    count = max(sample[2] for sample in samples)
+    ax.plot([sample[1] for sample in samples], [sample[3] for sample in samples],
+            linestyle="none", marker="o", markersize=5, markerfacecolor="none",
+            color="#777777",
+            label=f"mismatch: {processes}, {supplies} V, {count} samples")
+    for corner in CORNERS:
+        condition, value = corners[corner]
+        colour, marker = STYLE[corner]
+        ax.plot([condition["temp"]], [value], linestyle="none", marker=marker,
+                markersize=8, color=colour, label=label(corner, condition))
+
+    ax.set_xlim(-10, 95)
+    ax.set_ylim(-2.6, 2.6)
+    ax.set_xlabel("Temperature (C)")
+    ax.set_ylabel("Power read - true power (dB)")
+    ax.legend(fontsize=8, loc="upper right")
+    save(figure, folder, "datasheet_gain_hold.png")
+
+
+#-----------------------------------------------------------------------
+# Core layout
+#-----------------------------------------------------------------------
+
+def plot_layout(folder):
+    target = folder / "datasheet_layout.png"
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "plot_layout.py"),
+                             str(GDS), str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise PlotError(f"layout/plot_layout.py failed (exit {result.returncode}):"
+                        f" {result.stderr.strip() or result.stdout.strip()}")
+
+
+#-----------------------------------------------------------------------
+# Main
+#-----------------------------------------------------------------------
+
+def main(argv):
+    if len(argv) != 2:
+        raise PlotError("usage: /usr/bin/python3 doc/plots.py RUN_DIR")
+    run = Path(argv[1])
+    if not (run / "spec").is_dir():
+        raise PlotError(f"{run} is not a sign-off run folder (no spec/)")
+    name = run.resolve().name
+
+    sweeps, law_netlist = law_sweeps(run)
+    corners, samples, hold_netlist = gain_hold(run)
+    if not GDS.is_file():
+        raise PlotError(f"missing file {GDS} (make layout draws it)")
+
+    # The PNGs are drawn in a scratch folder and moved into doc/ only
+    # when all four exist, so a failed run leaves the committed plots
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(scratch)
+        plot_output(sweeps, f"{law_netlist}, signoff run {name}", folder)
+        plot_law_error(sweeps, f"{law_netlist}, signoff run {name}", folder)
+        plot_gain_hold(corners, samples, f"{hold_netlist}, signoff run {name}", folder)
+        plot_layout(folder)
+        for path in sorted(folder.glob("datasheet_*.png")):
+            shutil.move(path, DOC / path.name)
+            print(f"plots: wrote doc/{path.name}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except PlotError as error:
+        sys.exit(f"plots: {error}")

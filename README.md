@@ -1,6 +1,6 @@
 # KITED
 
-KITED is a square-law RF power detector IP on IHP SG13G2 for the transmit power-control loop of a 2.4 GHz wearable radio. It taps the 50 ohm line between a PA driver and its output stage, turns the 2.44 GHz carrier into an envelope voltage about 150 mV above ground at zero input, and covers -20 to -5 dBm within 1 dB of a square law from at most 160 uA. Two 4-bit pin codes trim the zero-input level (z) and the swing (s). Both are found once at 1.2 V and 27 C, then held.
+KITED is a square-law RF power detector IP on IHP SG13G2 for the transmit power-control loop of a 2.4 GHz wearable radio. It taps the 50 ohm line between a PA driver and its output stage, turns the 2.44 GHz carrier into an envelope voltage about 150 mV above ground at zero input, and covers -20 to -5 dBm within 1 dB of a square law from at most 160 uA. Two 4-bit pin codes trim the zero-input level (z) and the swing (s). Both are found once at 1.2 V and 27 C, then held. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -51,7 +51,7 @@ The table below gives each row of the specification at the three sign-off corner
 
 The drawn core is also judged alone in signoff/core.toml: zero DRC errors in the kit's KLayout deck, an LVS match against spice/kited_core.spice, and its input shunt resistance at 2.44 GHz (29.4, 31.4 and 26.8 kohm at tt, slow and fast against 1.5 kohm minimum, from `signoff run signoff/core.toml` on the extracted core, with a copy of the vgb diode and a resistor of the swing DAC's middle value as its bench). A planted layout fault, the replica fingers contacted on the detector's gate pads, is caught there by LVS. The layout is 139 um by 110 um (15,352 um2) and is shown below.
 
-![Core layout](doc/kited_core_layout.png)
+![Core layout](doc/datasheet_layout.png)
 
 The project holds two more rows of its own, from the design review's corner tests. They are given below from the same run, on the extracted core.
 
@@ -64,17 +64,19 @@ The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The tri
 
 ## 3 Use
 
-Two commands serve a fresh machine. The first runs the main job, a trimmed sweep at typical that prints the output against power. The second is the test command, which runs the Tcl tests and the sign-off exactly as CI does.
+Two commands serve a fresh machine. The first runs the main job: it trims a typical part on the transistor circuit (the extracted core and the other cells' schematics) and prints its codes, the stored V0 and S8, the readings used and the trimmed output against power. The second is the test command, which runs the Tcl tests, the model's testbench and the sign-off exactly as CI does.
 
     make trim
     make check
 
+`tclsh trim/kited_trim.tcl --help` lists the trim command's options: `--model` trims the real-number model instead, and `--callback FILE` trims through any reading procedure, such as a lab bench. `make model` runs the model's self-checking testbench in Icarus (model/kited_tb.sv), whose last line is 'N passed, N failed'. `make datasheet-plots` redraws the datasheet's plots from the last sign-off run.
+
 `make crossings` runs the shortest bench of each block, and the trimmed benches, at the process, passive and supply crossings that the specification's ranges allow. It is not part of CI, and doc/crossings.rst records its last run.
 
-`make layout` draws the core with Magic into build/layout/kited_core.gds, `make extracted` extracts it (`signoff extract`) and folds its parallel fingers into build/layout/kited_core.spice, the netlist every bench simulates, and `make layout-plot` redraws doc/kited_core_layout.png. `make check` runs these first.
+`make layout` draws the core with Magic into build/layout/kited_core.gds, `make extracted` extracts it (`signoff extract`) and folds its parallel fingers into build/layout/kited_core.spice, the netlist every bench simulates, and `make layout-plot` redraws doc/datasheet_layout.png. `make check` runs these first.
 
-`make check` runs the Tcl tests (`tclsh tests/all.tcl`, whose last line is 'N passed, N failed') and `signoff run` on every configuration in signoff/, then prints signoff/pending. `.ci/run` installs the distribution packages it needs and then calls `make check`.
+`make check` runs the Tcl tests (`tclsh tests/all.tcl`, whose last line is 'N passed, N failed'), the model's testbench and `signoff run` on every configuration in signoff/, then prints signoff/pending. `.ci/run` installs the distribution packages it needs and then calls `make check`.
 
 ## 4 Tools
 
-The project needs ngspice with the IHP SG13G2 PDK under PDK_ROOT, tclsh 8.6 with tcltest, Magic and Netgen, a Python with the klayout module (PYTHON_EXE), and `signoff`, the sign-off command installed on the design machines. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs ngspice with the IHP SG13G2 PDK under PDK_ROOT, tclsh 8.6 with tcltest, Icarus Verilog 13, Magic and Netgen, a Python with the klayout module (PYTHON_EXE), and `signoff`, the sign-off command installed on the design machines. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
