@@ -34,8 +34,9 @@ XMP2   pgate pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; mirror unit, 1 uA, 
 XSP1   ngate en_n  pc1   vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
 XSN2   pgate en    nc2   vss  sg13_lv_nmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
 XMN1   ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u m=5 ; five diode units, weak inversion at 1 uA
-XMN2   nc2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u m=40 ; 40 units against 5, K = 8
-XRP    nsrc  vss   vss        rhigh        w=1u l=48u      ; R_p, about 71 kohm, sets 1 uA at 27 C
+XCN2   nc2   ncas  nd2   vss  sg13_lv_nmos w=16u l=1u      ; cascode, holds the K = 8 side's drain off the supply
+XMN2   nd2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u m=40 ; 40 units against 5, K = 8
+XRP    nsrc  vss   vss        rhigh        w=1u l=42.7u    ; R_p, sets 1 uA at 27 C with the K = 8 side cascoded
 
 * power-down clamps
 XPP    pgate en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; lifts the PMOS gates
@@ -89,8 +90,8 @@ XSGb   vgb   gboost gb   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; boost switch, narro
 XMZ    vbz   vbz   vdd   vdd  sg13_lv_pmos w=2u l=4u       ; DAC unit diode, 1 uA
 XSZ    vbz   en    zc    vss  sg13_lv_nmos w=0.5u l=0.13u  ; series cut
 XCZ    zc    ncas  zs    vss  sg13_lv_nmos w=4u l=1u       ; cascode, holds the sinks at the diode voltage
-XMZR   zs    nref  vss   vss  sg13_lv_nmos w=1.1u l=4u m=2 ; 0.6 uA of reference current
-XMZP   zs    ngate vss   vss  sg13_lv_nmos w=1.6u l=2u m=2 ; two cell units, 0.4 uA of PTAT current
+XMZR   zs    nref  vss   vss  sg13_lv_nmos w=0.92u l=4u m=2 ; 0.5 uA of reference current
+XMZP   zs    ngate vss   vss  sg13_lv_nmos w=2u l=2u m=2   ; 0.5 uA of PTAT current, so the zero level holds as R_L falls with temperature
 XPZ    vbz   en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; turns the DAC off
 
 *-----------------------------------------------------------------------
