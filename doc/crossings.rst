@@ -75,7 +75,7 @@ logs. Rows that the configuration holds to named corners (the typical
 swing, the follow check at slow, the forced zero code at fast) are printed
 there but not judged. The figures below come from that run on the circuit
 as committed with this record, after the swing DAC change of section 4.1.
-It ended CROSSINGS FAILED, for the gain hold of section 4.2 alone.
+It ended CROSSINGS FAILED, for the gain hold of section 4.2 alone, which has since been mended (section 4.2).
 
 3 Results
 =========
@@ -246,7 +246,12 @@ transients at ff, 85 C with no RF:
 - The zero level falls 7 mV at 1.08 V against the value stored at 1.2 V,
   which the hold reads as lost swing.
 
-The case is not mended yet and stands in signoff/pending as
-crossing_gain_hold. A cascode on the detector and replica would hold their
-drains, and one on the PTAT cell its K = 8 device, each at the cost of a
-redesign of the core or the bias block.
+The bias cell now cascodes the PTAT cell's K = 8 device and splits the
+zero DAC bias evenly between reference and PTAT current (design notes,
+section 3.19). The hold bench alone was run again at both crossings on the
+extracted core (``signoff sim crossings/crossings.toml hold --corner
+ff_wcs_1v08,ff_bcs_1v08 --samples 0``) and read -1.90 dB (wcs) and
+-1.81 dB (bcs), so the row holds there. Before the change the same run on
+the extracted core read -2.17 and -2.10 dB. The other benches and
+crossings of section 3 were not run again after the change, so the table
+above stays a record of the schematic before the core was drawn.

@@ -115,8 +115,9 @@ the available power of the 50 ohm source that drives the PA line.
 4 Electrical characteristics
 ============================
 
-The figures below come from two sign-off runs. The run
-``signoff run signoff/kited.toml`` simulates the whole circuit at three
+The figures below come from the two sign-off runs that ``bash .ci/run``
+made on a fresh clone of the commit that brought the bias of the design
+notes, section 3.19. The run ``signoff run signoff/kited.toml`` simulates the whole circuit at three
 corners: tt (tt devices, 1.2 V, 27 C), slow (ss devices with wcs passives,
 1.08 V, 0 C) and fast (ff devices with bcs passives, 1.32 V, 85 C). Its
 mismatch run holds eight fixed-seed samples at tt and 1.2 V, each at 0 C
@@ -151,138 +152,138 @@ specification's, and the last three rows are the project's own.
      - -20 to -5 dBm in 3 dB steps, output above the zero-input level
        against a unit-slope fit in dB
      - 0.05
-     - 0.08
-     - 0.23
+     - 0.11
+     - 0.14
      - dB
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Output above the zero-input level
      - -5 dBm, tt
      -
-     - 199.3
+     - 201.7
      -
      - mV
      - 150 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Smallest step
      - Rise between adjacent levels, no RF and -20 to -5 dBm
-     - 3.89
-     - 6.07
-     - 6.56
+     - 4.06
+     - 6.11
+     - 6.89
      - mV
      - 1.0 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Gain hold
      - -8 dBm, power read with the stored S8 and V0, codes held,
        corners and 16 mismatch samples
-     - -1.68
+     - -1.56
      - -0.05
-     - +0.78
+     - +0.76
      - dB
      - -2.0 to +2.0
      - extracted core, ``signoff run signoff/kited.toml``
    * - Zero-input level after trim
      - No RF, codes held, corners and 16 mismatch samples
-     - 144.0
-     - 145.3
-     - 158.1
+     - 142.8
+     - 150.2
+     - 163.9
      - mV
      - 120 to 180
      - extracted core, ``signoff run signoff/kited.toml``
    * - Untrimmed zero-input level
      - z = s = 8, no RF, eight mismatch samples at each corner
-     - 154.9
+     - 162.2
      -
-     - 192.3
+     - 196.0
      - mV
      - 130 to 170, stretch
      - extracted core, ``signoff run signoff/kited.toml``
    * - Rise time
      - Step from no RF to -5 dBm, 10 to 90%
      - 43.2
-     - 51.4
-     - 57.3
+     - 51.0
+     - 56.2
      - ns
      - 60 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Rise time, stretch
      - As above
      - 43.2
-     - 51.4
-     - 57.3
+     - 51.0
+     - 56.2
      - ns
      - 35 max, stretch
      - extracted core, ``signoff run signoff/kited.toml``
    * - Input shunt resistance
      - 2.44 GHz, z = s = 8
      - 24.4
-     - 29.2
-     - 34.0
+     - 29.0
+     - 33.5
      - kohm
      - 1.5 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Buffer phase margin
      - Loop gain into 2 pF
-     - 61.8
+     - 61.9
      - 66.1
-     - 69.6
+     - 69.7
      - deg
      - 60 min
      - schematic (bias and buffer), ``signoff run signoff/kited.toml``
    * - Supply current, enabled
      - Codes 1111, the larger of no RF and -5 dBm, tt
      -
-     - 107.7
+     - 109.8
      -
      - uA
      - 160 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Power-down current
      - en low, reference excluded, codes 0000 and 1111, fast
-     - 34.3
+     - 34.2
      -
-     - 41.9
+     - 42.0
      - nA
      - 200 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Wake time
      - en rising to within 1% of the settled zero-input level, no RF
-     - 0.58
-     - 0.75
-     - 0.76
+     - 0.54
+     - 0.68
+     - 0.68
      - us
      - 2.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Bias start-up
      - PTAT cell and vgb diode to 90% of their settled currents after an
        en step or a 1 us or 10 us supply ramp, the slowest
-     - 0.05
-     - 0.23
-     - 0.56
+     - 0.06
+     - 0.34
+     - 0.63
      - us
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Model against transistors
      - -20 to -5 dBm, trimmed, tt
      -
-     - 0.13
+     - 0.12
      -
      - dB
      - 0.5 max
-     - model against the extracted core, ``signoff sim signoff/kited.toml model --corner tt``
+     - model against the extracted core, ``signoff run signoff/kited.toml``
    * - Law error, zero code two steps below its trim
      - As the law error, fast
-     - 0.94
+     - 0.79
      -
-     - 0.94
+     - 0.79
      - dB
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Output less buffer input
      - -5 dBm, slow
-     - -0.64
+     - -0.97
      -
-     - -0.64
+     - -0.97
      - mV
      - -1.0 to +1.0
      - extracted core, ``signoff run signoff/kited.toml``
@@ -298,11 +299,10 @@ specification's, and the last three rows are the project's own.
 
 Every binding row that has a figure is met at the three corners and on
 the mismatch samples. Two stretch rows are not met. The untrimmed
-zero-input level lies outside 130 to 170 mV in 18 of the 24 samples,
+zero-input level lies outside 130 to 170 mV in 17 of the 24 samples,
 because R_L follows the sheet resistance of rhigh while the reference share
 of the zero current does not. The rise time exceeds 35 ns at every corner.
-The model agreement row comes from a run of the model bench alone on the
-same netlists, made after the sign-off run on record.
+
 
 The gain hold also misses at one crossing of the operating conditions. At
 ff, 85 C and 1.08 V the power reads 2.09 dB (bcs passives) and 2.19 dB
@@ -374,18 +374,18 @@ The codes and stored values that each corner's part reached in
    * - tt
      - 8
      - 6
-     - 99.16
-     - 145.30
+     - 100.52
+     - 150.15
    * - slow
      - 5
      - 7
-     - 97.82
-     - 150.10
+     - 100.33
+     - 153.62
    * - fast
      - 13
      - 5
-     - 100.24
-     - 146.19
+     - 100.78
+     - 152.20
 
 ``make trim`` trims a tt part at 1.2 V and 27 C on the extracted core and
 the schematic cells, and prints its codes, V0, S8 and the output at each
@@ -460,10 +460,10 @@ output above the zero-input level with a transistor sweep of the whole
 circuit from -20 to -5 dBm, which gives the model agreement row of
 section 4. ``make model`` runs the model's self-checking testbench.
 
-The fit at tt (``signoff sim signoff/kited.toml model --corner tt``, on the
-extracted core) is listed below. With it the model's output above zero
-lies within 0.13 dB of the transistors from -20 to -5 dBm, and its zero
-level is 141.0 mV against 145.3 mV.
+The fit at tt (``signoff run signoff/kited.toml``, on the extracted
+core) is listed below. With it the model's output above zero
+lies within 0.12 dB of the transistors from -20 to -5 dBm, and its zero
+level is 146.1 mV against 150.2 mV.
 
 .. list-table::
    :header-rows: 1
@@ -479,22 +479,22 @@ level is 141.0 mV against 145.3 mV.
      - 4.33
      - kohm
    * - I_ZERO_0
-     - 0.337
+     - 0.335
      - uA
    * - I_ZERO_STEP
-     - 0.210
+     - 0.220
      - uA
    * - K_DETECT
-     - 7.22
+     - 7.31
      - uA/mW
    * - V_OFFSET
      - +1.04
      - mV
    * - TAU
-     - 23.4
+     - 23.2
      - ns
    * - T_WAKE
-     - 0.645
+     - 0.577
      - us
 
 7 Layout

@@ -430,6 +430,36 @@ bottom-device gates. The two paths settle at different speeds, which
 leaves a tail of about 4% of a small rise at fast. The carrier now runs
 300 ns in every RF reading, and the same 1% check passes.
 
+3.19 Gain hold at the fast, hot, low-supply crossing
+---------------------------------------------------
+
+With the core drawn, the hold bench at the ff, 85 C, 1.08 V crossings
+(``signoff sim crossings/crossings.toml hold --corner ff_wcs_1v08,ff_bcs_1v08
+--samples 0``, extracted core) read -2.17 dB (wcs) and -2.10 dB (bcs)
+against 2 dB. A scratch transient at ff_wcs, 85 C, z = 7, s = 4 with no RF
+split the supply part between 1.08 and 1.2 V: the detector current fell
+8.1% (5.6% from drain-induced barrier lowering as its drain follows the
+supply, and 3.1% from the PTAT cell, whose K = 8 side had its drain on the
+PMOS diode), and the zero level fell 3.5 mV. A second scratch run at
+1.2 V put the rest of the zero shift on temperature: from 27 to 85 C the
+zero DAC current rose 11.2% while R_L fell 12.4%. Two changes were tried,
+both in the bias cell, which is not drawn.
+
+1. A cascode on the K = 8 side of the PTAT cell (16 um / 1 um, gate on the
+   reference cascode bias ncas), with R_p shortened from 48 to 42.7 um to
+   keep about 1 uA at 27 C. The cell current then moved 0.3% between 1.08
+   and 1.2 V instead of 3.1%. The hold read -2.08 dB (wcs) and -1.94 dB
+   (bcs), and the start-up bench 0.63 us at slow.
+2. The same, with the zero DAC bias split evenly between reference and
+   PTAT current (0.5 uA each instead of 0.6 and 0.4), so that the zero
+   current rises with temperature as R_L falls. The hold read -1.90 dB
+   (wcs) and -1.81 dB (bcs), and -0.05, +0.24 and -1.08 dB at tt, slow and
+   fast, with zero levels of 143.7 to 163.9 mV.
+
+The second change is built. The other benches were not run again at the
+crossings after it; the sign-off corners hold every row (section 5.1 and
+the README).
+
 4 Sign-off runs
 ===============
 
@@ -465,6 +495,10 @@ signoff/pending open.
    * - ``bash .ci/run`` on a fresh clone with the drawn core, all 8 cores
      - 1139 s wall time (tests, layout, extraction and both sign-off
        configurations), 1114 s in the specification check
+   * - ``bash .ci/run`` on a fresh clone with the model bench, the second
+       planted circuit fault and the bias of section 3.19, all 8 cores
+     - 1902 s wall time, 1447 s in the specification check (the model bench
+       finished last) and 440 s in the fault check
 
 5 Drawn core
 ============
@@ -537,6 +571,9 @@ swing by about 10% before trim.
      - -0.93
      - -0.64
 
+These figures are from the run before the bias change of section 3.19.
+The README gives every row from the later CI run, which has it.
+
 The forced-code row keeps 0.06 dB of margin at fast, because the lower
 trimmed zero code (z = 5) puts the forced code at 3, where the sink's
 output cascode has the least drain voltage. The rise time at slow keeps
@@ -598,8 +635,8 @@ is the 10 to 90% rise of a whole-circuit step over ln 9, and the wake
 delay is the whole circuit's wake to 1% less ln 100 time constants. The
 model then runs in Icarus at the same codes.
 
-The table below gives the fit of ``signoff sim signoff/kited.toml model
---corner tt`` on the extracted core.
+The table below gives the fit of the model bench in the CI run of the
+bias of section 3.19 (``signoff run signoff/kited.toml``, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -612,26 +649,31 @@ The table below gives the fit of ``signoff sim signoff/kited.toml model
      - 52.96, 4.33
      - 48.6, 4.0
    * - I_ZERO_0, I_ZERO_STEP (uA)
-     - 0.337, 0.210
+     - 0.335, 0.220
      - 0.6, 0.2
    * - K_DETECT (uA/mW)
-     - 7.22
+     - 7.31
      - 7.8
    * - V_OFFSET (mV)
      - +1.04
      - -0.6
    * - TAU (ns), T_WAKE (us)
-     - 23.4, 0.645
+     - 23.2, 0.577
      - 23, 0.64
 
-The model's output above zero lies within 0.135 dB of the transistor
-sweep from -20 to -5 dBm (worst at -11 dBm), against the 0.5 dB row. Its
-zero level reads 141.0 mV against 145.3 mV, because R_L is fitted as a
-straight line through s = 0 and 15 and the buffer's offset is read at
-0.25 V. The bench took 15.7 minutes on one thread while two other runs
-shared the machine, most of it in the nine block runs. The model's own
-defaults are round values near this fit, and its testbench (``make
-model``) holds them as its expected values.
+The model's output above zero lies within 0.12 dB of the transistor
+sweep from -20 to -5 dBm, against the 0.5 dB row. Its zero level reads
+146.1 mV against 150.2 mV, because R_L is fitted as a straight line
+through s = 0 and 15 and the buffer's offset is read at 0.25 V. Before
+the bias change the same bench (``signoff sim signoff/kited.toml model
+--corner tt``) read 0.135 dB. That run took 15.7 minutes on one thread
+while two other runs shared the machine, most of it in the nine block
+runs, and in CI the model bench is the last to finish. The model's own
+defaults are round values near the fit, and its testbench (``make
+model``) holds them as its expected values. With the planted buffer
+fault of the next paragraph, on a patched copy before the bias change,
+the fitted V_OFFSET moved from 1.04 to 6.02 mV while the agreement stayed
+at 0.13 dB.
 
 The trim command (trim/kited_trim.tcl, ``make trim``) runs the trim search
 through a callback that returns one settled output: the transistor
@@ -644,4 +686,7 @@ the model with its defaults s = 8 and z = 6 with V0 144.480 mV and S8
 The second planted circuit fault (tests/faults/buffer_mirror_unit.patch)
 takes one unit from the output side of the buffer's mirror. The follow
 row then reads 3.82 mV at slow against 1 mV (``signoff sim
-signoff/kited.toml law --corner slow`` on a patched copy).
+signoff/kited.toml law --corner slow`` on a patched copy, before the bias
+change), and the faults check of the sign-off run catches it. The follow
+row itself reads -0.97 mV at slow after the bias change, against -0.64 mV
+before it, so its margin is thin.
