@@ -6,7 +6,8 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set merge_script [file join $test_root layout merge_parallel.py]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-set merge_out [file join [temporaryDirectory] fingers_merged.spice]
+# The output goes to a temporary file, never into the work tree
+close [file tempfile merge_out fingers_merged.spice]
 
 proc merge {name} {
     exec $::python $::merge_script [file join $::test_root tests cases $name] $::merge_out
@@ -81,4 +82,5 @@ test merge-2.3 {a file with no subcircuit stops the merge} -body {
     string match "*no subcircuit*" $message
 } -result 1
 
+file delete $merge_out
 cleanupTests
