@@ -499,6 +499,10 @@ signoff/pending open.
        planted circuit fault and the bias of section 3.19, all 8 cores
      - 1902 s wall time, 1447 s in the specification check (the model bench
        finished last) and 440 s in the fault check
+   * - The same on a fresh clone with the model bench listed first
+     - 1952 s wall time, 1492 s in the specification check and 437 s in
+       the fault check, with the same figures. The mismatch runs still
+       started before the model bench
 
 5 Drawn core
 ============
@@ -668,7 +672,8 @@ through s = 0 and 15 and the buffer's offset is read at 0.25 V. Before
 the bias change the same bench (``signoff sim signoff/kited.toml model
 --corner tt``) read 0.135 dB. That run took 15.7 minutes on one thread
 while two other runs shared the machine, most of it in the nine block
-runs, and in CI the model bench is the last to finish. The model's own
+runs, and in CI the model bench is the last to finish, which puts a fresh-clone
+CI run at about 32 minutes against the 30 that CI aims at. The model's own
 defaults are round values near the fit, and its testbench (``make
 model``) holds them as its expected values. With the planted buffer
 fault of the next paragraph, on a patched copy before the bias change,
