@@ -22,26 +22,19 @@ proc model::block_deck {} {
     variable root
     variable v_input
     variable i_test
-    set deck [file join $::env(SIGNOFF_DIR) blocks.sp]
-    set out [::open $deck w]
-    puts $out "* KITED model block runs"
-    puts $out ".include \"$::env(SIGNOFF_HEADER)\""
-    puts $out ".include \"$::env(SIGNOFF_NETLIST)\""
-    puts $out ".param prf=-8 rfon=0 trf=$bench::t_rf ten=0 zcode=0 scode=0 tramp=0 enable=1"
-    puts $out ".include \"[file join $root bench fixture.spice]\""
-    puts $out "Xbias  vdd 0 iref en en_n vgb vbz vbb kited_bias"
-    puts $out "Xcore  vdd 0 rf vgb en en_n fold_c kited_core"
-    puts $out "Vcore  fold_c fold 0"
-    puts $out "Xzdac  vdd 0 vbz z3 z2 z1 z0 en_n fold_z kited_zdac"
-    puts $out "Vzdac  fold_z fold 0"
-    puts $out "Xload  vdd 0 s3 s2 s1 s0 fold load kited_sdac"
-    puts $out "Xsdac  vdd 0 s3 s2 s1 s0 fold_s load_s kited_sdac"
-    puts $out "Itest  0 fold_s $i_test"
-    puts $out "Xbuf   vdd 0 vbb en_n in_b vout vout kited_buf"
-    puts $out "Vin    in_b 0 $v_input"
-    puts $out ".end"
-    ::close $out
-    return $deck
+    return [bench::write_deck blocks.sp "* KITED model block runs" [list \
+        ".param prf=-8 rfon=0 trf=$bench::t_rf ten=0 zcode=0 scode=0 tramp=0 enable=1" \
+        ".include \"[file join $root bench fixture.spice]\"" \
+        "Xbias  vdd 0 iref en en_n vgb vbz vbb kited_bias" \
+        "Xcore  vdd 0 rf vgb en en_n fold_c kited_core" \
+        "Vcore  fold_c fold 0" \
+        "Xzdac  vdd 0 vbz z3 z2 z1 z0 en_n fold_z kited_zdac" \
+        "Vzdac  fold_z fold 0" \
+        "Xload  vdd 0 s3 s2 s1 s0 fold load kited_sdac" \
+        "Xsdac  vdd 0 s3 s2 s1 s0 fold_s load_s kited_sdac" \
+        "Itest  0 fold_s $i_test" \
+        "Xbuf   vdd 0 vbb en_n in_b vout vout kited_buf" \
+        "Vin    in_b 0 $v_input"]]
 }
 
 proc model::block_run {handle z s power} {

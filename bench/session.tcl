@@ -48,23 +48,33 @@ proc bench::corner {} {
 # The trim conditions follow the header, so the last .param vdd is 1.2 V.
 # reset returns the temperature and the options to the deck's values, so
 # set_conditions sets both again after every reset.
+# Deck in the run folder: title, the sign-off header and cells, then
+# the bench's own lines
+proc bench::write_deck {name title lines} {
+    set deck [file join $::env(SIGNOFF_DIR) $name]
+    set out [::open $deck w]
+    puts $out $title
+    puts $out ".include \"$::env(SIGNOFF_HEADER)\""
+    puts $out ".include \"$::env(SIGNOFF_NETLIST)\""
+    foreach line $lines {
+        puts $out $line
+    }
+    puts $out ".end"
+    ::close $out
+    return $deck
+}
+
 proc bench::open {} {
     variable root
     variable handle
     variable t_rf
     corner
-    set deck [file join $::env(SIGNOFF_DIR) session.sp]
-    set out [::open $deck w]
-    puts $out "* KITED command bench session"
-    puts $out ".include \"$::env(SIGNOFF_HEADER)\""
-    puts $out ".include \"$::env(SIGNOFF_NETLIST)\""
-    puts $out ".include \"[file join $root spice kited.spice]\""
-    puts $out ".param vdd=1.2"
-    puts $out ".param prf=-8 rfon=0 trf=$t_rf ten=0 zcode=8 scode=8 tramp=0 enable=1"
-    puts $out ".include \"[file join $root bench fixture.spice]\""
-    puts $out "Xdut vdd 0 rf iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited"
-    puts $out ".end"
-    ::close $out
+    set deck [write_deck session.sp "* KITED command bench session" [list \
+        ".include \"[file join $root spice kited.spice]\"" \
+        ".param vdd=1.2" \
+        ".param prf=-8 rfon=0 trf=$t_rf ten=0 zcode=8 scode=8 tramp=0 enable=1" \
+        ".include \"[file join $root bench fixture.spice]\"" \
+        "Xdut vdd 0 rf iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited"]]
     set handle [kited::spice::open $deck]
     send "set num_threads=1"
     return $handle
