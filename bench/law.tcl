@@ -51,6 +51,21 @@ bench::run {
     set load_top [bench::load_level $z $s -5 $vdd $temp]
     bench::figure follow_zero_mv [expr {1000.0 * ($out_off - $load_off)}]
     bench::figure follow_mv [expr {1000.0 * ([lindex $levels end] - $load_top)}]
+
+    # Buffer compression
+    # Incremental gain near the top of the range over that near the zero
+    # level. The follower's absolute gain is below one, so only the ratio
+    # shows lost headroom.
+    set load_14 [bench::load_level $z $s -14 $vdd $temp]
+    set load_8  [bench::load_level $z $s -8 $vdd $temp]
+    set out_14  [bench::reading $z $s -14 $vdd $temp]
+    set out_8   [bench::reading $z $s -8 $vdd $temp]
+    set buffer [kited::fit::compression \
+        [list $out_off $load_off] [list $out_14 $load_14] \
+        [list $out_8 $load_8] [list [lindex $levels end] $load_top]]
+    bench::figure gain_low [dict get $buffer gain_low]
+    bench::figure gain_high [dict get $buffer gain_high]
+    bench::figure compression [dict get $buffer compression]
     bench::figure lift_mv [expr {1000.0 * ($fold_off - $load_off)}]
     bench::figure cascode_vds_mv [expr {1000.0 * ($fold_off - $sink_off)}]
 

@@ -227,4 +227,74 @@ test hold-2.7 {missing argument} -body {
     kited::fit::hold 0.250 0.150
 } -returnCodes error -match glob -result {wrong # args*}
 
+#-----------------------------------------------------------------------
+# Buffer compression
+#-----------------------------------------------------------------------
+
+# A follower with gain 0.97 near zero and a given gain above 0.25 V, and
+# offset 5 mV; levels are {output input} at 0.15, 0.175, 0.25, 0.35 V.
+proc follower {gain_top} {
+    set levels {}
+    foreach input {0.150 0.175 0.250 0.350} {
+        if {$input <= 0.25} {
+            set output [expr {0.005 + 0.97 * $input}]
+        } else {
+            set output [expr {0.005 + 0.97 * 0.25 + $gain_top * ($input - 0.25)}]
+        }
+        lappend levels [list $output $input]
+    }
+    return $levels
+}
+
+test compression-1.1 {linear follower has no compression} -body {
+    set result [kited::fit::compression {*}[follower 0.97]]
+    list [near [dict get $result compression] 1.0 1e-9] \
+        [near [dict get $result gain_low] 0.97 1e-9]
+} -result {ok ok}
+
+test compression-1.2 {gain falling to 0.95 at the top reads 0.95/0.97} -body {
+    set result [kited::fit::compression {*}[follower 0.95]]
+    near [dict get $result compression] [expr {0.95 / 0.97}] 1e-9
+} -result ok
+
+test compression-1.3 {half gain at the top reads half, not double} -body {
+    set result [kited::fit::compression {*}[follower 0.485]]
+    near [dict get $result compression] 0.5 1e-9
+} -result ok
+
+test compression-1.4 {expansion at the top reads above one} -body {
+    set result [kited::fit::compression {*}[follower 1.0]]
+    near [dict get $result compression] [expr {1.0 / 0.97}] 1e-9
+} -result ok
+
+test compression-2.1 {swapped middle and top levels are refused} -body {
+    lassign [follower 0.95] zero low middle top
+    kited::fit::compression $zero $low $top $middle
+} -returnCodes error -match glob -result {*input does not rise from middle to top*}
+
+test compression-2.2 {swapped zero and low levels are refused} -body {
+    lassign [follower 0.95] zero low middle top
+    kited::fit::compression $low $zero $middle $top
+} -returnCodes error -match glob -result {*input does not rise from zero to low*}
+
+test compression-2.3 {output falling at the bottom is refused} -body {
+    kited::fit::compression {0.20 0.15} {0.19 0.175} {0.25 0.25} {0.35 0.35}
+} -returnCodes error -match glob -result {*output does not rise from zero to low*}
+
+test compression-2.4 {garbled reading} -body {
+    kited::fit::compression {0.15 0.15} {0.17 abc} {0.25 0.25} {0.35 0.35}
+} -returnCodes error -match glob -result {*low element 1 is not a number*}
+
+test compression-2.5 {missing input of a level} -body {
+    kited::fit::compression {0.15 0.15} {0.17} {0.25 0.25} {0.35 0.35}
+} -returnCodes error -match glob -result {*low has 1 points, at least 2 needed*}
+
+test compression-2.6 {extra value in a level} -body {
+    kited::fit::compression {0.15 0.15 0.2} {0.17 0.175} {0.25 0.25} {0.35 0.35}
+} -returnCodes error -match glob -result {*zero needs an output and an input*}
+
+test compression-2.7 {missing level} -body {
+    kited::fit::compression {0.15 0.15} {0.17 0.175} {0.25 0.25}
+} -returnCodes error -match glob -result {wrong # args*}
+
 cleanupTests

@@ -99,3 +99,42 @@ proc kited::fit::hold {vout_v v0_v s8_v} {
     }
     return [expr {10.0 * log10($above / $s8)}]
 }
+
+#-----------------------------------------------------------------------
+# Buffer compression
+#-----------------------------------------------------------------------
+
+# Levels are pairs {output input} in volts, taken at rising power: no RF,
+# a low power, a middle power and the top power. The incremental gain
+# from the middle to the top over that from no RF to the low power falls
+# below one as the buffer loses headroom. An input that does not rise
+# between the two levels of a gain is refused, since the ratio would
+# then hold a swapped pair or two readings of one level.
+proc kited::fit::compression {zero low middle top} {
+    set where kited::fit::compression
+    set levels {}
+    foreach name {zero low middle top} pair [list $zero $low $middle $top] {
+        set values [kited::check::numbers $where $name $pair 2]
+        if {[llength $values] != 2} {
+            error "$where: $name needs an output and an input, got [llength $values] values"
+        }
+        dict set levels $name $values
+    }
+    set gains {}
+    foreach {from to} {zero low middle top} {
+        lassign [dict get $levels $from] out_from in_from
+        lassign [dict get $levels $to]   out_to   in_to
+        set step [expr {$in_to - $in_from}]
+        if {$step <= 0.0} {
+            error "$where: input does not rise from $from to $to\
+                ($in_from V then $in_to V)"
+        }
+        lappend gains [expr {($out_to - $out_from) / $step}]
+    }
+    lassign $gains gain_low gain_high
+    if {$gain_low <= 0.0} {
+        error "$where: output does not rise from zero to low (gain $gain_low)"
+    }
+    return [dict create gain_low $gain_low gain_high $gain_high \
+        compression [expr {$gain_high / $gain_low}]]
+}
