@@ -2,9 +2,10 @@
 *=======================================================================
 * core_input.sp  Input shunt of the drawn core alone
 *=======================================================================
-* The gate bias comes from a copy of the bias cell's vgb diode at its
-* 8 uA PTAT current, and fold drives a resistor of the swing DAC's
-* middle value, so the core sits at its working point.
+* The gate and cascode bias come from copies of the bias cell's vgb
+* diode and cascode stack at their typical PTAT currents, rfpa is tied
+* to vss, and fold drives a resistor near the swing DAC's typical trim,
+* so the core sits at its working point.
 * Integration: gear, reltol 1e-4 (from the configuration) for the bias
 * transient; the figure comes from an AC run.
 Vdd    vsup  0     {vdd}
@@ -13,19 +14,22 @@ Ven    ven   0     {vdd}
 Ren    ven   en    1k
 Renn   en_n  0     1k
 
-* vgb diode as in the bias cell
+* vgb diode and cascode bias as in the bias cell
 Ibias  vdd   vgb   8u
-XMD    vgb   vgb   0     0     sg13_lv_nmos w=16u l=2u ng=2 m=22
+XMD    vgb   vgb   0     0     sg13_lv_nmos w=16u l=1u ng=2 m=8
+Icas   vdd   vbc   2u
+XMBC   vbc   vbc   cbm   0     sg13_lv_nmos w=4u l=0.5u
+XMBD   cbm   cbm   0     0     sg13_lv_nmos w=16u l=1u ng=2 m=2
 
-* Next stage: R_s and R_0 with seven units of the swing DAC
-XRL    fold  0     0     rhigh w=1u l=100u                    $ about 137 kohm
+* Next stage: the swing DAC near its typical trim
+XRL    fold  0     0     rhigh w=1u l=60u                     $ about 85 kohm, R_s and R_L near the typical trim
 
 * 50 ohm line at the tap, seen as two halves in parallel
 Rline  tap   0     25
 Vtap   tap   rf    0                                          $ ammeter for the core's share
 Iac    0     tap   dc 0 ac 1m
 
-Xcore  vdd   0     rf    vgb   en    en_n  fold  kited_core
+Xcore  vdd   0     rf    0     vgb   vbc   en    en_n  fold  kited_core
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 *=======================================================================
 * Parameters set by each bench before this file is included:
 *   prf    available source power (dBm)      rfon  1 for a carrier, 0 for none
+*   tap    0 for the line tap (rf), 1 for the PA-output tap (rfpa)
 *   trf    carrier start (s)                 ten   enable edge (s), 0 for on at start
 *   zcode  zero code 0..15                   scode swing code 0..15
 *   tramp  supply ramp time (s), 0 for a supply present from the start
@@ -27,7 +28,7 @@ Rsup   vsup  vdd   1                                          $ supply source an
 *-----------------------------------------------------------------------
 * The carrier starts at trf with a 1 ns ramp of its envelope, so a
 * step reading sees a real edge.
-Bsrc   vs    0     v = {rfon*vsrc} * sin(2*pi*frf*time) * min(1, max(0, (time - trf)/tedge))
+Bsrc   vs    0     v = {rfon*(1 - tap)*vsrc} * sin(2*pi*frf*time) * min(1, max(0, (time - trf)/tedge))
 Rsrc   vs    l0    50
 Ll1    l0    l1    0.5n
 Cl1    l1    0     0.2p
@@ -37,6 +38,15 @@ Ll3    tap   l3    0.5n
 Cl3    l3    0     0.2p
 Ll4    l3    l4    0.5n
 Rterm  l4    0     50
+
+*-----------------------------------------------------------------------
+* PA output stage
+*-----------------------------------------------------------------------
+* A 50 ohm source into its 50 ohm load, so the power is the stage's
+* available power and the tap sees half the open-circuit amplitude.
+Bpa    vpa   0     v = {rfon*tap*vsrc} * sin(2*pi*frf*time) * min(1, max(0, (time - trf)/tedge))
+Rpa    vpa   pan   50
+Rpal   pan   0     50
 
 *-----------------------------------------------------------------------
 * Reference
@@ -75,6 +85,13 @@ Rs0    vs0   s0    1k
 * Tap ammeter and next-stage load
 *-----------------------------------------------------------------------
 * Each deck places the cell between these nodes as
-*   Xdut vdd 0 rf iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
-Vtap   tap   rf    0                                          $ ammeter at the tap
+*   Xdut vdd 0 rf rfpa iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
+* The pin of the unused tap is tied to vss and the other tap's wire is
+* left open, as the user wires the part.
+Vtap   tap   rft   0                                          $ ammeter at the line tap
+Rtap   rft   rf    {tap > 0.5 ? 1g : 1m}                      $ line tap wire
+Rtie   rf    0     {tap > 0.5 ? 1m : 1g}                      $ rf tied to vss in the PA mode
+Vpat   pan   pat   0                                          $ ammeter at the PA-output tap
+Rpat   pat   rfpa  {tap > 0.5 ? 1m : 1g}                      $ PA-output tap wire
+Rpatie rfpa  0     {tap > 0.5 ? 1g : 1m}                      $ rfpa tied to vss in the line mode
 Cload  vout  0     2p

@@ -2,9 +2,17 @@
 # hold.tcl  Power read at -8 dBm from the 27 C trim
 #=======================================================================
 # Integration: trapezoidal at reltol 1e-4 (set in session.tcl)
+# With --tap pa the part is trimmed and read at the PA-output tap, at
+# +7 dBm.
 source [file join [file dirname [info script]] session.tcl]
 
 bench::run {
+    if {$argc == 2 && [lindex $argv 0] eq "--tap"} {
+        bench::use_tap [lindex $argv 1]
+    } elseif {$argc != 0} {
+        error "hold: usage: tclsh bench/hold.tcl ?--tap line|pa?"
+    }
+    set power [expr {-8 + $bench::tap_offset}]
     bench::begin
 
     # Stored S8 and V0
@@ -12,7 +20,7 @@ bench::run {
     set v0 [expr {[dict get $codes zero_mv] / 1000.0}]
 
     # Corner readings with the codes held
-    set vout [bench::reading $z $s -8 $vdd $temp]
+    set vout [bench::reading $z $s $power $vdd $temp]
     set zero [bench::reading $z $s off $vdd $temp]
     bench::figure vout_mv [expr {1000.0 * $vout}]
 

@@ -3,25 +3,37 @@
 #=======================================================================
 # Integration: trapezoidal at reltol 1e-4 (set in session.tcl)
 # With --zero-offset N the sweep runs N zero-code steps from the
-# trimmed code, which moves the zero level and the sink's drain.
+# trimmed code, which moves the zero level and the sink's drain. With
+# --tap pa the part is trimmed and swept at the PA-output tap, 15 dB
+# higher in power.
 source [file join [file dirname [info script]] session.tcl]
 
 bench::run {
     set offset 0
-    if {$argc == 2 && [lindex $argv 0] eq "--zero-offset"} {
-        set offset [lindex $argv 1]
-        if {![string is integer -strict $offset]} {
-            error "law: --zero-offset needs an integer, got \"$offset\""
-        }
-    } elseif {$argc != 0} {
-        error "law: usage: tclsh bench/law.tcl ?--zero-offset N?"
+    set tap line
+    if {$argc % 2 != 0} {
+        error "law: usage: tclsh bench/law.tcl ?--zero-offset N? ?--tap line|pa?"
     }
+    foreach {option value} $argv {
+        switch -- $option {
+            --zero-offset { set offset $value }
+            --tap         { set tap $value }
+            default {
+                error "law: usage: tclsh bench/law.tcl ?--zero-offset N? ?--tap line|pa?"
+            }
+        }
+    }
+    if {![string is integer -strict $offset]} {
+        error "law: --zero-offset needs an integer, got \"$offset\""
+    }
+    bench::use_tap $tap
+    set shift $bench::tap_offset
 
     bench::begin trim_search
 
     # Untrimmed swing, already read by the first swing trial
     set zero_mid [bench::reading 8 8 off 1.2 27]
-    set rf_mid   [bench::reading 8 8 -8 1.2 27]
+    set rf_mid   [bench::reading 8 8 [expr {-8 + $shift}] 1.2 27]
     bench::figure untrimmed_swing_mv [expr {1000.0 * ($rf_mid - $zero_mid)}]
     kited::trim::check $codes
 
@@ -35,7 +47,7 @@ bench::run {
     # Sweep at the corner
     set zero [bench::reading $z $s off $vdd $temp]
     bench::figure zero_mv [expr {1000.0 * $zero}]
-    set powers {-20 -17 -14 -11 -8 -5}
+    set powers [lmap power {-20 -17 -14 -11 -8 -5} {expr {$power + $shift}}]
     set levels [list $zero]
     set above {}
     foreach power $powers {
@@ -48,7 +60,7 @@ bench::run {
     # Buffer and sink headroom
     lassign [bench::node_levels $z $s $vdd $temp {vout xdut.load xdut.fold xdut.xcore.kb}] \
         out_off load_off fold_off sink_off
-    set load_top [bench::load_level $z $s -5 $vdd $temp]
+    set load_top [bench::load_level $z $s [lindex $powers end] $vdd $temp]
     bench::figure follow_zero_mv [expr {1000.0 * ($out_off - $load_off)}]
     bench::figure follow_mv [expr {1000.0 * ([lindex $levels end] - $load_top)}]
 
@@ -56,10 +68,10 @@ bench::run {
     # Incremental gain near the top of the range over that near the zero
     # level. The follower's absolute gain is below one, so only the ratio
     # shows lost headroom.
-    set load_14 [bench::load_level $z $s -14 $vdd $temp]
-    set load_8  [bench::load_level $z $s -8 $vdd $temp]
-    set out_14  [bench::reading $z $s -14 $vdd $temp]
-    set out_8   [bench::reading $z $s -8 $vdd $temp]
+    set load_14 [bench::load_level $z $s [lindex $powers 2] $vdd $temp]
+    set load_8  [bench::load_level $z $s [lindex $powers 4] $vdd $temp]
+    set out_14  [bench::reading $z $s [lindex $powers 2] $vdd $temp]
+    set out_8   [bench::reading $z $s [lindex $powers 4] $vdd $temp]
     set buffer [kited::fit::compression \
         [list $out_off $load_off] [list $out_14 $load_14] \
         [list $out_8 $load_8] [list [lindex $levels end] $load_top]]
@@ -77,4 +89,11 @@ bench::run {
     bench::figure error_db [dict get $fit error_db]
     bench::figure min_step_mv [expr {1000.0 * [dict get [kited::fit::min_step $levels] step_v]}]
     bench::figure swing_mv [expr {1000.0 * [lindex $above end]}]
+
+    # Power read back at the trim power with the stored V0 and S8
+    if {$offset == 0} {
+        set s8 [expr {[dict get $codes swing_mv] / 1000.0}]
+        set v0 [expr {[dict get $codes zero_mv] / 1000.0}]
+        bench::figure hold_db [kited::fit::hold [lindex $levels 5] $v0 $s8]
+    }
 }

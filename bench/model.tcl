@@ -23,10 +23,10 @@ proc model::block_deck {} {
     variable v_input
     variable i_test
     return [bench::write_deck blocks.sp "* KITED model block runs" [list \
-        ".param prf=-8 rfon=0 trf=$bench::t_rf ten=0 zcode=0 scode=0 tramp=0 enable=1" \
+        ".param prf=-8 rfon=0 tap=0 trf=$bench::t_rf ten=0 zcode=0 scode=0 tramp=0 enable=1" \
         ".include \"[file join $root bench fixture.spice]\"" \
-        "Xbias  vdd 0 iref en en_n vgb vbz vbb kited_bias" \
-        "Xcore  vdd 0 rf vgb en en_n fold_c kited_core" \
+        "Xbias  vdd 0 iref en en_n vgb vbc vbz vbb kited_bias" \
+        "Xcore  vdd 0 rf rfpa vgb vbc en en_n fold_c kited_core" \
         "Vcore  fold_c fold 0" \
         "Xzdac  vdd 0 vbz z3 z2 z1 z0 en_n fold_z kited_zdac" \
         "Vzdac  fold_z fold 0" \

@@ -3,13 +3,13 @@
 * pd.sp  Power-down supply current and each block's share
 *=======================================================================
 * Integration: gear, reltol 1e-4 (from the configuration), 100 ns step
-.param prf=-8 rfon=0 trf=1u ten=0 zcode=0 scode=0 tramp=0 enable=0
+.param prf=-8 rfon=0 tap=0 trf=1u ten=0 zcode=0 scode=0 tramp=0 enable=0
 .include bench/fixture.spice
 
 * The top cell's wiring, placed flat so that each block's supply
 * terminal can be probed
-Xbias  vdd 0 iref en en_n vgb vbz vbb           kited_bias
-Xcore  vdd 0 rf vgb en en_n fold                kited_core
+Xbias  vdd 0 iref en en_n vgb vbc vbz vbb       kited_bias
+Xcore  vdd 0 rf rfpa vgb vbc en en_n fold      kited_core
 Xzdac  vdd 0 vbz z3 z2 z1 z0 en_n fold          kited_zdac
 Xsdac  vdd 0 s3 s2 s1 s0 fold load              kited_sdac
 Xbuf   vdd 0 vbb en_n load vout vout            kited_buf

@@ -25,6 +25,11 @@ namespace eval bench {
     # Integration method, set again after every reset
     variable method     trap
     variable reltol     1e-4
+
+    # Tap in use: 0 for the line tap, 1 for the PA-output tap, whose
+    # powers run 15 dB above the line tap's for the same output
+    variable tap        0
+    variable tap_offset 0
 }
 
 #-----------------------------------------------------------------------
@@ -72,9 +77,9 @@ proc bench::open {} {
     set deck [write_deck session.sp "* KITED command bench session" [list \
         ".include \"[file join $root spice kited.spice]\"" \
         ".param vdd=1.2" \
-        ".param prf=-8 rfon=0 trf=$t_rf ten=0 zcode=8 scode=8 tramp=0 enable=1" \
+        ".param prf=-8 rfon=0 tap=0 trf=$t_rf ten=0 zcode=8 scode=8 tramp=0 enable=1" \
         ".include \"[file join $root bench fixture.spice]\"" \
-        "Xdut vdd 0 rf iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited"]]
+        "Xdut vdd 0 rf rfpa iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited"]]
     set handle [kited::spice::open $deck]
     send "set num_threads=1"
     return $handle
@@ -97,7 +102,8 @@ proc bench::close {} {
 proc bench::set_conditions {z s vdd temp {extra {}}} {
     variable method
     variable reltol
-    foreach {name value} [list zcode $z scode $s vdd $vdd {*}$extra] {
+    variable tap
+    foreach {name value} [list zcode $z scode $s vdd $vdd tap $tap {*}$extra] {
         send "alterparam $name=$value"
     }
     send "reset"
@@ -253,8 +259,22 @@ proc bench::wave {name z s vdd temp extra step t_end t_from max_step} {
 #-----------------------------------------------------------------------
 # Trim at 1.2 V and 27 C
 #-----------------------------------------------------------------------
+# Selects the PA-output tap, where the trim and every reading run 15 dB
+# above the line tap's powers
+proc bench::use_tap {name} {
+    variable tap
+    variable tap_offset
+    switch -- $name {
+        line    { set tap 0; set tap_offset 0 }
+        pa      { set tap 1; set tap_offset 15 }
+        default { error "bench: unknown tap \"$name\", expected line or pa" }
+    }
+}
+
 proc bench::trim_search {} {
-    set result [kited::trim::search [list bench::reading_at 1.2 27]]
+    variable tap_offset
+    set result [kited::trim::search [list bench::reading_at 1.2 27] \
+        -power [expr {-8 + $tap_offset}]]
     puts "trim_s = [dict get $result s]"
     puts "trim_z = [dict get $result z]"
     puts "trim_swing_mv = [format %.3f [dict get $result swing_mv]]"

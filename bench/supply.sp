@@ -4,10 +4,10 @@
 *=======================================================================
 * Integration: gear, reltol 1e-4 (from the configuration), 1 ns maximum
 * step; the carrier itself holds the step near 20 ps once it starts.
-.param prf=-5 rfon=1 trf=1.5u ten=0 zcode=15 scode=15 tramp=0 enable=1
+.param prf=-5 rfon=1 tap=0 trf=1.5u ten=0 zcode=15 scode=15 tramp=0 enable=1
 .include spice/kited.spice
 .include bench/fixture.spice
-Xdut   vdd   0     rf iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
+Xdut   vdd   0     rf rfpa iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 *=======================================================================
 * kited_bias.spice  Reference mirrors, PTAT cell and enable
 *=======================================================================
-.subckt kited_bias vdd vss iref en en_n vgb vbz vbb
+.subckt kited_bias vdd vss iref en en_n vgb vbc vbz vbb
 
 *-----------------------------------------------------------------------
 * Enable inverter
@@ -68,21 +68,36 @@ XSS    ks    en    vss   vss  sg13_lv_nmos w=0.15u l=0.13u ; stacked with the st
 *-----------------------------------------------------------------------
 XMG    gd    pgate vdd   vdd  sg13_lv_pmos w=2u l=4u m=8   ; 8 uA of PTAT current; vgb recovers from the carrier's varactor shift in 20 ns
 XSG    vgb   en_n  gd    vdd  sg13_lv_pmos w=2u l=0.13u    ; series cut, few mV at 8 uA
-XMD    vgb   vgb   vss   vss  sg13_lv_nmos w=16u l=2u ng=2 m=22 ; 22 detector units; the detector runs 1.6 times denser at its higher V_DS
+XMD    vgb   vgb   vss   vss  sg13_lv_nmos w=16u l=1u ng=2 m=8 ; eight detector units; the cascoded detector runs at this density, so 10 uA on its ten
 XPG    vgb   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; turns the detector off
 
-* vgb carries the core's decoupling and both gate networks (about 5 pF),
-* which 1 uA alone charges in 1.5 us at slow. A third of the diode,
-* compared with 0.29 of a unit, holds gsense high until the diode carries
-* 85% of its current, and meanwhile a 4 uA PTAT copy charges vgb.
-XMGc   gc    pgate vdd   vdd  sg13_lv_pmos w=1u l=7u       ; 0.29 uA, sets the release at 85% of the diode current
+* vgb carries the core's decoupling and both gate networks (about
+* 3.5 pF). One unit of the diode, compared with 0.85 of a PTAT unit,
+* holds gsense high until the diode carries 85% of its current, and
+* meanwhile a 4 uA PTAT copy charges vgb.
+XMGc   gc    pgate vdd   vdd  sg13_lv_pmos w=1.7u l=4u     ; 0.85 uA, sets the release at 85% of the diode current
 XSGc   gsense en_n gc    vdd  sg13_lv_pmos w=0.3u l=0.13u  ; series cut
-XMGn   gsense vgb  vss   vss  sg13_lv_nmos w=16u l=2u ng=2      ; one third of the diode, 0.34 uA when settled
+XMGn   gsense vgb  vss   vss  sg13_lv_nmos w=16u l=1u ng=2      ; one diode unit, 1 uA when settled
 XPGs   gsense en_n vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; holds the boost off when disabled
 XMGi1  gboost gsense vdd vdd  sg13_lv_pmos w=0.3u l=0.13u  ; inverter, minimum size
 XMGi2  gboost gsense vss vss  sg13_lv_nmos w=0.15u l=0.13u ; inverter, minimum size
 XMGb   gb    pgate vdd   vdd  sg13_lv_pmos w=2u l=4u m=4   ; boost current, four units
 XSGb   vgb   gboost gb   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; boost switch, narrow and minimum length for leakage
+
+*-----------------------------------------------------------------------
+* Detector cascode bias
+*-----------------------------------------------------------------------
+* A detector unit under a cascode unit, both near the core's current
+* densities, so the detector's drain sits within about 10 mV of vgb and
+* its density equals the vgb diode's. The stack has its own branch,
+* because the cascodes' gate-drain overlap couples every supply edge on
+* the mirror diodes into vbc, which must not move vgb.
+XMCB   cb    pgate vdd   vdd  sg13_lv_pmos w=2u l=4u m=2   ; 2 uA of PTAT current
+XSCB   vbc   en_n  cb    vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 2 uA
+XMBC   vbc   vbc   cbm   vss  sg13_lv_nmos w=4u l=0.5u     ; cascode unit at 2 uA against 2.5 uA in the core
+XMBD   cbm   cbm   vss   vss  sg13_lv_nmos w=16u l=1u ng=2 m=2 ; two detector units at the detector's 1 uA a unit
+XCBC   vbc   vss   cap_cmim w=18u l=18u                   ; 0.49 pF, absorbs the cascodes' overlap charge
+XPBC   vbc   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the cascode gates
 
 *-----------------------------------------------------------------------
 * Zero DAC bias

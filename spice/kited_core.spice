@@ -3,49 +3,61 @@
 *=======================================================================
 * Drawn by layout/kited_core.tcl. The benches simulate its extracted
 * netlist, so this schematic carries no estimated wire loads.
-.subckt kited_core vdd vss rf vgb en en_n fold
+.subckt kited_core vdd vss rf rfpa vgb vbc en en_n fold
 
 *-----------------------------------------------------------------------
 * Supply switch
 *-----------------------------------------------------------------------
 * One switch feeds every PMOS of the cell, so its drop is common to
 * detector and replica sides and cancels in the subtraction.
-XMsw   vsw   en_n  vdd   vdd   sg13_lv_pmos w=3u    l=0.13u        $ 46 uA at 30 mV; narrow and minimum length for 10 nA off at ff 85 C
+XMsw   vsw   en_n  vdd   vdd   sg13_lv_pmos w=3u    l=0.13u        $ 42 uA at 30 mV; narrow and minimum length for 10 nA off at ff 85 C
 
 *-----------------------------------------------------------------------
 * Gate networks
 *-----------------------------------------------------------------------
-* The detector's gate capacitance (about 1.4 pF) rises with its
-* inversion level, so a MIM shunt of about the same size halves the drift
-* of k with temperature.
-XCcd   rf    gd    cap_cmim    w=22.2u l=22.2u                    $ C_c 740 fF, k 0.22
-XCsd   gd    vss   cap_cmim    w=28.9u l=28.9u                    $ C_sh 1.25 pF
-XRbd   gd    vgb   vss   rhigh w=1u    l=2.9u                     $ R_b 5 kohm; the gate recovers from the varactor shift of the carrier in 14 ns
+* One network serves both taps. The user drives rf or rfpa and ties the
+* other to vss, where its capacitor joins the shunt arm. The arm is kept
+* near 0.95 pF so that C_c alone sets 240 fF at the line tap, and the
+* MIM part of the arm holds k within a few percent as the gate's own
+* capacitance moves with temperature and current.
+XCcd   rf    gd    cap_cmim    w=14.1u l=14.1u                    $ C_c 300 fF, k 0.24 at the line tap
+XCpd   rfpa  gd    cap_cmim    w=5.95u l=5.95u                    $ C_pa 54 fF, 15 dB below C_c for the PA-output tap
+XCsd   gd    vss   cap_cmim    w=16.3u l=16.3u                    $ C_sh 0.40 pF beside 0.44 pF of gate
+XRbd   gd    vgb   vss   rhigh w=2u    l=1.3u                     $ R_b 1 kohm; its noise stays below the pair's shot noise
 
-* The replica's coupling capacitor goes to vss, so its gate sees the
+* The replica's two coupling capacitors go to vss, so its gate sees the
 * same impedance without the carrier.
-XCcr   vss   gr    cap_cmim    w=22.2u l=22.2u                    $ matches C_c
-XCsr   gr    vss   cap_cmim    w=28.9u l=28.9u                    $ matches C_sh
-XRbr   gr    vgb   vss   rhigh w=1u    l=2.9u                     $ matches R_b
+XCcr   vss   gr    cap_cmim    w=14.1u l=14.1u                    $ matches C_c
+XCpr   vss   gr    cap_cmim    w=5.95u l=5.95u                    $ matches C_pa
+XCsr   gr    vss   cap_cmim    w=16.3u l=16.3u                    $ matches C_sh
+XRbr   gr    vgb   vss   rhigh w=2u    l=1.3u                     $ matches R_b
 
-* Carrier leaking back through the detector's R_b must not reach the
-* replica gate, so vgb is held by a MIM inside the cell.
-XCvgb  vgb   vss   cap_cmim    w=14.1u l=14.1u                    $ 0.3 pF, carrier on vgb below 1 mV
+* With R_b this small the carrier on the detector gate reaches vgb,
+* where the vgb diode would rectify it, so vgb is held by a MIM of
+* 65 ohm at the carrier.
+XCvgb  vgb   vss   cap_cmim    w=25.8u l=25.8u                    $ 1.0 pF, 2.6 mV of the -5 dBm carrier on vgb
 
 *-----------------------------------------------------------------------
 * Detector and replica
 *-----------------------------------------------------------------------
-XMd    dd    gd    vss   vss   sg13_lv_nmos w=16u   l=2u ng=2  m=20    $ 11 uA at IC 0.09, 640 um2 for a 0.22 mV pair offset
-XMr    dr    gr    vss   vss   sg13_lv_nmos w=16u   l=2u ng=2  m=20    $ replica, same
+XMd    dn    gd    vss   vss   sg13_lv_nmos w=16u   l=1u ng=2  m=10    $ 10 uA at IC 0.09; 160 um2 keeps the gate arm small, 0.44 mV pair offset
+XMr    rn    gr    vss   vss   sg13_lv_nmos w=16u   l=1u ng=2  m=10    $ replica, same
+
+* The cascodes hold both drains near vgb, so the detector's density
+* matches the vgb diode's and no longer follows the supply, and the
+* detector's drain capacitance leaves the mirror's diode node. They are
+* narrow, because their drain junctions are the diode node's only
+* capacitance to ground, which a supply edge must discharge through
+* the diode.
+XMdc   dd    vbc   dn    vss   sg13_lv_nmos w=4u    l=0.5u     m=4     $ 16 um wide, 2.5 uA a unit against 2 uA in the vbc diode
+XMrc   dr    vbc   rn    vss   sg13_lv_nmos w=4u    l=0.5u     m=4     $ replica cascode, same
 
 *-----------------------------------------------------------------------
 * PMOS mirrors, N = 1
 *-----------------------------------------------------------------------
-* Strong inversion over 16 um2 keeps each mirror's error near 0.6% and
-* the detector diode's pole near 23 MHz, with the detector's own drain
-* and the gates as the only load (no bypass MIM). The replica side
-* carries no signal but is the same, so dd and dr sit at one voltage and
-* the detector pair sees one drain voltage.
+* Strong inversion over 16 um2 keeps each mirror's error near 0.6%. The
+* replica side carries no signal but is the same, so dd and dr sit at
+* one voltage.
 XPd    dd    dd    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ detector diode
 XPc    fold  dd    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ detector copy
 XPe    dr    dr    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ replica diode
@@ -66,6 +78,6 @@ XNcs   sk    vcas  sb    vss   sg13_lv_nmos w=40u   l=2u ng=4          $ diode-s
 XNck   fold  vcas  kb    vss   sg13_lv_nmos w=40u   l=2u ng=4          $ output cascode, four fingers for a small drain
 XPv    vcas  dr    vsw   vsw   sg13_lv_pmos w=2u    l=1.5u             $ 2 uA replica copy
 XNv    vcas  vcas  vss   vss   sg13_lv_nmos w=3u    l=2u               $ vcas diode, 2.4 times the cascode density
-XNsw   nsrc  en    vss   vss   sg13_lv_nmos w=9u    l=0.13u       $ foot switch, 11 uA at a few mV; second cut on the sink path
+XNsw   nsrc  en    vss   vss   sg13_lv_nmos w=9u    l=0.13u       $ foot switch, 10 uA at a few mV; second cut on the sink path
 
 .ends kited_core
