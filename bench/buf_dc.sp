@@ -47,6 +47,7 @@ let idd = -1e6*i(vsup)
 let ipd = -1e9*i(vsup)
 meas tran err_120 find err when v(node)=0.12 rise=1
 meas tran err_250 find err when v(node)=0.25 rise=1
+meas tran err_370 find err when v(node)=0.37 rise=1
 meas tran err_420 find err when v(node)=0.42 rise=1
 meas tran err_470 find err when v(node)=0.47 rise=1
 
@@ -62,6 +63,7 @@ meas tran ceiling_v find v(node) when err=floor fall=1 from=330u to=510u
 
 echo "err_mv_120 = $&err_120"
 echo "err_mv_250 = $&err_250"
+echo "err_mv_370 = $&err_370"
 echo "err_mv_420 = $&err_420"
 echo "err_mv_470 = $&err_470"
 echo "idd_ua = $&idd_on"

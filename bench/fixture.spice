@@ -20,7 +20,14 @@
 *-----------------------------------------------------------------------
 * Supply
 *-----------------------------------------------------------------------
-Vdd    vsup  0     pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1p)} {vdd})
+* The source can droop by vdroop from tdroop, with droop_edge ramps and
+* droop_hold between them. A bench that wants it sets these after this
+* file, and the last .param wins; the defaults keep the supply steady.
+.param vdroop = 0  tdroop = 1  droop_edge = 20n  droop_hold = 300n
+Vdd    vsup  0     pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1p)} {vdd}
++                      {tdroop} {vdd} {tdroop + droop_edge} {vdd - vdroop}
++                      {tdroop + droop_edge + droop_hold} {vdd - vdroop}
++                      {tdroop + 2*droop_edge + droop_hold} {vdd})
 Rsup   vsup  vdd   1                                          $ supply source and bond wire resistance
 
 *-----------------------------------------------------------------------

@@ -309,8 +309,17 @@ proc bench::begin {{search trim}} {
 # Bench wrapper
 #-----------------------------------------------------------------------
 # Every figure a command bench prints comes from the netlists that the
-# sign-off command supplies: the extracted core and the other cells'
-# schematics.
+# sign-off command supplies, and the last line names them.
+proc bench::source_label {} {
+    set channel [::open $::env(SIGNOFF_NETLIST) r]
+    set text [read $channel]
+    ::close $channel
+    if {[string first "kited_core, extracted" $text] >= 0} {
+        return "extracted kited_core, other cells schematic"
+    }
+    return "schematic of every cell"
+}
+
 proc bench::run {body} {
     if {[catch {uplevel 1 $body} message]} {
         catch bench::close
@@ -321,6 +330,10 @@ proc bench::run {body} {
         puts stderr "bench failed: $message"
         exit 1
     }
-    puts "source = extracted kited_core, other cells schematic"
+    if {[catch bench::source_label label]} {
+        puts stderr "bench failed: $label"
+        exit 1
+    }
+    puts "source = $label"
     exit 0
 }

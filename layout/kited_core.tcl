@@ -30,13 +30,26 @@ proc pad {layer x y} {
 proc track {y x1 x2} { rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
 proc column {x y1 y2} { rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
 
-# Stacked vias from metal1 up to metal4
-proc stack14 {x y} {
+# Stacked vias
+proc stack13 {x y} {
     via via1 $x $y
     pad metal2 $x $y
     via via2 $x $y
+}
+proc stack14 {x y} {
+    stack13 $x $y
     pad metal3 $x $y
     via via3 $x $y
+}
+proc stack24 {x y} {
+    via via2 $x $y
+    pad metal3 $x $y
+    via via3 $x $y
+}
+
+# TopVia1 area; the caller draws its metal5 and TopMetal1
+proc top_via {x y} {
+    rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
 }
 
 #-----------------------------------------------------------------------
@@ -72,6 +85,12 @@ proc put {cell x y} {
     getcell $cell child 0 0 parent $x $y
 }
 
+# The generator centres a MOS with gate pads on one side only 0.095 um
+# off its diffusion, away from the pads. This puts the diffusion on y.
+proc put_one_side {cell x y side} {
+    put $cell $x [expr {$side eq "top" ? $y + 0.095 : $y - 0.095}]
+}
+
 # Finger geometry of a generated MOS centred at x0: the contact pitch is
 # the gate length plus 0.38 um.
 proc diff_x {x0 l nf i} { expr {$x0 + ($i - $nf / 2.0) * ($l + 0.38)} }
@@ -81,26 +100,37 @@ proc pad_y  {y0 w side} { expr {$side eq "top" ? $y0 + $w / 2.0 + 0.22 : $y0 - $
 # A row of fingers: diffusion nets in order, gate nets with the pad
 # side each gate is contacted on, and the track height of each net.
 # Gates named "tie" are dummies whose top pad is joined on metal1 to
-# the diffusion beside them.
-proc mos_row {x0 y0 w l nets gates side tracks} {
+# the diffusion beside them. A bare row has no metal2 on its
+# diffusions, so each of its track contacts starts on metal1.
+proc mos_row {x0 y0 w l nets gates side tracks {bare 0}} {
     set nf [llength $gates]
     for {set i 0} {$i <= $nf} {incr i} {
         set net [lindex $nets $i]
         if {[dict exists $tracks $net]} {
-            via via2 [diff_x $x0 $l $nf $i] [expr {$y0 + [dict get $tracks $net]}]
+            set x [diff_x $x0 $l $nf $i]
+            set y [expr {$y0 + [dict get $tracks $net]}]
+            if {$bare} { stack13 $x $y } else { via via2 $x $y }
         }
     }
     for {set j 0} {$j < $nf} {incr j} {
         set net [lindex $gates $j]
         set xg [gate_x $x0 $l $nf $j]
         if {$net eq "tie"} {
-            set xd [diff_x $x0 $l $nf [expr {$j == 0 ? 0 : $nf}]]
-            set top [expr {$y0 + $w / 2.0}]
-            rect metal1 [expr {min($xd, $xg) - 0.15}] [expr {$top - 0.2}] \
-                [expr {max($xd, $xg) + 0.15}] [expr {$top + 0.3}]
+            tie_gate $xg [diff_x $x0 $l $nf [expr {$j == 0 ? 0 : $nf}]] $y0 $w top
         } elseif {$net ne ""} {
             via via2 $xg [pad_y $y0 $w $side]
         }
+    }
+}
+
+# Dummy gate pad joined on metal1 to the diffusion beside it, with a
+# strip down to the middle where only the middle is contacted
+proc tie_gate {xg xd y0 w side {middle 0}} {
+    set edge [expr {$side eq "top" ? $y0 + $w / 2.0 : $y0 - $w / 2.0}]
+    set y1 [expr {$side eq "top" ? $edge - 0.2 : $edge - 0.3}]
+    rect metal1 [expr {min($xd, $xg) - 0.15}] $y1 [expr {max($xd, $xg) + 0.15}] [expr {$y1 + 0.5}]
+    if {$middle} {
+        rect metal1 [expr {$xd - 0.13}] [expr {min($y0, $y1)}] [expr {$xd + 0.13}] [expr {max($y0, $y1 + 0.5)}]
     }
 }
 
@@ -123,20 +153,33 @@ proc ntap_strip {x1 x2 y} {
 #=======================================================================
 # Generated devices
 #=======================================================================
-# Finger sizes are the schematic's; the rows give its m and ng
-device pair_row   sg13_lv_nmos {w 8    l 2    nf 22}      ;# ten units and two dummies; four rows make XMd and XMr
-device mirror_row sg13_lv_pmos {w 5.5  l 1.5  nf 6}       ;# diode and copy in ABBA, dummy at each end
-device vcas_copy  sg13_lv_pmos {w 2    l 1.5  nf 1}       ;# XPv
-device supply_sw  sg13_lv_pmos {w 3    l 0.13 nf 1}       ;# XMsw
-device sink_row   sg13_lv_nmos {w 9    l 6    nf 8}       ;# three fingers a side and two dummies; two rows
-device casc_end   sg13_lv_nmos {w 10   l 2    nf 3}       ;# two XNcs fingers and a dummy
-device casc_mid   sg13_lv_nmos {w 10   l 2    nf 4}       ;# XNck
-device vcas_diode sg13_lv_nmos {w 3    l 2    nf 1}       ;# XNv
-device foot_sw    sg13_lv_nmos {w 9    l 0.13 nf 1}       ;# XNsw
-device couple_cap cap_cmim     {w 22.2 l 22.2 guard 0}    ;# C_c
-device shunt_cap  cap_cmim     {w 28.9 l 28.9 guard 0}    ;# C_sh
-device vgb_cap    cap_cmim     {w 14.1 l 14.1 guard 0}    ;# C_vgb
-device bias_res   rhigh        {w 1    l 2.9  bar 0}      ;# R_b; one contact a head passes CntB.h1
+# Finger sizes are the schematic's; the rows give its m and ng. The
+# sink length is set once here, and its rows, taps and tracks follow it.
+# Most rows are drawn without metal2 on their diffusions, and the array
+# and the output cascode are contacted over the middle of each finger
+# only (diffcov), because metal along a whole finger adds its fringe to
+# the gate beside it.
+set sink_l 3.0
+set bare   {viasrc 0 viadrn 0}
+set middle {viasrc 0 viadrn 0 diffcov 25}
+device pair_top    sg13_lv_nmos [dict merge {w 8   l 1   nf 2 topc 1 botc 0} $middle]  ;# detector unit, gates on top
+device pair_bottom sg13_lv_nmos [dict merge {w 8   l 1   nf 2 topc 0 botc 1} $middle]  ;# replica unit, gates below
+device pair_end_t  sg13_lv_nmos [dict merge {w 8   l 1   nf 1 topc 1 botc 0} $middle]  ;# tied dummy, right end
+device pair_end_b  sg13_lv_nmos [dict merge {w 8   l 1   nf 1 topc 0 botc 1} $middle]  ;# tied dummy, left end
+device casc_unit   sg13_lv_nmos [dict merge {w 4   l 0.5 nf 2 topc 0 botc 1} $bare]    ;# half of XMdc or XMrc
+device mirror_row  sg13_lv_pmos [dict merge {w 5.5 l 1.5 nf 6 topc 0 botc 1} $bare]    ;# diode and copy in ABBA, dummy at each end
+device vcas_copy   sg13_lv_pmos {w 2    l 1.5  nf 1 topc 0 botc 1}                     ;# XPv
+device supply_sw   sg13_lv_pmos {w 3    l 0.13 nf 1}                                   ;# XMsw
+device sink_row    sg13_lv_nmos [list w 9 l $sink_l nf 8]                              ;# three fingers a side and two dummies; two rows
+device casc_end    sg13_lv_nmos [dict merge {w 10  l 2   nf 3} $bare]                  ;# two XNcs fingers and a dummy
+device casc_mid    sg13_lv_nmos [dict merge {w 10  l 2   nf 4 diffcov 40} $bare]       ;# XNck
+device vcas_diode  sg13_lv_nmos {w 3    l 2    nf 1}                                   ;# XNv
+device foot_sw     sg13_lv_nmos {w 9    l 0.13 nf 1}                                   ;# XNsw
+device couple_cap  cap_cmim     {w 14.1 l 14.1 guard 0}                                ;# C_c
+device pa_cap      cap_cmim     {w 5.95 l 5.95 guard 0}                                ;# C_pa
+device shunt_cap   cap_cmim     {w 14.1 l 14.1 guard 0}                                ;# C_sh
+device vgb_cap     cap_cmim     {w 25.8 l 25.8 guard 0}                                ;# C_vgb
+device bias_res    rhigh        {w 2    l 1.3  bar 0}                                  ;# R_b
 
 load kited_core
 set instance_count 0
@@ -144,18 +187,44 @@ set instance_count 0
 #-----------------------------------------------------------------------
 # Floorplan
 #-----------------------------------------------------------------------
-# Devices are centred on x_dev. Nets that join rows run on metal4
-# columns right of the devices, and every row reaches them on metal3
-# tracks; the gate networks sit left of the devices.
-set x_dev 100.0
-set col [dict create vss 130 dd 131 dr 132 vsw 133 sk 135 sb 136 kb 137 nsrc 138 vcas 139]
-set col_gd 70.0
-set col_gr 71.5
-set y_pair {8 20 32 44}
-set y_mirror 60.0
-set y_sink {74.5 87.5}
-set y_casc 100.5
-set y_top 110.0
+# The gate networks lie side by side at the bottom, mirrored about
+# x_dev, under the detector and replica array. The cascodes, mirrors
+# and sink are stacked above it, nets that join the upper rows run on
+# metal4 columns right of the sink, and C_vgb sits over those columns.
+set x_dev 28.5
+set col [dict create sk [expr {$x_dev + 27.0}] sb [expr {$x_dev + 28.0}] \
+    kb [expr {$x_dev + 29.0}] nsrc [expr {$x_dev + 30.0}] \
+    vcas [expr {$x_dev + 31.0}] vss [expr {$x_dev + 32.5}]]
+set x_gd [expr {$x_dev - 16.5}]
+set x_gr [expr {$x_dev + 16.5}]
+set pair_half [expr {11 * 1.38 + 0.15}]
+set sink_half [expr {4 * ($sink_l + 0.38) + 0.15}]
+
+# Network offsets from x_dev
+set d_shunt  10.25
+set d_couple 19.5
+set d_pa     23.575
+set d_res    6.0
+set d_plate  [expr {$d_couple + 6.85}]
+
+# Row heights
+set y_vss       0.5
+set y_shunt     [expr {1.5 + 8.75}]
+set y_couple    [expr {$y_shunt + 8.75 + 4.0 + 7.65}]
+set y_pa        [expr {$y_couple - 7.65 - 0.2 - 3.575}]
+set y_res       [expr {$y_shunt + 15.75}]
+set y_net_top   [expr {$y_couple + 7.65}]
+set y_vgb       [expr {$y_net_top + 0.75}]
+set y_pair      [list [expr {$y_net_top + 7.5}] [expr {$y_net_top + 19.5}]]
+set y_pair_taps [list [expr {[lindex $y_pair 0] - 6}] [expr {[lindex $y_pair 0] + 6}] [expr {[lindex $y_pair 1] + 6}]]
+set y_gate_top  [expr {[lindex $y_pair 1] + 4.22 + 0.25}]
+set y_casc_pair [expr {[lindex $y_pair_taps end] + 3.1}]
+set y_mirror    [expr {$y_casc_pair + 6.9}]
+set y_casc      [expr {$y_mirror + 12.3}]
+set y_sink      [list [expr {$y_casc + 13.0}] [expr {$y_casc + 26.0}]]
+set x_vgb_cap   [expr {$x_dev + 31.0}]
+set y_vgb_cap   [expr {$y_gate_top + 1.0 + 13.5}]
+set x_right     [expr {$x_vgb_cap + 13.5}]
 
 proc to_col {net y x1} {
     global col
@@ -163,117 +232,311 @@ proc to_col {net y x1} {
     via via3 [dict get $col $net] $y
 }
 
+proc span {net y1 y2} {
+    global col
+    column [dict get $col $net] [expr {$y1 - 0.25}] [expr {$y2 + 0.25}]
+}
+
+#=======================================================================
+# Gate networks
+#=======================================================================
+# C_sh inside at the bottom, C_c outside above it and C_pa under C_c,
+# with the bottom plates of C_c and C_pa joined on metal5. R_b sits
+# inside, above C_sh.
+proc network {side} {
+    global x_dev d_shunt d_couple d_pa d_res y_shunt y_couple y_pa y_res y_vss
+    set sign [expr {$side eq "detector" ? -1 : 1}]
+    set x_shunt  [expr {$x_dev + $sign * $d_shunt}]
+    set x_couple [expr {$x_dev + $sign * $d_couple}]
+    set x_pa     [expr {$x_dev + $sign * $d_pa}]
+    set x_res    [expr {$x_dev + $sign * $d_res}]
+    set x_gate   [expr {$x_dev + $sign * 16.5}]
+    put shunt_cap  $x_shunt  $y_shunt
+    put couple_cap $x_couple $y_couple
+    put pa_cap     $x_pa     $y_pa
+    put bias_res   $x_res    $y_res
+
+    # C_pa to C_c
+    rect metal5 [expr {$x_pa - 3.575}] [expr {$y_pa + 3.5}] [expr {$x_pa + 3.575}] [expr {$y_couple - 7.6}]
+
+    # C_sh top plate to C_c bottom plate, through a via below C_c so that
+    # the bridge keeps the 1.64 um TopMetal1 space to the C_c top plate
+    set x_bridge [expr {$x_dev + $sign * ($d_couple - 4.1)}]
+    set y_bridge [expr {$y_couple - 7.65 - 2.2}]
+    rect metal6 [expr {$x_bridge - 1.5}] [expr {$y_shunt + 5.0}] [expr {$x_bridge + 1.5}] [expr {$y_bridge + 1.2}]
+    top_via $x_bridge $y_bridge
+    rect metal5 [expr {$x_bridge - 1.0}] [expr {$y_bridge - 0.8}] [expr {$x_bridge + 1.0}] [expr {$y_couple - 7.6}]
+
+    # C_sh bottom plate to vss
+    rect metal5 [expr {$x_shunt - 1.0}] 0.0 [expr {$x_shunt + 1.0}] [expr {$y_shunt - 7.6}]
+    via via4 $x_shunt $y_vss
+    pad metal4 $x_shunt $y_vss
+    via via3 $x_shunt $y_vss
+
+    # R_b to the gate column, under C_c
+    set y_head [expr {$y_res + 0.89}]
+    stack24 $x_res $y_head
+    rect metal4 [expr {min($x_res, $x_gate) - 0.2}] [expr {$y_head - 0.2}] \
+        [expr {max($x_res, $x_gate) + 0.2}] [expr {$y_head + 0.2}]
+    via via4 $x_gate [expr {$y_couple + 7.35}]
+
+    # R_b to vgb
+    set y_head [expr {$y_res - 0.89}]
+    via via2 $x_res $y_head
+    track $y_head [expr {min($x_res, $x_dev) - 0.15}] [expr {max($x_res, $x_dev) + 0.15}]
+}
+network detector
+network replica
+track $y_vss 0.3 [expr {[dict get $col vss] + 0.25}]
+via via3 [dict get $col vss] $y_vss
+
+# Top plate tabs: rf and rfpa to the left edge, the replica's to vss
+foreach y [list $y_couple $y_pa] {
+    rect metal6 0.0 [expr {$y - 1.25}] [expr {$x_dev - $d_plate + 0.35}] [expr {$y + 1.25}]
+    set x_tab [dict get $col vss]
+    rect metal6 [expr {$x_dev + $d_plate - 0.35}] [expr {$y - 1.25}] [expr {$x_tab + 1.0}] [expr {$y + 1.25}]
+    top_via $x_tab $y
+    rect metal5 [expr {$x_tab - 0.7}] [expr {$y - 0.7}] [expr {$x_tab + 0.7}] [expr {$y + 0.7}]
+    via via4 $x_tab $y
+}
+
+#-----------------------------------------------------------------------
+# vgb and C_vgb
+#-----------------------------------------------------------------------
+# vgb runs over the top of both networks from edge to edge, so each gate
+# node sees the same wire, and climbs to C_vgb well clear of the
+# replica's gate column.
+via via3 $x_dev [expr {$y_res - 0.89}]
+column $x_dev [expr {$y_res - 1.14}] [expr {$y_vgb + 0.25}]
+via via3 $x_dev $y_vgb
+set x_riser [expr {$x_dev + 29.5}]
+set y_riser [expr {$y_vgb_cap - 13.5 - 1.25}]
+track $y_vgb 0.0 [expr {$x_riser + 0.25}]
+via via3 $x_riser $y_vgb
+column $x_riser [expr {$y_vgb - 0.25}] [expr {$y_riser + 0.25}]
+via via4 $x_riser $y_riser
+rect metal5 [expr {$x_riser - 0.6}] [expr {$y_riser - 0.6}] [expr {$x_riser + 0.6}] [expr {$y_riser + 0.6}]
+top_via $x_riser $y_riser
+rect metal6 [expr {$x_riser - 1.0}] [expr {$y_riser - 0.9}] [expr {$x_riser + 1.0}] [expr {$y_vgb_cap - 12.0}]
+
+put vgb_cap $x_vgb_cap $y_vgb_cap
+via via4 [dict get $col vss] [expr {$y_vgb_cap - 13.2}]
+rect metal6 [expr {$x_right - 1.0}] [expr {$y_vgb_cap - 1.25}] [expr {$x_right + 1.0}] [expr {$y_vgb_cap + 1.25}]
+
 #=======================================================================
 # Detector and replica, common centroid
 #=======================================================================
-# Four rows of ten two-finger units share their sources. Units alternate
+# Two rows of ten two-finger units share their sources. Units alternate
 # detector and replica along a row and between rows, so both centroids
-# fall on the array centre; a tied finger closes each row.
-set pair_tracks {dd 2.0 vss 0.0 dr -2.0}
+# fall on the array centre, and a tied finger closes each row. Detector
+# units have their gate pads on top and replica units below, so each
+# gate track runs over its own pads only.
+set pair_tracks {dn 0.6 vss 0.0 rn -0.6}
 set r 0
 foreach y $y_pair {
-    set nets  {vss}
-    set gates {tie}
+    set nets {vss vss}
     for {set u 0} {$u < 10} {incr u} {
-        set side [expr {($u + $r) % 2 == 0 ? "dd" : "dr"}]
-        lappend nets vss $side
-        lappend gates $side $side
+        set x_unit [diff_x $x_dev 1 22 [expr {2 * $u + 2}]]
+        if {($u + $r) % 2 == 0} {
+            put_one_side pair_top $x_unit $y top
+            lappend nets dn vss
+            foreach j {1 2} { via via2 [gate_x $x_dev 1 22 [expr {2 * $u + $j}]] [pad_y $y 8 top] }
+        } else {
+            put_one_side pair_bottom $x_unit $y bottom
+            lappend nets rn vss
+            foreach j {1 2} { via via2 [gate_x $x_dev 1 22 [expr {2 * $u + $j}]] [pad_y $y 8 bottom] }
+        }
     }
-    lappend nets vss vss
-    lappend gates tie
-    put pair_row $x_dev $y
-
-    # Drains and sources on the middle tracks
-    set ties {}
-    foreach net $gates { lappend ties [expr {$net eq "tie" ? "tie" : ""}] }
-    mos_row $x_dev $y 8 2 $nets $ties top $pair_tracks
-    set x_left  [expr {$x_dev - 26.4}]
-    foreach net {dd vss dr} { to_col $net [expr {$y + [dict get $pair_tracks $net]}] $x_left }
-
-    # Detector gates on the top pads, replica gates on the bottom pads
-    for {set j 0} {$j < 22} {incr j} {
-        set net [lindex $gates $j]
-        set xg  [gate_x $x_dev 2 22 $j]
-        if {$net eq "dd"} { via via2 $xg [pad_y $y 8 top] }
-        if {$net eq "dr"} { via via2 $xg [pad_y $y 8 bottom] }
+    lappend nets vss
+    put_one_side pair_end_b [gate_x $x_dev 1 22 0] $y bottom
+    put_one_side pair_end_t [gate_x $x_dev 1 22 21] $y top
+    tie_gate [gate_x $x_dev 1 22 0] [diff_x $x_dev 1 22 0] $y 8 bottom 1
+    tie_gate [gate_x $x_dev 1 22 21] [diff_x $x_dev 1 22 22] $y 8 top 1
+    mos_row $x_dev $y 8 1 $nets [lrepeat 22 ""] top $pair_tracks 1
+    foreach net {dn vss rn} {
+        track [expr {$y + [dict get $pair_tracks $net]}] [expr {$x_dev - $pair_half}] [expr {$x_dev + $pair_half}]
     }
-    set x_right [expr {$x_dev + 26.4}]
-    track [pad_y $y 8 top] [expr {$col_gd - 0.25}] $x_right
-    via via3 $col_gd [pad_y $y 8 top]
-    track [pad_y $y 8 bottom] [expr {$col_gr - 0.25}] $x_right
-    via via3 $col_gr [pad_y $y 8 bottom]
+    track [pad_y $y 8 top] [expr {$x_gd - 0.25}] [expr {$x_dev + $pair_half}]
+    via via3 $x_gd [pad_y $y 8 top]
+    track [pad_y $y 8 bottom] [expr {$x_dev - $pair_half}] [expr {$x_gr + 0.25}]
+    via via3 $x_gr [pad_y $y 8 bottom]
     incr r
 }
-foreach y {2 14 26 38 50} { ptap_strip [expr {$x_dev - 27}] [expr {$x_dev + 27}] $y }
-column $col_gd [expr {[pad_y [lindex $y_pair 0] 8 top] - 0.25}] [expr {[pad_y [lindex $y_pair end] 8 top] + 0.25}]
-column $col_gr [expr {[pad_y [lindex $y_pair 0] 8 bottom] - 0.25}] [expr {[pad_y [lindex $y_pair end] 8 bottom] + 0.25}]
+foreach y $y_pair_taps { ptap_strip [expr {$x_dev - $pair_half - 0.6}] [expr {$x_dev + $pair_half + 0.6}] $y }
+
+# Gate columns. The replica's runs on past its last track to the
+# detector's height, so both gate nodes carry the same wire.
+column $x_gd [expr {$y_res + 0.69}] $y_gate_top
+column $x_gr [expr {$y_res + 0.69}] $y_gate_top
+
+# Sources down to the taps, drains up to the cascodes
+column $x_dev [expr {[lindex $y_pair_taps 0] - 0.25}] [expr {[lindex $y_pair_taps end] + 0.25}]
+foreach y $y_pair_taps { stack14 $x_dev $y }
+foreach y $y_pair { via via3 $x_dev $y }
+set x_dn [expr {$x_dev - 2.76}]
+set x_rn [expr {$x_dev + 2.76}]
+foreach y $y_pair {
+    via via3 $x_dn [expr {$y + 0.6}]
+    via via3 $x_rn [expr {$y - 0.6}]
+}
+
+#=======================================================================
+# Detector and replica cascodes
+#=======================================================================
+# Detector units at both ends and replica units inside, each with its
+# drain on the inner diffusion to keep dd and dr small
+set y $y_casc_pair
+set casc_tracks {dd 1.35 dr 0.45 dn -0.45 rn -1.35}
+foreach {dx drain} {-4.5 dd -1.5 dr 1.5 dr 4.5 dd} {
+    set x [expr {$x_dev + $dx}]
+    set source [expr {$drain eq "dd" ? "dn" : "rn"}]
+    put_one_side casc_unit $x $y bottom
+    stack13 [diff_x $x 0.5 2 1] [expr {$y + [dict get $casc_tracks $drain]}]
+    foreach i {0 2} { stack13 [diff_x $x 0.5 2 $i] [expr {$y + [dict get $casc_tracks $source]}] }
+    foreach j {0 1} { via via2 [gate_x $x 0.5 2 $j] [pad_y $y 4 bottom] }
+
+    # Both short gate pads on one metal2 bar for the area rule
+    rect metal2 [expr {[gate_x $x 0.5 2 0] - 0.14}] [expr {[pad_y $y 4 bottom] - 0.145}] \
+        [expr {[gate_x $x 0.5 2 1] + 0.14}] [expr {[pad_y $y 4 bottom] + 0.145}]
+}
+track [expr {$y + 1.35}] [expr {$x_dev - 4.65}] [expr {$x_dev + 4.65}]
+track [expr {$y + 0.45}] [expr {$x_dev - 1.65}] [expr {$x_dev + 3.15}]
+track [expr {$y - 0.45}] [expr {$x_dev - 5.53}] [expr {$x_dev + 5.53}]
+track [expr {$y - 1.35}] [expr {$x_dev - 2.53}] [expr {$x_dev + 2.96}]
+column $x_dn [expr {[lindex $y_pair 0] + 0.35}] [expr {$y - 0.2}]
+via via3 $x_dn [expr {$y - 0.45}]
+column $x_rn [expr {[lindex $y_pair 0] - 0.85}] [expr {$y - 1.1}]
+via via3 $x_rn [expr {$y - 1.35}]
+
+# vbc out to the left edge
+set y_vbc [pad_y $y 4 bottom]
+track $y_vbc 0.0 [expr {$x_dev + 5.53}]
 
 #=======================================================================
 # PMOS mirrors and supply switch
 #=======================================================================
 # Each mirror is diode, copy, copy, diode around its own output, with a
-# shorted dummy at both ends. Detector and replica mirrors sit mirrored
-# about the array centre.
+# shorted dummy at both ends. Both are contacted below, towards the
+# cascode drains, and their sources rise on metal1 to the well tie,
+# which carries vsw.
 set y $y_mirror
-set mirror_tracks {dd 2.25 vsw 1.35 vcas 0.45 fold -0.45 sk -1.35 dr -2.25}
+set mirror_tracks {dd -2.25 dr -2.25 fold 1.35 sk 1.35}
 set x_det [expr {$x_dev - 7.5}]
 set x_rep [expr {$x_dev + 7.5}]
-put mirror_row $x_det $y
-put mirror_row $x_rep $y
-mos_row $x_det $y 5.5 1.5 {dd dd vsw fold vsw dd dd} {dd dd dd dd dd dd} top $mirror_tracks
-mos_row $x_rep $y 5.5 1.5 {dr dr vsw sk vsw dr dr} {dr dr dr dr dr dr} bottom $mirror_tracks
+put_one_side mirror_row $x_det $y bottom
+put_one_side mirror_row $x_rep $y bottom
+mos_row $x_det $y 5.5 1.5 {dd dd vsw fold vsw dd dd} {dd dd dd dd dd dd} bottom $mirror_tracks 1
+mos_row $x_rep $y 5.5 1.5 {dr dr vsw sk vsw dr dr} {dr dr dr dr dr dr} bottom $mirror_tracks 1
+foreach x [list $x_det $x_rep] {
+    foreach i {2 4} {
+        set xd [diff_x $x 1.5 6 $i]
+        rect metal1 [expr {$xd - 0.15}] [expr {$y + 2.5}] [expr {$xd + 0.15}] [expr {$y + 4.6}]
+    }
+}
 
-# Gate pads merge with the diode's own track
-rect metal3 [expr {$x_det - 5.8}] [expr {$y + 2.1}] [expr {$x_det + 5.8}] [expr {$y + 3.115}]
+# Gate pads merge with the diode's own plate
+set x_vc [expr {$x_dev + 16.0}]
+rect metal3 [expr {$x_det - 5.8}] [expr {$y - 3.115}] [expr {$x_det + 5.8}] [expr {$y - 2.1}]
 rect metal3 [expr {$x_rep - 5.8}] [expr {$y - 3.115}] [expr {$x_rep + 5.8}] [expr {$y - 2.1}]
+track [expr {$y - 2.25}] [expr {$x_rep + 5.8}] [expr {$x_vc + 0.15}]
 
-# Cascode bias copy, raised so that its drain and source reach the
-# vcas and vsw tracks
-set x_vc 116.0
+# Cascode drains up to the plates
+foreach {x y1} [list [expr {$x_dev - 3.0}] [expr {$y_casc_pair + 1.35}] [expr {$x_dev + 3.0}] [expr {$y_casc_pair + 0.45}]] {
+    via via3 $x $y1
+    via via3 $x [expr {$y - 2.6}]
+    column $x [expr {$y1 - 0.25}] [expr {$y - 2.35}]
+}
+
+# Cascode bias copy, raised so that its drain reaches the vcas track
 set y_vc [expr {$y + 0.9}]
-put vcas_copy $x_vc $y_vc
+put_one_side vcas_copy $x_vc $y_vc bottom
 via via2 [diff_x $x_vc 1.5 1 0] [expr {$y + 0.45}]
-via via2 [diff_x $x_vc 1.5 1 1] [expr {$y + 1.35}]
+set xd [diff_x $x_vc 1.5 1 1]
+rect metal1 [expr {$xd - 0.15}] [expr {$y_vc + 0.8}] [expr {$xd + 0.15}] [expr {$y + 4.6}]
 rect metal2 [expr {$x_vc - 0.15}] [expr {$y - 2.4}] [expr {$x_vc + 0.15}] [expr {[pad_y $y_vc 2 bottom] + 0.1}]
 via via2 $x_vc [expr {$y - 2.25}]
-
-# Tracks out to the columns
-to_col dd   [expr {$y + 2.25}] [expr {$x_det - 5.8}]
-to_col vsw  [expr {$y + 1.35}] 79.6
-to_col vcas [expr {$y + 0.45}] [expr {$x_vc - 1.1}]
-track [expr {$y - 0.45}] [expr {$x_det - 5.8}] [expr {$x_det + 5.8}]
-to_col sk   [expr {$y - 1.35}] [expr {$x_rep - 5.8}]
-to_col dr   [expr {$y - 2.25}] [expr {$x_rep - 5.8}]
+to_col vcas [expr {$y + 0.45}] [expr {[diff_x $x_vc 1.5 1 0] - 0.15}]
+to_col sk   [expr {$y + 1.35}] [expr {$x_rep - 0.15}]
 
 # Mirror well, tied to vsw above the row
-rect nwell 85 [expr {$y - 3.8}] 119 [expr {$y + 5.2}]
-ntap_strip 86 118 [expr {$y + 4.5}]
-rect metal1 117.9 [expr {$y + 4.35}] [expr {[dict get $col vsw] + 0.3}] [expr {$y + 4.65}]
-stack14 [dict get $col vsw] [expr {$y + 4.5}]
+rect nwell [expr {$x_det - 6.5}] [expr {$y - 3.8}] [expr {$x_vc + 1.8}] [expr {$y + 5.2}]
+ntap_strip [expr {$x_det - 6.0}] [expr {$x_vc + 1.3}] [expr {$y + 4.5}]
 
-# Supply switch in its own well on vdd. Its source reaches the vsw
-# track by a short metal3 jog.
-set x_sw 80.0
+# Supply switch in its own well on vdd, its drain up to the well tie
+set x_sw [expr {$x_dev - 20.0}]
 put supply_sw $x_sw $y
 short_gate_pads $x_sw $y 3
 set x_sw_d [diff_x $x_sw 0.13 1 0]
 set x_sw_s [diff_x $x_sw 0.13 1 1]
 via via2 $x_sw_d [expr {$y + 0.45}]
-rect metal3 [expr {$x_sw_d - 0.15}] [expr {$y + 0.3}] [expr {$x_sw_d + 0.15}] [expr {$y + 1.5}]
+rect metal3 [expr {$x_sw_d - 0.15}] [expr {$y + 0.3}] [expr {$x_sw_d + 0.15}] [expr {$y + 4.7}]
+stack13 $x_sw_d [expr {$y + 4.5}]
+rect metal1 [expr {$x_sw_d - 0.2}] [expr {$y + 4.35}] [expr {$x_det - 5.8}] [expr {$y + 4.65}]
 via via2 $x_sw_s [expr {$y - 0.45}]
-track [expr {$y - 0.45}] 75.75 [expr {$x_sw_s + 0.15}]
+track [expr {$y - 0.45}] 0.0 [expr {$x_sw_s + 0.15}]
 via via2 $x_sw [pad_y $y 3 bottom]
-track [pad_y $y 3 bottom] 74.75 [expr {$x_sw + 0.15}]
-rect nwell 77.3 [expr {$y - 2.6}] 81.8 [expr {$y + 2.6}]
-rect nsubdiff 78.35 [expr {$y - 1.5}] 78.85 [expr {$y + 1.5}]
-rect nsubdiffcont 78.45 [expr {$y - 1.3}] 78.75 [expr {$y + 1.3}]
-rect metal1 78.45 [expr {$y - 1.4}] 78.75 [expr {$y + 1.4}]
-via via1 78.6 [expr {$y - 0.45}]
-pad metal2 78.6 [expr {$y - 0.45}]
-via via2 78.6 [expr {$y - 0.45}]
+track [pad_y $y 3 bottom] 0.0 [expr {$x_sw + 0.15}]
+rect nwell [expr {$x_sw - 2.7}] [expr {$y - 2.6}] [expr {$x_sw + 1.8}] [expr {$y + 2.6}]
+rect nsubdiff [expr {$x_sw - 1.65}] [expr {$y - 1.5}] [expr {$x_sw - 1.15}] [expr {$y + 1.5}]
+rect nsubdiffcont [expr {$x_sw - 1.55}] [expr {$y - 1.3}] [expr {$x_sw - 1.25}] [expr {$y + 1.3}]
+rect metal1 [expr {$x_sw - 1.55}] [expr {$y - 1.4}] [expr {$x_sw - 1.25}] [expr {$y + 1.4}]
+stack13 [expr {$x_sw - 1.4}] [expr {$y - 0.45}]
 
 #=======================================================================
-# NMOS sink, interdigitated, and its cascodes
+# NMOS sink cascodes
+#=======================================================================
+# Diode side, output pair, diode side, with dummies outside, centred
+# over the detector copy
+set y $y_casc
+set end_tracks {sk 4.2 sb 3.0}
+set x_ca1 [expr {$x_det - 10.5}]
+set x_ca2 [expr {$x_det + 10.5}]
+put casc_end $x_ca1 $y
+put casc_mid $x_det $y
+put casc_end $x_ca2 $y
+mos_row $x_ca1 $y 10 2 {sk sk sb sk} {tie vcas vcas} top $end_tracks 1
+mos_row $x_det $y 10 2 {kb fold kb fold kb} {vcas vcas vcas vcas} top {fold 0.9 kb -0.9} 1
+mos_row $x_ca2 $y 10 2 {sk sb sk sk} {vcas vcas tie} top $end_tracks 1
+foreach net {sk sb} { to_col $net [expr {$y + [dict get $end_tracks $net]}] [expr {$x_ca1 - 3.9}] }
+to_col kb [expr {$y - 0.9}] [expr {$x_det - 4.9}]
+to_col vcas [pad_y $y 10 top] [expr {$x_ca1 - 3.9}]
+
+# The output node rises straight from the copy to the output cascode
+# and leaves at the left edge
+set y_fold [expr {$y + 0.9}]
+via via3 $x_det [expr {$y_mirror + 1.35}]
+pad metal3 $x_det [expr {$y_mirror + 1.35}]
+column $x_det [expr {$y_mirror + 1.1}] [expr {$y_fold + 0.25}]
+via via3 $x_det $y_fold
+track $y_fold 0.0 [expr {$x_det + 2.53}]
+
+# Foot switch, its source on metal1 to the tie strip below
+set x_fs [expr {$x_dev + 10.0}]
+put foot_sw $x_fs $y
+short_gate_pads $x_fs $y 9
+set x_fs_d [diff_x $x_fs 0.13 1 0]
+set x_fs_s [diff_x $x_fs 0.13 1 1]
+to_col nsrc $y [expr {$x_fs_d - 0.15}]
+via via2 $x_fs_d $y
+set y_en [pad_y $y 9 bottom]
+via via2 $x_fs $y_en
+track $y_en [expr {$x_fs - 0.15}] $x_right
+rect metal1 [expr {$x_fs_s - 0.13}] [expr {$y - 0.2}] [expr {$x_fs + 1.0}] [expr {$y + 0.2}]
+rect metal1 [expr {$x_fs + 0.7}] [expr {$y - 6.1}] [expr {$x_fs + 1.0}] [expr {$y + 0.2}]
+
+# vcas diode, its source on metal1 to the tie strip above
+set x_vd [expr {$x_dev + 14.0}]
+put vcas_diode $x_vd $y
+via via2 [diff_x $x_vd 2 1 0] [expr {$y + 1.0}]
+via via2 $x_vd [pad_y $y 3 top]
+rect metal3 [expr {$x_vd - 0.15}] [expr {$y + 0.85}] [expr {$x_vd + 0.15}] [expr {[pad_y $y 3 top] + 0.15}]
+to_col vcas [expr {$y + 1.0}] [expr {[diff_x $x_vd 2 1 0] - 0.15}]
+set x_vd_s [diff_x $x_vd 2 1 1]
+rect metal1 [expr {$x_vd_s - 0.15}] [expr {$y - 0.2}] [expr {$x_vd + 2.6}] [expr {$y + 0.2}]
+rect metal1 [expr {$x_vd + 2.3}] [expr {$y - 0.2}] [expr {$x_vd + 2.6}] [expr {$y + 6.5}]
+
+#=======================================================================
+# NMOS sink, interdigitated
 #=======================================================================
 # The diode side (sb) and output side (kb) alternate in pairs around
 # shared sources, mirrored in the second row.
@@ -285,172 +548,37 @@ set sink_nets {
 set sink_gates {tie sk sk sk sk sk sk tie}
 foreach y $y_sink nets $sink_nets {
     put sink_row $x_dev $y
-    mos_row $x_dev $y 9 6 $nets $sink_gates top $sink_tracks
-    foreach net {sb nsrc kb} { to_col $net [expr {$y + [dict get $sink_tracks $net]}] [expr {$x_dev - 25.7}] }
-    to_col sk [pad_y $y 9 top] [expr {$x_dev - 25.7}]
+    mos_row $x_dev $y 9 $sink_l $nets $sink_gates top $sink_tracks
+    foreach net {sb nsrc kb} { to_col $net [expr {$y + [dict get $sink_tracks $net]}] [expr {$x_dev - $sink_half}] }
+    to_col sk [pad_y $y 9 top] [expr {$x_dev - $sink_half}]
 }
-foreach y {68 81 94 107.5} { ptap_strip [expr {$x_dev - 27}] [expr {$x_dev + 27}] $y }
-
-# Cascodes: diode side, output pair, diode side, with dummies outside
-set y $y_casc
-set casc_tracks {sk 4.2 sb 3.0 vcas 1.0 nsrc 0.0 fold -1.8 kb -3.0}
-set x_ca1 [expr {$x_dev - 10.5}]
-set x_ca2 [expr {$x_dev + 10.5}]
-put casc_end $x_ca1 $y
-put casc_mid $x_dev $y
-put casc_end $x_ca2 $y
-mos_row $x_ca1 $y 10 2 {sk sk sb sk} {tie vcas vcas} top $casc_tracks
-mos_row $x_dev $y 10 2 {kb fold kb fold kb} {vcas vcas vcas vcas} top $casc_tracks
-mos_row $x_ca2 $y 10 2 {sk sb sk sk} {vcas vcas tie} top $casc_tracks
-foreach net {sk sb kb} { to_col $net [expr {$y + [dict get $casc_tracks $net]}] [expr {$x_ca1 - 3.9}] }
-track [expr {$y - 1.8}] [expr {$x_dev - 4.9}] [expr {$x_dev + 4.9}]
-to_col vcas [pad_y $y 10 top] [expr {$x_ca1 - 3.9}]
-
-# vcas diode, its source on metal1 to the tie strip above
-set x_vd 119.0
-put vcas_diode $x_vd $y
-via via2 [diff_x $x_vd 2 1 0] [expr {$y + 1.0}]
-via via2 $x_vd [pad_y $y 3 top]
-rect metal3 [expr {$x_vd - 0.15}] [expr {$y + 0.85}] [expr {$x_vd + 0.15}] [expr {[pad_y $y 3 top] + 0.15}]
-to_col vcas [expr {$y + 1.0}] [expr {[diff_x $x_vd 2 1 0] - 0.15}]
-set x_vd_s [diff_x $x_vd 2 1 1]
-rect metal1 [expr {$x_vd_s - 0.15}] [expr {$y - 0.2}] 121.6 [expr {$y + 0.2}]
-rect metal1 121.3 [expr {$y - 0.2}] 121.6 107.6
-
-# Foot switch, its source on metal1 to the tie strip below
-set x_fs 80.0
-put foot_sw $x_fs $y
-short_gate_pads $x_fs $y 9
-set x_fs_d [diff_x $x_fs 0.13 1 0]
-set x_fs_s [diff_x $x_fs 0.13 1 1]
-to_col nsrc $y [expr {$x_fs_d - 0.15}]
-via via2 $x_fs_d $y
-via via2 $x_fs [pad_y $y 9 bottom]
-track [pad_y $y 9 bottom] 76.75 [expr {$x_fs + 0.15}]
-rect metal1 [expr {$x_fs_s - 0.13}] [expr {$y - 0.2}] 81.0 [expr {$y + 0.2}]
-rect metal1 80.7 93.9 81.0 [expr {$y + 0.2}]
+ptap_strip [expr {min($x_ca1 - 4.5, $x_dev - $sink_half - 1.3)}] [expr {$x_vd + 2.8}] [expr {$y_casc - 6.1}]
+foreach y [list [expr {$y_casc + 6.5}] [expr {[lindex $y_sink 0] + 6.5}] [expr {[lindex $y_sink 1] + 6.5}]] {
+    ptap_strip [expr {$x_dev - $sink_half - 1.3}] [expr {$x_dev + $sink_half + 1.3}] $y
+}
 
 #=======================================================================
 # Columns
 #=======================================================================
-proc span {net y1 y2} {
-    global col
-    column [dict get $col $net] [expr {$y1 - 0.25}] [expr {$y2 + 0.25}]
-}
-span vss  0 107.5
-span dd   [expr {[lindex $y_pair 0] + 2.0}] [expr {$y_mirror + 2.25}]
-span dr   [expr {[lindex $y_pair 0] - 2.0}] [expr {$y_mirror - 2.25}]
-span vsw  [expr {$y_mirror + 1.35}] [expr {$y_mirror + 4.5}]
-
-# The output node rises straight from the copy through the cascode row,
-# which keeps its wiring off the shared channel
-set x_fold 96.5
-foreach y [list [expr {$y_mirror - 0.45}] [expr {$y_casc - 1.8}]] { via via3 $x_fold $y }
-column $x_fold [expr {$y_mirror - 0.7}] $y_top
-span sk   [expr {$y_mirror - 1.35}] [expr {$y_casc + 4.2}]
-span sb   [expr {[lindex $y_sink 0] + 3.0}] [expr {$y_casc + 3.0}]
-span kb   [expr {[lindex $y_sink 0] - 3.0}] [expr {$y_casc - 3.0}]
-span nsrc [lindex $y_sink 0] $y_casc
+span vss  0.25 [expr {[lindex $y_sink 1] + 6.5}]
+span sk   [expr {$y_mirror + 1.35}] [pad_y [lindex $y_sink 1] 9 top]
+span sb   [expr {$y_casc + 3.0}] [expr {[lindex $y_sink 1] + 3.0}]
+span kb   [expr {$y_casc - 0.9}] [expr {[lindex $y_sink 1] - 3.0}]
+span nsrc $y_casc [lindex $y_sink 1]
 span vcas [expr {$y_mirror + 0.45}] [pad_y $y_casc 10 top]
-
-#=======================================================================
-# Gate networks
-#=======================================================================
-# Detector and replica networks are the same drawing: C_sh below, C_c
-# above, R_b in the gap between them. The replica's C_c top plate goes
-# to vss and the detector's is the rf port.
-set y_shunt 17.0
-set y_couple [expr {$y_shunt + 32.75}]
-set y_gap [expr {$y_shunt + 18.05}]
-set y_head_top [expr {$y_gap + 1.69}]
-set y_head_bottom [expr {$y_gap - 1.69}]
-set y_vss 0.5
-
-proc network {xc} {
-    global y_shunt y_couple y_gap y_head_top
-    put shunt_cap $xc $y_shunt
-    put couple_cap $xc $y_couple
-    put bias_res [expr {$xc + 8}] $y_gap
-
-    # C_sh top plate to C_c bottom plate through one top via
-    rect metal6 [expr {$xc - 1.5}] [expr {$y_shunt + 13.5}] [expr {$xc + 1.5}] [expr {$y_shunt + 19.0}]
-    rect via5   [expr {$xc - 0.5}] [expr {$y_shunt + 17.3}] [expr {$xc + 0.5}] [expr {$y_shunt + 18.3}]
-    rect metal5 [expr {$xc - 1.0}] [expr {$y_shunt + 17.0}] [expr {$xc + 1.0}] [expr {$y_shunt + 21.55}]
-
-    # Gate node down to metal3 and on to the resistor's top head
-    via via4 $xc $y_head_top
-    pad metal4 $xc $y_head_top
-    via via3 $xc $y_head_top
-    via via2 [expr {$xc + 8}] $y_head_top
-    track $y_head_top [expr {$xc - 0.2}] [expr {$xc + 8.15}]
-
-    # C_sh bottom plate down to the vss track
-    rect metal5 [expr {$xc + 10}] 0.0 [expr {$xc + 12}] [expr {$y_shunt - 14.55}]
-    via via4 [expr {$xc + 11}] 0.5
-    pad metal4 [expr {$xc + 11}] 0.5
-    via via3 [expr {$xc + 11}] 0.5
-
-    # Tab on the C_c top plate
-    rect metal6 [expr {$xc - 14.0}] [expr {$y_couple - 1.25}] [expr {$xc - 10.5}] [expr {$y_couple + 1.25}]
-}
-set x_rep_net 17.0
-set x_det_net 51.0
-network $x_rep_net
-network $x_det_net
-track $y_vss 2.3 [expr {[dict get $col vss] + 0.25}]
-via via3 [dict get $col vss] $y_vss
-
-# Detector gate out to its column
-track $y_head_top [expr {$x_det_net + 8}] [expr {$col_gd + 0.25}]
-via via3 $col_gd $y_head_top
-
-# Replica gate rises to its own track before it passes the detector
-set y_gr 37.6
-track $y_head_top [expr {$x_rep_net + 8}] [expr {$x_rep_net + 9.65}]
-rect metal3 [expr {$x_rep_net + 9.35}] [expr {$y_head_top - 0.15}] [expr {$x_rep_net + 9.65}] [expr {$y_gr + 0.15}]
-track $y_gr [expr {$x_rep_net + 9.35}] [expr {$col_gr + 0.25}]
-via via3 $col_gr $y_gr
-
-# vgb joins both resistors' bottom heads and C_vgb
-foreach xc [list $x_rep_net $x_det_net] { via via2 [expr {$xc + 8}] $y_head_bottom }
-track $y_head_bottom 0.8 [expr {$x_det_net + 8.15}]
-via via3 1.0 $y_head_bottom
-set y_vgb_cap 72.0
-put vgb_cap 10.0 $y_vgb_cap
-rect metal6 0.0 [expr {$y_vgb_cap - 1.25}] 3.5 [expr {$y_vgb_cap + 1.25}]
-rect via5   0.5 [expr {$y_vgb_cap - 0.5}] 1.5 [expr {$y_vgb_cap + 0.5}]
-rect metal5 0.0 [expr {$y_vgb_cap - 1.0}] 2.0 [expr {$y_vgb_cap + 1.0}]
-via via4 1.0 [expr {$y_vgb_cap - 0.5}]
-column 1.0 [expr {$y_head_bottom - 0.25}] [expr {$y_vgb_cap - 0.25}]
-
-# Replica C_c top plate and C_vgb bottom plate to vss
-rect via5   [expr {$x_rep_net - 13.5}] [expr {$y_couple - 0.5}] [expr {$x_rep_net - 12.5}] [expr {$y_couple + 0.5}]
-rect metal5 2.3 [expr {$y_couple - 1.0}] [expr {$x_rep_net - 12.0}] [expr {$y_couple + 1.0}]
-via via4 2.5 $y_couple
-rect metal5 9.0 [expr {$y_vgb_cap - 9.5}] 11.0 [expr {$y_vgb_cap - 7.15}]
-via via4 10.0 [expr {$y_vgb_cap - 9.0}]
-column 2.5 0.25 [expr {$y_vgb_cap - 8.75}]
-rect metal4 2.3 [expr {$y_vgb_cap - 9.2}] 10.2 [expr {$y_vgb_cap - 8.8}]
-via via3 2.5 $y_vss
-
-#-----------------------------------------------------------------------
-# Risers of the logic and supply pins
-#-----------------------------------------------------------------------
-foreach {x y} [list 76.0 [expr {$y_mirror - 0.45}] 75.0 [pad_y $y_mirror 3 bottom] 77.0 [pad_y $y_casc 9 bottom]] {
-    via via3 $x $y
-    column $x [expr {$y - 0.25}] $y_top
-}
 
 #=======================================================================
 # Ports
 #=======================================================================
-port_label vdd  metal4 76.0 [expr {$y_top - 0.2}]
-port_label en_n metal4 75.0 [expr {$y_top - 0.2}]
-port_label en   metal4 77.0 [expr {$y_top - 0.2}]
-port_label vss  metal4 [dict get $col vss] 0
-port_label fold metal4 $x_fold [expr {$y_top - 0.2}]
-port_label rf   metal6 [expr {$x_det_net - 12.25}] $y_couple
-port_label vgb  metal4 1.0 [expr {$y_vgb_cap - 2.0}]
+port_label vdd  metal3 0.2 [expr {$y_mirror - 0.45}]
+port_label en_n metal3 0.2 [pad_y $y_mirror 3 bottom]
+port_label en   metal3 [expr {$x_right - 0.2}] $y_en
+port_label vss  metal4 [dict get $col vss] 0.2
+port_label fold metal3 0.2 $y_fold
+port_label rf   metal6 0.8 $y_couple
+port_label rfpa metal6 0.8 $y_pa
+port_label vbc  metal3 0.2 $y_vbc
+port_label vgb  metal6 [expr {$x_right + 0.5}] $y_vgb_cap
 
 #=======================================================================
 # Output

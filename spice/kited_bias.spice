@@ -34,9 +34,19 @@ XMP2   pgate pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; mirror unit, 1 uA, 
 XSP1   ngate en_n  pc1   vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
 XSN2   pgate en    nc2   vss  sg13_lv_nmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
 XMN1   ngate ngate vss   vss  sg13_lv_nmos w=1.6u l=2u m=5 ; five diode units, weak inversion at 1 uA
-XCN2   nc2   ncas  nd2   vss  sg13_lv_nmos w=16u l=1u      ; cascode, holds the K = 8 side's drain off the supply
+XCN2   nc2   ckg   nd2   vss  sg13_lv_nmos w=16u l=1u      ; cascode, holds the K = 8 side's drain off the supply
 XMN2   nd2   ngate nsrc  vss  sg13_lv_nmos w=1.6u l=2u m=40 ; 40 units against 5, K = 8
 XRP    nsrc  vss   vss        rhigh        w=1u l=42.7u    ; R_p, sets 1 uA at 27 C with the K = 8 side cascoded
+
+* The cascode's gate comes from a diode stack of a K = 1 unit under a
+* cascode at twice its density, so the K = 8 side's drain sits about
+* 20 mV above ngate at every corner. The reference's cascode bias ncas
+* left the cascode in triode at the slow corner below 1.1 V.
+XMCK   ck    pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; 1 uA of PTAT current
+XSCK   ckg   en_n  ck    vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut
+XCKD   ckg   ckg   ckm   vss  sg13_lv_nmos w=8u l=1u       ; half the cascode's width
+XCKB   ckm   ckm   vss   vss  sg13_lv_nmos w=1.6u l=2u m=5 ; the K = 1 side's five units
+XPCK   ckg   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the cascode gate
 
 * power-down clamps
 XPP    pgate en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; lifts the PMOS gates

@@ -27,19 +27,22 @@ XMD   out  en_n vss  vss sg13_lv_nmos w=0.5u l=0.13u    $ parks out, low leakage
 * finger a threshold up to 0.2 V higher, which starves the tail near
 * 0.42 V at slow.
 *
-* The lv NMOS mirror loses about 0.5 of its current per volt of drain
-* swing near 0.42 V (still 0.3 at l=8u) and 1 to 1.7 near 0.12 V, which
-* holds the loop gain near 35 at the top of the range. The follower
-* error therefore falls 9 to 12 mV from 0.12 V to 0.42 V, and the trim
-* takes up its mean as part of the zero level.
-XMP1  mir  inp  src  src sg13_lv_pmos w=4u l=0.3u m=40  $ weak inversion, 133 fF against the load resistance
-XMP2  out  fb   src  src sg13_lv_pmos w=4u l=0.3u m=40  $ matched half
+* The gate of XMP1 couples inp to src behind the load resistance, which
+* puts a pole near the unity-gain frequency, so the pair is kept short.
+* At 0.13 um its threshold leaves too little headroom at slow.
+*
+* The mirror's drain voltages differ by the output level, so the error
+* falls 12 to 14 mV from 0.12 V to 0.42 V. The two extra fingers on the
+* output side put its zero at 0.37 V at slow, where the -5 dBm output
+* lies, and the trim takes up the rest at the zero level.
+XMP1  mir  inp  src  src sg13_lv_pmos w=4u l=0.25u m=40 $ weak inversion, 100 fF against the load resistance
+XMP2  out  fb   src  src sg13_lv_pmos w=4u l=0.25u m=42 $ 42:40 centres the error at 0.37 V, slow
 
 *-----------------------------------------------------------------------
 * Mirror load
 *-----------------------------------------------------------------------
-XMN1  mir  mir  vss  vss sg13_lv_nmos w=4u l=2u m=8     $ near weak inversion, mirror pole above the UGB
-XMN2  out  mir  vss  vss sg13_lv_nmos w=4u l=2u m=8     $ matched half
+XMN1  mir  mir  vss  vss sg13_lv_nmos w=4u l=1.2u m=8   $ weak inversion, mirror pole near 7 x UGB
+XMN2  out  mir  vss  vss sg13_lv_nmos w=4u l=1.2u m=8   $ matched half
 
 *-----------------------------------------------------------------------
 * Wire loads

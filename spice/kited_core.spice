@@ -17,19 +17,20 @@ XMsw   vsw   en_n  vdd   vdd   sg13_lv_pmos w=3u    l=0.13u        $ 42 uA at 30
 *-----------------------------------------------------------------------
 * One network serves both taps. The user drives rf or rfpa and ties the
 * other to vss, where its capacitor joins the shunt arm. The arm is kept
-* near 0.95 pF so that C_c alone sets 240 fF at the line tap, and the
-* MIM part of the arm holds k within a few percent as the gate's own
-* capacitance moves with temperature and current.
-XCcd   rf    gd    cap_cmim    w=14.1u l=14.1u                    $ C_c 300 fF, k 0.24 at the line tap
+* near 0.85 pF, so that C_c alone sets about 230 fF at the line tap and
+* k stays high for the noise at the fast corner. The MIM part of the
+* arm holds k within about 10% as the gate's own capacitance moves with
+* temperature, current and the MIM corners.
+XCcd   rf    gd    cap_cmim    w=14.1u l=14.1u                    $ C_c 300 fF, k 0.26 at the line tap
 XCpd   rfpa  gd    cap_cmim    w=5.95u l=5.95u                    $ C_pa 54 fF, 15 dB below C_c for the PA-output tap
-XCsd   gd    vss   cap_cmim    w=16.3u l=16.3u                    $ C_sh 0.40 pF beside 0.44 pF of gate
+XCsd   gd    vss   cap_cmim    w=14.1u l=14.1u                    $ C_sh 0.30 pF beside 0.44 pF of gate
 XRbd   gd    vgb   vss   rhigh w=2u    l=1.3u                     $ R_b 1 kohm; its noise stays below the pair's shot noise
 
 * The replica's two coupling capacitors go to vss, so its gate sees the
 * same impedance without the carrier.
 XCcr   vss   gr    cap_cmim    w=14.1u l=14.1u                    $ matches C_c
 XCpr   vss   gr    cap_cmim    w=5.95u l=5.95u                    $ matches C_pa
-XCsr   gr    vss   cap_cmim    w=16.3u l=16.3u                    $ matches C_sh
+XCsr   gr    vss   cap_cmim    w=14.1u l=14.1u                    $ matches C_sh
 XRbr   gr    vgb   vss   rhigh w=2u    l=1.3u                     $ matches R_b
 
 * With R_b this small the carrier on the detector gate reaches vgb,
@@ -55,28 +56,32 @@ XMrc   dr    vbc   rn    vss   sg13_lv_nmos w=4u    l=0.5u     m=4     $ replica
 *-----------------------------------------------------------------------
 * PMOS mirrors, N = 1
 *-----------------------------------------------------------------------
-* Strong inversion over 16 um2 keeps each mirror's error near 0.6%. The
-* replica side carries no signal but is the same, so dd and dr sit at
-* one voltage.
-XPd    dd    dd    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ detector diode
-XPc    fold  dd    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ detector copy
-XPe    dr    dr    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ replica diode
-XPf    sk    dr    vsw   vsw   sg13_lv_pmos w=11u   l=1.5u ng=2          $ replica copy
+* Strong inversion over 35 um2 keeps each mirror's error near 0.4%. The
+* length holds the copy's output conductance down where fold climbs
+* toward vsw at the slow corner, which otherwise takes 0.6% of the swing
+* for an 80 mV supply droop. The replica side carries no signal but is
+* the same, so dd and dr sit at one voltage.
+XPd    dd    dd    vsw   vsw   sg13_lv_pmos w=16u   l=2.2u ng=2          $ detector diode
+XPc    fold  dd    vsw   vsw   sg13_lv_pmos w=16u   l=2.2u ng=2          $ detector copy
+XPe    dr    dr    vsw   vsw   sg13_lv_pmos w=16u   l=2.2u ng=2          $ replica diode
+XPf    sk    dr    vsw   vsw   sg13_lv_pmos w=16u   l=2.2u ng=2          $ replica copy
 
 *-----------------------------------------------------------------------
 * NMOS sink mirror
 *-----------------------------------------------------------------------
-* Long devices in moderate inversion keep gm/I low for matching. Both
-* sides are cascoded, so the output's drain capacitance and conductance
-* stay off the fold node and the two bottom devices see one drain
-* voltage. vcas is a diode at 2.4 times the cascodes' current density,
-* which puts the bottom devices at 63 mV at tt and 84 mV at fast, so the
-* output cascode keeps 0.15 V at the lowest zero level.
-XNs    sb    sk    nsrc  vss   sg13_lv_nmos w=18u   l=6u ng=2  m=3     $ sink diode side, 324 um2
-XNk    kb    sk    nsrc  vss   sg13_lv_nmos w=18u   l=6u ng=2  m=3     $ sink output side
+* Devices in moderate inversion keep gm/I low for matching. Both sides
+* are cascoded, so the output's drain capacitance and conductance stay
+* off the fold node and the two bottom devices see one drain voltage.
+* vcas is a diode at 2.4 times the cascodes' current density, which puts
+* the bottom devices at 60 to 85 mV. The sink's gate node delays the
+* replica's share of every supply edge against the detector's, so the
+* sink is kept at 3 um: at 6 um its larger gate doubled that delay for
+* about the same offset.
+XNs    sb    sk    nsrc  vss   sg13_lv_nmos w=18u   l=3u ng=2  m=3     $ sink diode side, 162 um2
+XNk    kb    sk    nsrc  vss   sg13_lv_nmos w=18u   l=3u ng=2  m=3     $ sink output side
 XNcs   sk    vcas  sb    vss   sg13_lv_nmos w=40u   l=2u ng=4          $ diode-side cascode, weak inversion
 XNck   fold  vcas  kb    vss   sg13_lv_nmos w=40u   l=2u ng=4          $ output cascode, four fingers for a small drain
-XPv    vcas  dr    vsw   vsw   sg13_lv_pmos w=2u    l=1.5u             $ 2 uA replica copy
+XPv    vcas  dr    vsw   vsw   sg13_lv_pmos w=3u    l=2.2u             $ 1.9 uA replica copy, the mirror's length
 XNv    vcas  vcas  vss   vss   sg13_lv_nmos w=3u    l=2u               $ vcas diode, 2.4 times the cascode density
 XNsw   nsrc  en    vss   vss   sg13_lv_nmos w=9u    l=0.13u       $ foot switch, 10 uA at a few mV; second cut on the sink path
 

@@ -27,32 +27,32 @@ XNi0   zn0   z0    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter
 *-----------------------------------------------------------------------
 * Always on while enabled. The fold node carries a further 0.3 to 0.6 uA
 * of mirror error, so z = 0 gives about 0.3 of the level at mid code.
-XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ base 0.26 uA, one unit, trims at z near 7.5 at tt
+XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ base 0.32 uA, one unit, trims at z near 7.5 at tt
 
 *-----------------------------------------------------------------------
 * Binary units
 *-----------------------------------------------------------------------
-* LSB unit 0.26 uA, so codes 0 to 15 span about 0.3 to 1.7 of mid code.
-XPu0a  c0    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ LSB unit, long for matching
-XPu1a  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 1 unit
-XPu1b  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 1 unit
-XPu2a  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 2 unit
-XPu2b  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 2 unit
-XPu2c  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 2 unit
-XPu2d  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 2 unit
-XPu3a  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 3 unit
-XPu3b  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 3 unit
-XPu3c  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 3 unit
-XPu3d  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 3 unit
-XPu3e  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 3 unit
-XPu3f  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 3 unit
-XPu3g  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 3 unit
-XPu3h  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=4.75u   $ bit 3 unit
+* LSB unit 0.32 uA, so codes 0 to 15 span about 0.3 to 1.7 of mid code.
+XPu0a  c0    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ LSB unit, long for matching
+XPu1a  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 1 unit
+XPu1b  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 1 unit
+XPu2a  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 2 unit
+XPu2b  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 2 unit
+XPu2c  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 2 unit
+XPu2d  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 2 unit
+XPu3a  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
+XPu3b  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
+XPu3c  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
+XPu3d  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
+XPu3e  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
+XPu3f  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
+XPu3g  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
+XPu3h  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
 
 *-----------------------------------------------------------------------
 * Bit switches
 *-----------------------------------------------------------------------
-XPs0   out   zn0   c0    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ drop negligible at 0.26 uA
+XPs0   out   zn0   c0    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ drop negligible at 0.32 uA
 XPs1   out   zn1   c1    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ bit 1 switch
 XPs2   out   zn2   c2    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ bit 2 switch
 XPs3   out   zn3   c3    vdd   sg13_lv_pmos w=0.5u l=0.13u   $ bit 3 switch
