@@ -695,3 +695,260 @@ signoff/kited.toml law --corner slow`` on a patched copy, before the bias
 change), and the faults check of the sign-off run catches it. The follow
 row itself reads -0.97 mV at slow after the bias change, against -0.64 mV
 before it, so its margin is thin.
+
+7 Core revision
+===============
+
+The second revision changes the core once for everything that a transmit
+loop sees of it as a power meter: the output noise, the response to a
+supply droop, the load on the PA line and a second tap on the PA output
+(design review, R24 to R36). Figures in this section come from
+``signoff sim signoff/kited.toml BENCH`` on the extracted core unless a
+paragraph names a scratch deck on the same cells and models.
+
+7.1 Starting point
+------------------
+
+The new benches were run once on the first revision, extracted core and
+trimmed or fixed codes as each bench states, before any circuit change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - 1 dB at -20 dBm over rms noise, 1 kHz to 10 MHz (``noise``)
+     - 1.53
+     - 1.91
+     - 0.96
+   * - rms output noise (uV)
+     - 948
+     - 971
+     - 869
+   * - Droop excursion, 80 mV in 20 ns under -8 dBm (mV, ``droop``)
+     - 49.7
+     - 55.9
+     - 42.6
+   * - Swing shift per 100 mV of supply (dB)
+     - 0.23
+     - 0.34
+     - 0.15
+   * - Input capacitance at rf (fF, ``input``)
+     - 590
+     - 635
+     - 549
+   * - Buffer compression (``law``)
+     - 1.010
+     - 1.008
+     - 1.016
+   * - Buffer phase margin (deg, ``stability``)
+     - 66.1
+     - 69.7
+     - 61.9
+
+Compression already held, because the buffer's mirror loses more current
+per volt near 0.12 V than near 0.42 V, so the follower's incremental gain
+rises with level. The other rows of the second revision failed at one
+corner or more.
+
+7.2 Cascoded detector and replica
+---------------------------------
+
+Each of the detector and replica drains now sits under an NMOS cascode
+(4 um / 0.5 um, m = 4) whose gate vbc comes from a stack in the bias cell:
+two detector units at the detector's current density under one cascode
+unit at 2 uA. The detector's drain therefore sits within about 10 mV of
+vgb at every corner, the vgb diode sees the detector's own V_DS, and its
+unit count follows the detector's density directly (8 units for 8 uA
+against 10 units at 10 uA). The mirror diodes lose the pair's drain
+capacitance, and the first scratch droop run with the cascodes (tt, no
+trim, z = s = 8) cut the output excursion from -50/+46 mV to -19/+16 mV.
+
+The rest came from common-mode edges that the sink delays. Any current
+step common to detector and replica reaches fold at once through the
+detector's PMOS copy, but through the sink's gate node on the replica
+side, about 30 ns later, so it leaves a transient of its own size at
+fold. Scratch transients at tt with no RF, probing each device current,
+found four such sources, and each was cut where it arose:
+
+1. The cascodes' gate-drain overlap couples the mirror diodes' supply
+   edge into vbc. With the vbc diode stacked on the vgb diode, that charge
+   came out of vgb and moved both detector currents by 4%. The stack
+   now has its own 2 uA branch and a 0.5 pF decoupling MIM.
+2. The mirror diode must discharge its node's capacitance to ground
+   through its own current. With 56 um of cascode drain on dd this cost
+   280 nA during the edge. The cascodes are 16 um wide, and the drawn dd
+   carries 11.5 fF in all.
+3. The zero DAC's gate vbz lagged the supply by 3 mV because the bias
+   cell's drains hold it to vss, which stepped every DAC unit into fold.
+   A 0.49 pF MIM from vbz to vdd makes it follow.
+4. The sink's gate node (about 5 pF at L = 6 um) sets the delay itself.
+   At L = 3 um the sink has half the gate and about the same current
+   offset, because its gm/I falls as its inversion level rises.
+
+The PTAT cell's K = 8 cascode, added for the crossing gain hold
+(section 3.19), took its gate from the reference's cascode bias ncas. At
+the slow corner ncas sits at 0.68 V while the cell's PMOS gate sits at
+0.51 V, so the cascode ran in triode at 1.08 V (49 mV across it) and
+the cell current fell 2% for an 80 mV droop. Its gate now comes from a
+stack of a K = 1 unit under a half-width cascode, which puts the K = 8
+drain about 20 mV above ngate at every corner. The cell then moves 0.7%
+at slow. The cell current fell about 4% at every corner, because the
+K = 8 side now runs at a lower V_DS, and the trim takes that up.
+
+With these changes the droop bench read 7.5, 9.6 and 6.5 mV of excursion
+at tt, slow and fast, and a swing shift of 0.070, 0.107 and 0.062 dB per
+100 mV. The slow corner's shift was over the row. A scratch run at slow
+with the supply held at 1.08 V and 1.0 V split it: the detector current
+fell 1.1%, and the detector's PMOS copy lost a further 0.6% against its
+diode, because fold at -8 dBm sits at 0.55 V and leaves the copy 0.42 V.
+Three changes were tried on the swing at -8 dBm (scratch RF runs at slow,
+z = s = 8, 1.08 and 1.0 V):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Change
+     - Swing shift (dB per 100 mV)
+   * - None
+     - -0.116
+   * - R_s from 0.8 to 0.65 of R_L at mid code
+     - -0.106
+   * - R_s at 0.65 and PMOS mirrors 16 um / 2.2 um instead of
+       11 um / 1.5 um
+     - -0.097
+
+Both changes are built. The longer mirrors also halve the mirrors' flicker
+noise and their offset.
+
+7.3 One gate network for both taps
+----------------------------------
+
+The tap's input capacitance is C_c (1 - k), so 260 fF at k near 0.25 sets
+C_c near 0.3 pF and the whole gate arm near 1.2 pF. The first revision's
+detector alone (640 um2) had 1.6 pF of gate. The pair's offset at the
+load, the divider's share of the swing's temperature loss and the law's
+ceiling pull the same network different ways:
+
+- The pair's offset is sigma(V_T) / (n U_T) of the detector current, and
+  the detected current is x^2 / 4 of it, so the offset against the swing
+  depends only on the pair's area and on k.
+- The gate capacitance rises with temperature (8% from 27 to 85 C at the
+  PTAT current, scratch AC runs on one detector), and the divider loses
+  that rise times the gate's share of the arm.
+- A MIM share of the arm also holds k against the MIM corners: with the
+  gate at 70% of the arm k fell 10% from the slow to the fast corner.
+
+A detector of 160 um2 (16 um / 1 um, m = 10, 0.44 pF of gate) keeps its
+pair offset near 0.44 mV and lets MIM carry about 60% of the arm. Its
+inversion level stays near 0.09 at 10 uA, and the cascode makes the
+shorter channel harmless. The network is C_c 300 fF, C_pa 54 fF (15 dB
+below C_c, so the PA-output tap reads 15 dB higher), C_sh 300 fF and R_b
+1 kohm, with 1 pF on vgb. The extracted gate nodes carry 42 fF each.
+
+R_b's thermal noise reaches the gate below the arm's corner, which now
+lies far above the band, so it counts in full: per side it is
+2 I_D R_b / (n^2 U_T) of the pair's shot noise, 0.5 at 1 kohm against 3 at
+5 kohm. The carrier that R_b lets onto vgb is held by the 1 pF MIM
+(65 ohm at 2.44 GHz) to about 2.6 mV at -5 dBm.
+
+The shunt was first 0.40 pF, with k near 0.24. The noise bench's method
+read the ratio at fast as 1.49 on the schematic (scratch noise run and RF
+readings at -20.5 and -19.5 dBm, z = s = 8), where the fast corner's
+swing is smallest. With the shunt at 0.30 pF, k near 0.26, the same runs
+read 1.80, and the tap's capacitance fell with the arm. The law at slow
+then reads x near 1.7 at -5 dBm, and the law error stays under 0.1 dB
+there (``law`` at slow), well inside the plan's budget for the I0 excess.
+
+7.4 Swing and zero DACs
+-----------------------
+
+The larger k and the drain cascodes raised the swing at s = 8 by about a
+third, so R_L at mid code fell from 75 to 46 kohm and the zero DAC's unit
+rose from 0.2 to 0.32 uA. R_s stays a fixed fraction of R_L at mid code
+(0.65, section 7.2).
+
+The DACs were first widened from a wrong spread. Scratch RF runs compared
+the swing at s = 8 at the corners' own temperatures (0.57 of typical at
+fast, 1.32 at slow), and the swing DAC was resized to span 0.52 to 1.97
+of its typical trim, with R_s switched along with R_L so that fold could
+not climb into the PMOS copy's drop at slow. The first law run then
+trimmed at s = 3, 2 and 6 with the codes bunched at the low end, because
+the trim runs at 27 C for every corner: the process spread at 27 C is
+0.82 to 1.16 of typical, as in the first revision. The DAC was returned
+to the first revision's structure and span, and the trim reaches s = 7, 4
+and 11 at tt, slow and fast (``law`` on the extracted core).
+
+7.5 Output buffer
+-----------------
+
+The swing DAC's load resistance drives the input pair's gate, and with
+the pair's body on its source that gate charge couples onto the common
+source, which put a pole near 13 MHz under the loop's 18 MHz crossover.
+Scratch runs of ``stability`` with the load resistance shorted read 76 deg
+at fast, against 61.9. Four sizings were tried at the three corners
+(``stability``, worst of the three levels):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Change
+     - Margin tt / slow / fast (deg)
+     - Kept
+   * - Pair length 0.2 um
+     - 69.4 / 72.8 / 65.4
+     - no, input ceiling 0.516 V at slow
+   * - Pair length 0.13 um
+     - 73.5 / 76.9 / 70.0
+     - no, input ceiling 0.473 V
+   * - Mirror length 1 um
+     - 70.5 / 73.9 / 66.6
+     - yes
+   * - Pair 0.25 um and mirror 1.2 um, with 42 fingers on the output
+       side against 40
+     - 71.0 / 74.4 / 67.1
+     - built
+
+The pair's gate fell from 133 to 100 fF and the mirror's from 0.69 to
+0.35 pF, which puts the mirror pole near seven times the unity-gain
+frequency. The two extra output fingers place the follower error's zero
+near 0.37 V at slow, where the -5 dBm level sits, so the follow row reads
+-0.29 mV there (``law`` at slow). The tail and the power-down switches are
+unchanged, and the buffer's current moved by a few nA.
+
+7.6 Noise
+---------
+
+The noise bench reads the output noise at the quiescent point with
+z = s = 8 and the 1 dB step from two RF readings at -20.5 and -19.5 dBm.
+ngspice's integrated per-device totals read high for the PDK's OSDI
+devices, so bench/noise_rank.tcl sums each device's own noise sources,
+which add up to the total. At tt on the revised schematic the detector
+pair gives 18% of the noise power, the four PMOS mirror devices 33%, the
+vcas copy and diode 11% and the sink 9%, and R_b no longer appears among
+the ten largest. The revised circuit reads 2.33, 2.83 and 1.61 at tt,
+slow and fast (``noise`` before the longer mirrors), so the row holds and
+the stretch target of 2.5 at tt is missed by about 7%. Reaching it would
+need the mirrors' and the sink cascode bias's noise cut by half.
+
+7.7 PA-output tap
+-----------------
+
+The PA-output tap is a second coupling capacitor, C_pa, from the rfpa pin
+onto the detector gate, matched by a capacitor from the replica gate to
+vss. The user wires rf or rfpa and ties the other pin to vss, where its
+capacitor joins the shunt arm, so one drawing serves both taps and the
+line tap's k includes C_pa. C_pa is 0.18 of C_c, and the PA-output tap
+reads 15 dB higher in power for the same gate amplitude. The fixture
+models the PA output stage as a 50 ohm source into a 50 ohm load, with
+the power given as its available power, and ties the unused pin to vss
+through a millohm resistor while the other tap's wire is left open. The
+law bench with ``--tap pa`` trims the part in this mode at +7 dBm and
+sweeps -5 to +10 dBm, and it prints the power read back at +7 dBm with the
+stored trim, which is the mode's gain hold. The hold bench takes the same
+option.

@@ -14,8 +14,14 @@ eight-sample mismatch run at tt, 0 and 85 C. The crossing runs are
 record (doc/crossings.rst). The design notes give the result of each case
 where it was changed, and the README's results table gives every row of
 the last sign-off run. Where the circuit as built departs from a fix below
-(R_b of 5 kohm, a fold ratio of 1, R_s of 60 kohm, a cascoded sink), the
+(a fold ratio of 1, R_b of 1 kohm, a cascoded sink and detector), the
 design notes give the change and its reason.
+
+Cases R24 to R31 come from a review of the signed-off first revision read
+as a transmit loop uses it, as a power meter, and R32 to R36 from a review
+of the plan for the second revision. Several of them are closed by the
+temperature revision that follows the core revision, and the table says so
+where it applies.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +256,129 @@ design notes give the change and its reason.
        above 1.0 dB compensated (for example a bias that rises faster than
        PTAT, or a load whose ratio to R_p rises with temperature).
      - ``hold`` (``gain_hold``) at fast and ``gain_hold_mismatch`` at 85 C.
+   * - R24
+     - The power read back with the stored V0 and S8 is wrong at the ends of
+       the range. At fast a zero drift of +11.7 mV cancels part of a real
+       -1.79 dB swing loss at -8 dBm, and -20 dBm then reads +3.96 dB off
+       (-2.56 dB at slow).
+     - serious
+     - The zero level and the swing each get a temperature law of their own
+       in the next revision, with the targets of R34. This revision takes
+       the supply part out of the detector current (R26) and prints the
+       read-back at the trim power beside the law (``hold_db``).
+     - Rows of the read-back from -20 to -5 dBm come with the temperature
+       revision. ``law`` prints ``hold_db`` at -8 dBm today.
+   * - R25
+     - One reading at -20 dBm carries about 0.6 dB of noise: 1 dB of power is
+       1.5 times the rms output noise from 1 kHz to 10 MHz at tt and 0.96 times
+       at fast. The two 5 kohm gate resistors lead the noise.
+     - serious
+     - R_b is 1 kohm, below the pair's own shot noise, and vgb carries 1 pF so
+       that the carrier leaking through R_b stays off the vgb diode (R32).
+       The divider k rose to about 0.26 as the tap's capacitance fell.
+     - ``noise`` at every corner (``noise_ratio``, 1.5 min) and at tt
+       (``noise_ratio_stretch``, 2.5 min, stretch).
+   * - R26
+     - An 80 mV supply droop in 20 ns under -8 dBm moves the output by 50 mV
+       and the swing by 0.23 dB per 100 mV. The detector's drain follows the
+       supply, and the replica's share reaches fold through the sink's
+       slow gate node while the detector's arrives at once.
+     - serious
+     - Detector and replica drains are cascoded from a bias stack of their
+       own, so their currents no longer follow the supply and the mirrors'
+       diode nodes lose the pair's drain capacitance. The remaining common
+       edges were cut at their sources: narrow cascodes, a sink of half the
+       gate area, a supply-independent cascode bias for the PTAT cell, a
+       zero DAC gate held to vdd and longer PMOS mirrors.
+     - ``droop`` at every corner (``droop_excursion``, 10 mV max, and
+       ``droop_swing_shift``, 0.1 dB per 100 mV).
+   * - R27
+     - The supply current reaches 180 uA at fast, where every PTAT copy is
+       1.9 times its typical current.
+     - minor
+     - This revision keeps it at or below 180 uA at fast. The row at every
+       corner is set with the temperature law in the next revision, which
+       decides which copies must scale with the PTAT current.
+     - ``supply`` at fast in the design runs. The row at every corner comes
+       with the temperature revision.
+   * - R28
+     - The tap puts 549 to 635 fF across the 50 ohm line (13.3 dB return
+       loss, 0.22 dB insertion loss).
+     - serious
+     - C_c is 300 fF against an arm of about 0.85 pF (a 160 um2 detector gate,
+       a 300 fF MIM shunt, the PA-output capacitor and 42 fF of drawn
+       wiring), so the tap sees about 230 fF.
+     - ``input`` at every corner (``input_capacitance``, 260 fF max).
+   * - R29
+     - The follow row reads the zero crossing of a follower error that runs
+       from +6.1 mV at the zero level to -3.0 mV at -5 dBm, so it shows no
+       lost headroom.
+     - minor
+     - The row stays and the buffer's compression is read as a ratio of
+       incremental gains. The input pair and mirror were shortened for phase
+       margin, with two more fingers on the output side to centre the error
+       at the slow corner's top level.
+     - ``law`` at every corner (``buffer_compression``, 0.98 min) and at slow
+       (``buffer_follow``).
+   * - R30
+     - The rise time at slow kept 3.8 ns of margin, with the fold and load
+       wiring between the blocks not yet drawn.
+     - minor
+     - The cascodes take the pair's drain capacitance off the mirror diodes,
+       the redrawn fold carries 4 fF, and R_L fell with the larger swing.
+       The wiring between blocks is judged once they are drawn.
+     - ``rise`` at every corner (``rise_time``, ``rise_time_stretch``).
+   * - R31
+     - The gain hold at ff, 85 C and 1.08 V reads -1.90 dB, and no bench
+       visits that crossing.
+     - serious
+     - The drain cascodes remove the barrier-lowering share. The row on the
+       hold bench at fast and 1.08 V comes with the temperature revision.
+     - The temperature revision's row on ``hold`` at fast and 1.08 V.
+   * - R32
+     - Shot noise of the pair caps the noise ratio near 2.8 at 11 uA a side.
+       A small R_b lowers its own noise but lets the carrier onto vgb, where
+       the vgb diode rectifies it.
+     - serious
+     - The noise row is 1.5 at every corner and 2.5 at tt as a stretch. R_b
+       of 1 kohm with 1 pF on vgb holds the -5 dBm carrier on vgb to about
+       2.6 mV.
+     - ``noise`` at every corner, and ``law`` at every corner for the
+       compression at -5 dBm.
+   * - R33
+     - R_L and R_p are both rhigh, so no resistor lever exists for the swing's
+       temperature law, and current rising faster than PTAT costs 20 to
+       36 uA at fast.
+     - serious
+     - The temperature revision takes the divider's share and the cascodes
+       first and publishes the rest as a coefficient. This revision keeps
+       MIM at about 60% of the gate arm, so the gate capacitance's rise with
+       temperature moves k by about half its own share.
+     - ``hold`` prints the swing loss in the temperature revision.
+   * - R34
+     - With a 0.5 dB swing loss and -2 mV of zero drift at 85 C, -20 dBm reads
+       -2.41 dB, and the eight mismatch samples already spread 3.5 mV of the
+       window.
+     - serious
+     - Read-back rows from -14 to -5 dBm with the stored trim, and from -20 to
+       -5 dBm with the zero read at the corner, in the temperature revision.
+     - The temperature revision's rows on ``law`` and ``hold``.
+   * - R35
+     - A droop deck with no carrier sees nothing of a dip in the bias current,
+       which cancels at fold with no RF but moves the detected current; an
+       averaging switch stuck in the fast mode passes every row but noise.
+     - serious
+     - The droop deck runs under a -8 dBm carrier, averaged over one carrier
+       period, with a 300 ns hold and the steady shift from settled readings.
+       The averaging mode's time-constant row comes with that mode.
+     - ``droop`` at every corner. The averaging row comes with its mode.
+   * - R36
+     - Adding the PA-output capacitors after the line tap was closed would
+       redraw the core a second time and move the line tap's k by 3.8%; a
+       five-transistor follower's absolute gain of 0.95 to 0.97 cannot be
+       held to 0.98.
+     - minor
+     - The core carries both taps' capacitors and was drawn once for them.
+       Compression is judged as a ratio, and the phase margin row is 63 deg.
+     - ``pa`` and ``input`` at every corner (PA-output rows),
+       ``buffer_compression`` and ``buffer_phase_margin``.

@@ -167,8 +167,8 @@ device pair_bottom sg13_lv_nmos [dict merge {w 8   l 1   nf 2 topc 0 botc 1} $mi
 device pair_end_t  sg13_lv_nmos [dict merge {w 8   l 1   nf 1 topc 1 botc 0} $middle]  ;# tied dummy, right end
 device pair_end_b  sg13_lv_nmos [dict merge {w 8   l 1   nf 1 topc 0 botc 1} $middle]  ;# tied dummy, left end
 device casc_unit   sg13_lv_nmos [dict merge {w 4   l 0.5 nf 2 topc 0 botc 1} $bare]    ;# half of XMdc or XMrc
-device mirror_row  sg13_lv_pmos [dict merge {w 5.5 l 1.5 nf 6 topc 0 botc 1} $bare]    ;# diode and copy in ABBA, dummy at each end
-device vcas_copy   sg13_lv_pmos {w 2    l 1.5  nf 1 topc 0 botc 1}                     ;# XPv
+device mirror_row  sg13_lv_pmos [dict merge {w 8   l 2.2 nf 6 topc 0 botc 1} $bare]    ;# diode and copy in ABBA, dummy at each end
+device vcas_copy   sg13_lv_pmos {w 3    l 2.2  nf 1 topc 0 botc 1}                     ;# XPv
 device supply_sw   sg13_lv_pmos {w 3    l 0.13 nf 1}                                   ;# XMsw
 device sink_row    sg13_lv_nmos [list w 9 l $sink_l nf 8]                              ;# three fingers a side and two dummies; two rows
 device casc_end    sg13_lv_nmos [dict merge {w 10  l 2   nf 3} $bare]                  ;# two XNcs fingers and a dummy
@@ -219,8 +219,8 @@ set y_pair      [list [expr {$y_net_top + 7.5}] [expr {$y_net_top + 19.5}]]
 set y_pair_taps [list [expr {[lindex $y_pair 0] - 6}] [expr {[lindex $y_pair 0] + 6}] [expr {[lindex $y_pair 1] + 6}]]
 set y_gate_top  [expr {[lindex $y_pair 1] + 4.22 + 0.25}]
 set y_casc_pair [expr {[lindex $y_pair_taps end] + 3.1}]
-set y_mirror    [expr {$y_casc_pair + 6.9}]
-set y_casc      [expr {$y_mirror + 12.3}]
+set y_mirror    [expr {$y_casc_pair + 7.5}]
+set y_casc      [expr {$y_mirror + 13.05}]
 set y_sink      [list [expr {$y_casc + 13.0}] [expr {$y_casc + 26.0}]]
 set x_vgb_cap   [expr {$x_dev + 31.0}]
 set y_vgb_cap   [expr {$y_gate_top + 1.0 + 13.5}]
@@ -420,58 +420,58 @@ track $y_vbc 0.0 [expr {$x_dev + 5.53}]
 # cascode drains, and their sources rise on metal1 to the well tie,
 # which carries vsw.
 set y $y_mirror
-set mirror_tracks {dd -2.25 dr -2.25 fold 1.35 sk 1.35}
-set x_det [expr {$x_dev - 7.5}]
-set x_rep [expr {$x_dev + 7.5}]
+set mirror_tracks {dd -3.5 dr -3.5 fold 1.35 sk 1.35}
+set x_det [expr {$x_dev - 8.5}]
+set x_rep [expr {$x_dev + 8.5}]
 put_one_side mirror_row $x_det $y bottom
 put_one_side mirror_row $x_rep $y bottom
-mos_row $x_det $y 5.5 1.5 {dd dd vsw fold vsw dd dd} {dd dd dd dd dd dd} bottom $mirror_tracks 1
-mos_row $x_rep $y 5.5 1.5 {dr dr vsw sk vsw dr dr} {dr dr dr dr dr dr} bottom $mirror_tracks 1
+mos_row $x_det $y 8 2.2 {dd dd vsw fold vsw dd dd} {dd dd dd dd dd dd} bottom $mirror_tracks 1
+mos_row $x_rep $y 8 2.2 {dr dr vsw sk vsw dr dr} {dr dr dr dr dr dr} bottom $mirror_tracks 1
 foreach x [list $x_det $x_rep] {
     foreach i {2 4} {
-        set xd [diff_x $x 1.5 6 $i]
-        rect metal1 [expr {$xd - 0.15}] [expr {$y + 2.5}] [expr {$xd + 0.15}] [expr {$y + 4.6}]
+        set xd [diff_x $x 2.2 6 $i]
+        rect metal1 [expr {$xd - 0.15}] [expr {$y + 3.75}] [expr {$xd + 0.15}] [expr {$y + 5.35}]
     }
 }
 
 # Gate pads merge with the diode's own plate
-set x_vc [expr {$x_dev + 16.0}]
-rect metal3 [expr {$x_det - 5.8}] [expr {$y - 3.115}] [expr {$x_det + 5.8}] [expr {$y - 2.1}]
-rect metal3 [expr {$x_rep - 5.8}] [expr {$y - 3.115}] [expr {$x_rep + 5.8}] [expr {$y - 2.1}]
-track [expr {$y - 2.25}] [expr {$x_rep + 5.8}] [expr {$x_vc + 0.15}]
+set x_vc [expr {$x_dev + 19.0}]
+rect metal3 [expr {$x_det - 7.9}] [expr {$y - 4.365}] [expr {$x_det + 7.9}] [expr {$y - 3.35}]
+rect metal3 [expr {$x_rep - 7.9}] [expr {$y - 4.365}] [expr {$x_rep + 7.9}] [expr {$y - 3.35}]
+track [expr {$y - 3.5}] [expr {$x_rep + 7.9}] [expr {$x_vc + 0.15}]
 
 # Cascode drains up to the plates
 foreach {x y1} [list [expr {$x_dev - 3.0}] [expr {$y_casc_pair + 1.35}] [expr {$x_dev + 3.0}] [expr {$y_casc_pair + 0.45}]] {
     via via3 $x $y1
-    via via3 $x [expr {$y - 2.6}]
-    column $x [expr {$y1 - 0.25}] [expr {$y - 2.35}]
+    via via3 $x [expr {$y - 3.85}]
+    column $x [expr {$y1 - 0.25}] [expr {$y - 3.6}]
 }
 
 # Cascode bias copy, raised so that its drain reaches the vcas track
 set y_vc [expr {$y + 0.9}]
 put_one_side vcas_copy $x_vc $y_vc bottom
-via via2 [diff_x $x_vc 1.5 1 0] [expr {$y + 0.45}]
-set xd [diff_x $x_vc 1.5 1 1]
-rect metal1 [expr {$xd - 0.15}] [expr {$y_vc + 0.8}] [expr {$xd + 0.15}] [expr {$y + 4.6}]
-rect metal2 [expr {$x_vc - 0.15}] [expr {$y - 2.4}] [expr {$x_vc + 0.15}] [expr {[pad_y $y_vc 2 bottom] + 0.1}]
-via via2 $x_vc [expr {$y - 2.25}]
-to_col vcas [expr {$y + 0.45}] [expr {[diff_x $x_vc 1.5 1 0] - 0.15}]
+via via2 [diff_x $x_vc 2.2 1 0] [expr {$y + 0.45}]
+set xd [diff_x $x_vc 2.2 1 1]
+rect metal1 [expr {$xd - 0.15}] [expr {$y_vc + 0.8}] [expr {$xd + 0.15}] [expr {$y + 5.35}]
+rect metal2 [expr {$x_vc - 0.15}] [expr {$y - 3.65}] [expr {$x_vc + 0.15}] [expr {[pad_y $y_vc 3 bottom] + 0.1}]
+via via2 $x_vc [expr {$y - 3.5}]
+to_col vcas [expr {$y + 0.45}] [expr {[diff_x $x_vc 2.2 1 0] - 0.15}]
 to_col sk   [expr {$y + 1.35}] [expr {$x_rep - 0.15}]
 
 # Mirror well, tied to vsw above the row
-rect nwell [expr {$x_det - 6.5}] [expr {$y - 3.8}] [expr {$x_vc + 1.8}] [expr {$y + 5.2}]
-ntap_strip [expr {$x_det - 6.0}] [expr {$x_vc + 1.3}] [expr {$y + 4.5}]
+rect nwell [expr {$x_det - 8.6}] [expr {$y - 4.4}] [expr {$x_vc + 2.15}] [expr {$y + 5.95}]
+ntap_strip [expr {$x_det - 8.1}] [expr {$x_vc + 1.65}] [expr {$y + 5.25}]
 
 # Supply switch in its own well on vdd, its drain up to the well tie
-set x_sw [expr {$x_dev - 20.0}]
+set x_sw [expr {$x_dev - 22.0}]
 put supply_sw $x_sw $y
 short_gate_pads $x_sw $y 3
 set x_sw_d [diff_x $x_sw 0.13 1 0]
 set x_sw_s [diff_x $x_sw 0.13 1 1]
 via via2 $x_sw_d [expr {$y + 0.45}]
-rect metal3 [expr {$x_sw_d - 0.15}] [expr {$y + 0.3}] [expr {$x_sw_d + 0.15}] [expr {$y + 4.7}]
-stack13 $x_sw_d [expr {$y + 4.5}]
-rect metal1 [expr {$x_sw_d - 0.2}] [expr {$y + 4.35}] [expr {$x_det - 5.8}] [expr {$y + 4.65}]
+rect metal3 [expr {$x_sw_d - 0.15}] [expr {$y + 0.3}] [expr {$x_sw_d + 0.15}] [expr {$y + 5.45}]
+stack13 $x_sw_d [expr {$y + 5.25}]
+rect metal1 [expr {$x_sw_d - 0.2}] [expr {$y + 5.1}] [expr {$x_det - 7.9}] [expr {$y + 5.4}]
 via via2 $x_sw_s [expr {$y - 0.45}]
 track [expr {$y - 0.45}] 0.0 [expr {$x_sw_s + 0.15}]
 via via2 $x_sw [pad_y $y 3 bottom]
