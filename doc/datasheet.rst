@@ -8,17 +8,21 @@ Square-law RF power detector for the transmit power-control loop of a
 1 Description
 =============
 
-KITED taps the 50 ohm line between a PA driver and its output stage and
-turns the carrier into an envelope voltage that rises with the carrier
-power. A capacitive divider drives the gate of a common-source NMOS
-detector in weak inversion, whose mean drain current grows with the square
-of the gate amplitude. The gate is biased through rhigh from vgb, and an
-undriven replica with its own identical gate network carries the same bias
-current. PMOS mirrors copy both currents 1:1, a cascoded NMOS sink turns
-the replica copy into a sink, and the difference flows through a series
-rhigh resistor into a grounded, switched rhigh load. The output above the
-zero-input level is therefore nearly proportional to the carrier power in
-mW.
+KITED taps the 50 ohm line between a PA driver and its output stage, or
+the PA output itself, and turns the carrier into an envelope voltage that
+rises with the carrier power. A capacitive divider drives the gate of a
+common-source NMOS detector in weak inversion, whose mean drain current
+grows with the square of the gate amplitude. The divider has two coupling
+capacitors, one from rf for the line tap and one 15 dB weaker from rfpa
+for the PA-output tap, and the pin not in use is tied to vss. The gate is
+biased through rhigh from vgb, and an undriven replica with its own
+identical gate network carries the same bias current. Both drains are
+cascoded from a bias stack that holds them near vgb, so the detector
+current does not follow the supply. PMOS mirrors copy both currents 1:1,
+a cascoded NMOS sink turns the replica copy into a sink, and the
+difference flows through a series rhigh resistor into a grounded,
+switched rhigh load. The output above the zero-input level is therefore
+nearly proportional to the carrier power in mW.
 
 The detector bias comes from a self-biased PTAT cell built with rhigh, so
 the sheet resistance of rhigh and the mobility cancel from the swing. A
@@ -49,7 +53,12 @@ The macro has the pins below. The code pins are static logic levels.
      - Ground
    * - rf
      - analog input
-     - Tap on the 50 ohm PA line, AC-coupled inside
+     - Line tap on the 50 ohm line between PA driver and output stage,
+       AC-coupled inside, tied to vss when rfpa is used
+   * - rfpa
+     - analog input
+     - PA-output tap, AC-coupled inside, 15 dB weaker than rf, tied to vss
+       when rf is used
    * - iref
      - analog input
      - Bias reference, current sunk from the pin
@@ -96,10 +105,16 @@ the available power of the 50 ohm source that drives the PA line.
      - 2.44
      -
      - GHz
-   * - Carrier power
+   * - Carrier power, line tap (rf)
      - -20
      -
      - -5
+     - dBm
+   * - Carrier power, PA-output tap (rfpa), available power of a 50 ohm
+       stage into its 50 ohm load
+     - -5
+     -
+     - +10
      - dBm
    * - Reference current (iref)
      -
@@ -501,28 +516,27 @@ level is 146.1 mV against 150.2 mV.
 ========
 
 kited_core is drawn from the PDK's Magic device generators and measures
-139 um by 110 um (15,352 um2). The detector and replica take four rows of
-ten two-finger units at the lower right. The units share their sources
-and alternate between detector and replica along each row and between
-rows, with a tied dummy finger at each row end. Above them the two PMOS
-mirrors sit side by side, mirrored about the array's centre line, each one
-row of diode, copy, copy, diode with shorted dummies at both ends. The
-NMOS sink follows in two rows of three fingers a side, paired around
-shared sources, and its cascodes are placed at the top. The two gate
-networks are the same drawing side by side on the left, with C_sh at the
-bottom, C_c above it and R_b between them, and the vgb decoupling
-capacitor above. Rows are wired by metal3 tracks to metal4 columns right
-of the devices.
+74.0 um by 120.2 um (8,897 um2). The two gate networks lie side by side
+at the bottom, each the mirror image of the other, with the shunt inside
+and the two coupling capacitors outside. The detector and replica take
+two rows of ten two-finger units above them, alternating between detector
+and replica along and between the rows, with a tied dummy at each row end.
+One row of cascodes follows, then the two PMOS mirrors, each one row of
+diode, copy, copy, diode with shorted dummies at both ends and mirrored
+about the array's centre line. The NMOS sink and its cascodes sit at the
+top, centred over the detector's copy so that fold rises straight to the
+output cascode, and the vgb decoupling capacitor lies over the metal4
+columns on the right.
 
 ``signoff run signoff/core.toml`` finds no DRC violation in the kit's
-KLayout deck and an LVS match of 21 devices and 7 ports against the core's
+KLayout deck and an LVS match of 25 devices and 9 ports against the core's
 schematic. Its DRC runs no antenna rules and no density rules on this cell.
-The same run catches its planted layout fault (replica gates contacted on
-the detector's gate pads) by LVS.
+The same run catches its planted layout fault (replica gates contacted
+under the detector's gate track) by LVS.
 
 .. image:: datasheet_layout.png
 
-The drawn core, with the gate networks on the left and the transistor rows
-on the right. Drawn by layout/plot_layout.py from the GDS that
+The drawn core, with the gate networks at the bottom and the transistor
+rows above them. Drawn by layout/plot_layout.py from the GDS that
 ``make layout`` writes, whose geometry is the one that
 ``signoff run signoff/core.toml`` checked.

@@ -4,20 +4,29 @@
 
 These notes keep the numbers of the KITED schematic that differ from the
 plan, the cost of its simulations and every design failure met so far with
-its cause and fix. Figures in sections 1 to 4 come from the schematic and
-those of sections 5 and 6 from the extracted core. Each names the run that made it: ``signoff sim signoff/kited.toml BENCH --corner C`` for one bench, or
-a scratch ngspice deck on the same cells and models where the note says so.
+its cause and fix. Section 1 describes the circuit as it now stands, and
+section 7 the second revision of the core that brought it there.
+Sections 3 and 4 keep the first revision's record on the schematic, and
+sections 5 and 6 its drawn core and model on the extracted core. Each
+figure names the run that made it: ``signoff sim signoff/kited.toml BENCH
+--corner C`` for one bench, or a scratch ngspice deck on the same cells
+and models where the note says so.
 
 1 Circuit as built
 ==================
 
-The detector and replica are one kit instance each (16 um / 2 um, two
-fingers, m = 20, 640 um2 a side) at about 11 uA, folded 1:1 through
-strong-inversion PMOS mirrors (11 um / 1.5 um) and a cascoded NMOS sink
-(18 um / 6 um, m = 3, under 40 um / 2 um cascodes). The gate divider is a
-740 fF MIM coupling capacitor against a 1.25 pF MIM shunt and the
-detector's own gate capacitance (about 1.4 pF). The gate resistors are
-5 kohm, and vgb comes from 22 detector units carrying 8 uA of PTAT current.
+The detector and replica are one kit instance each (16 um / 1 um, two
+fingers, m = 10, 160 um2 a side) at about 10 uA, each under an NMOS
+cascode (4 um / 0.5 um, m = 4) whose gate comes from a bias stack that
+holds the drains near vgb. They fold 1:1 through strong-inversion PMOS
+mirrors (16 um / 2.2 um) and a cascoded NMOS sink (18 um / 3 um, m = 3,
+under 40 um / 2 um cascodes). One gate network serves the line tap (rf)
+and the PA-output tap (rfpa): a 300 fF coupling capacitor from rf and a
+54 fF one from rfpa, a 300 fF MIM shunt and the detector's own gate
+(about 0.44 pF). The gate resistors are 1 kohm, vgb carries 1 pF and
+comes from eight detector units at 8 uA of PTAT current. Section 7 gives
+the reasons for the second revision's sizes, and sections 3 to 6 keep the
+first revision's design record.
 
 The table below lists the numbers that differ from the plan.
 
@@ -29,50 +38,46 @@ The table below lists the numbers that differ from the plan.
      - Plan
      - As built
      - Source
-   * - Slope factor n of the long lv NMOS (16 um / 2 um, V_DS 0.74 V)
-     - 1.15
-     - 1.19 (gm U_T / I_D peaks at 0.8415 in deep weak inversion)
-     - scratch DC sweep, tt, 27 C
    * - Detector inversion level
      - 0.1 or less
-     - gm n U_T / I_D = 0.92, IC about 0.09 at 10.9 uA
-     - scratch transient, tt, 27 C, no RF
-   * - Detector to vgb diode current density at equal V_GS
+     - gm/I_D = 29.4 /V at 10 uA, IC about 0.09
+     - scratch DC run of one detector, tt, 27 C
+   * - Detector to vgb diode current density
      - 1
-     - 1.62 (V_DS 0.64 V against 0.12 V, drain-induced barrier lowering)
-     - scratch transient, tt, 27 C
+     - 1.00 (10.54 uA on ten units against 8.44 uA on eight)
+     - scratch transient, tt, 27 C, no RF
    * - Fold ratio N and detector current
      - 3, 4 uA
-     - 1, 11 uA
+     - 1, 10 uA
      - section 3.3
-   * - Divider k
+   * - Divider k at the line tap
      - 0.23 or less
-     - 0.219 at -8 dBm (gate over tap amplitude)
-     - scratch RF run, tt, 27 C, z = 8, s = 8
+     - 0.27 at -8 dBm (gate over tap amplitude)
+     - scratch RF run, extracted core, tt, z = s = 8
    * - Gate resistor R_b
      - 50 kohm
-     - 5 kohm
-     - section 3.4
+     - 1 kohm
+     - sections 3.4 and 7.3
    * - R_L at s = 7.5, R_0, R_u, R_s
      - set from the first cut
-     - 75 kohm, 48 kohm, 3.6 kohm, 60 kohm
-     - sections 3.11, 3.15 and 3.16
+     - 46 kohm, 28.5 kohm, 2.35 kohm, 30 kohm
+     - sections 7.2 and 7.4
    * - Swing DAC span
      - 0.7 to 1.35 of mid code
      - 0.62 to 1.38 of mid code (R_L at s = 0 and 15)
      - section 3.15
    * - Zero DAC span
      - 0.6 to 1.5 of nominal
-     - 0.3 to 1.7 of mid code (base of one 0.2 uA unit)
-     - section 3.15
-   * - Input shunt resistance at 2.44 GHz
-     - 215 kohm in the first cut
-     - 26.5 kohm, because C_c grew from 80 to 740 fF
+     - 0.3 to 1.7 of mid code (base of one 0.32 uA unit)
+     - sections 3.15 and 7.4
+   * - Input at the line tap, 2.44 GHz
+     - 5 kohm or more
+     - about 10 kohm in parallel with 230 fF
      - ``input`` at tt
    * - Untrimmed zero level, 8 samples, z = s = 8
      - 10 mV sigma or less at the trimmed gain
-     - 8.5 mV sigma (162.2 to 185.3 mV)
-     - ``untrimmed`` at tt
+     - 9.3 mV sigma at tt (150.4 to 177.9 mV), 9.6 at slow, 8.3 at fast
+     - ``signoff sim signoff/kited.toml untrimmed --samples 8``
 
 2 Simulation cost
 =================
@@ -504,10 +509,10 @@ signoff/pending open.
        the fault check, with the same figures. The mismatch runs still
        started before the model bench
 
-5 Drawn core
-============
+5 Drawn core, first revision
+============================
 
-kited_core is drawn by layout/kited_core.tcl from the kit's Magic
+The first revision's kited_core was drawn by layout/kited_core.tcl from the kit's Magic
 generators, one subcell a device row, and wired by rectangles on fixed
 tracks: metal3 across each row and metal4 columns to the right of the
 devices. The detector and replica are four rows of ten two-finger units
@@ -822,8 +827,13 @@ z = s = 8, 1.08 and 1.0 V):
        11 um / 1.5 um
      - -0.097
 
-Both changes are built. The longer mirrors also halve the mirrors' flicker
-noise and their offset.
+Both changes are built. The longer mirrors also lower the mirrors' flicker
+noise and their offset. With them the droop bench reads 7.3, 9.3 and
+6.3 mV of excursion and 0.059, 0.088 and 0.057 dB per 100 mV at tt, slow
+and fast, and the zero level moves -1.8, -3.2 and -1.1 mV for the 80 mV
+droop. The excursion at slow keeps 0.7 mV of margin. Most of what is left
+there is the steady shift of the zero level and the swing together at
+the end of the hold, not the edge.
 
 7.3 One gate network for both taps
 ----------------------------------
@@ -952,3 +962,60 @@ law bench with ``--tap pa`` trims the part in this mode at +7 dBm and
 sweeps -5 to +10 dBm, and it prints the power read back at +7 dBm with the
 stored trim, which is the mode's gain hold. The hold bench takes the same
 option.
+
+7.8 Drawn core
+--------------
+
+The core was redrawn once for the cascoded detector and both taps. The
+gate networks lie side by side at the bottom, each the mirror image of
+the other, with C_sh inside, C_c outside above it and C_pa under C_c.
+The two-row detector and replica array sits above them, ten two-finger
+units a side alternating along and between the rows with tied dummies at
+the row ends, and each gate node reaches it on one metal4 column. The
+cascodes are one row (detector, replica, replica, detector) between the
+array and the PMOS mirrors, which are contacted from below, so dd and dr
+are a few microns of wire. The sink and its cascodes sit above, centred
+over the detector's copy, so fold rises straight to the output cascode
+and leaves at the left edge. C_vgb sits over the column bundle on the
+right. The core measures 74.0 um by 120.2 um (8,897 um2).
+
+The first extraction (``signoff extract signoff/core.toml kited_core``)
+gave 53.9 fF on gd, 8.6 fF of it to dn, because the generator's metal
+along every diffusion adds its fringe to the gate beside it. With metal2
+left off those rows and the array contacted over the middle quarter of
+each finger, gd and gr read 41.6 and 41.7 fF (168 fF in the first
+drawing). C_vgb first stood beside the array, where its plate edges added
+about 0.7 fF to gr alone, and it was moved over the columns. The
+extracted nets of the final drawing are listed below, from the merged
+netlist that every bench simulates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Net
+     - Second revision (fF)
+     - First revision (fF)
+   * - fold
+     - 4.4
+     - 11.6
+   * - dd / dr
+     - 18.5 / 21.3, of which 2.3 / 2.7 to vss
+     - 76.5 / 73.1
+   * - gd / gr
+     - 41.6 / 41.7
+     - 168 / 170
+   * - dn / rn
+     - 19.6 / 19.2
+     -
+   * - vgb
+     - 15.8
+     - 12.7
+
+The longer PMOS mirrors were drawn after the first redrawing, with the
+rows moved apart by 2 um, and dd and dr gained about 7 fF, almost all of
+it to the mirror well on vsw, which moves with the supply. The planted
+layout fault now draws the replica units with the detector's top-pad
+cell and contacts them under the detector's gate track, because the
+replica units of this drawing have no top gate pads to move a via onto.
+

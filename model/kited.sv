@@ -2,14 +2,14 @@
 // kited.sv  Real-number model of the KITED detector
 //======================================================================
 module kited_model #(
-    parameter real R_LOAD_0    = 48.6e3,   // load resistance at s = 0 (ohm)
-    parameter real R_LOAD_STEP = 4.0e3,    // load added per swing code step (ohm)
-    parameter real I_ZERO_0    = 0.6e-6,   // fold current, no carrier, z = 0 (A)
-    parameter real I_ZERO_STEP = 0.2e-6,   // zero DAC current per code step (A)
-    parameter real K_DETECT    = 7.8e-6,   // detector current per mW of source power (A/mW)
-    parameter real V_OFFSET    = -0.6e-3,  // output buffer offset (V)
-    parameter real TAU         = 23e-9,    // envelope pole time constant (s)
-    parameter real T_WAKE      = 0.64e-6,  // output held low after en rises (s)
+    parameter real R_LOAD_0    = 30.3e3,   // load resistance at s = 0 (ohm)
+    parameter real R_LOAD_STEP = 2.4e3,    // load added per swing code step (ohm)
+    parameter real I_ZERO_0    = 0.48e-6,  // fold current, no carrier, z = 0 (A)
+    parameter real I_ZERO_STEP = 0.33e-6,  // zero DAC current per code step (A)
+    parameter real K_DETECT    = 14.4e-6,  // detector current per mW of source power (A/mW)
+    parameter real V_OFFSET    = 2.6e-3,   // output buffer offset (V)
+    parameter real TAU         = 11e-9,    // envelope pole time constant (s)
+    parameter real T_WAKE      = 0.82e-6,  // output held low after en rises (s)
     parameter real T_STEP      = 1e-9      // update interval (s)
 ) (
     input  real        prf_dbm,            // available source power (dBm), none at -100 or below

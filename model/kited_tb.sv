@@ -10,14 +10,14 @@ module kited_tb;
     //------------------------------------------------------------------
     // Kept apart from the model's defaults on purpose, so a changed
     // default fails here instead of moving the expected values with it.
-    localparam real R_LOAD_0    = 48.6e3;
-    localparam real R_LOAD_STEP = 4.0e3;
-    localparam real I_ZERO_0    = 0.6e-6;
-    localparam real I_ZERO_STEP = 0.2e-6;
-    localparam real K_DETECT    = 7.8e-6;
-    localparam real V_OFFSET    = -0.6e-3;
-    localparam real TAU         = 23e-9;
-    localparam real T_WAKE      = 0.64e-6;
+    localparam real R_LOAD_0    = 30.3e3;
+    localparam real R_LOAD_STEP = 2.4e3;
+    localparam real I_ZERO_0    = 0.48e-6;
+    localparam real I_ZERO_STEP = 0.33e-6;
+    localparam real K_DETECT    = 14.4e-6;
+    localparam real V_OFFSET    = 2.6e-3;
+    localparam real TAU         = 11e-9;
+    localparam real T_WAKE      = 0.82e-6;
     localparam real T_STEP      = 1e-9;
 
     //------------------------------------------------------------------

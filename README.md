@@ -1,27 +1,27 @@
 # KITED
 
-KITED is a square-law RF power detector IP on IHP SG13G2 for the transmit power-control loop of a 2.4 GHz wearable radio. It taps the 50 ohm line between a PA driver and its output stage, turns the 2.44 GHz carrier into an envelope voltage about 150 mV above ground at zero input, and covers -20 to -5 dBm within 1 dB of a square law from at most 160 uA. Two 4-bit pin codes trim the zero-input level (z) and the swing (s). Both are found once at 1.2 V and 27 C, then held. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+KITED is a square-law RF power detector IP on IHP SG13G2 for the transmit power-control loop of a 2.4 GHz wearable radio. It taps the 50 ohm line between a PA driver and its output stage (pin rf) or the PA output itself (pin rfpa, 15 dB weaker), turns the 2.44 GHz carrier into an envelope voltage about 150 mV above ground at zero input, and covers -20 to -5 dBm at the line tap within 1 dB of a square law from at most 160 uA. Two 4-bit pin codes trim the zero-input level (z) and the swing (s). Both are found once at 1.2 V and 27 C, then held. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
-The detector runs in weak inversion on a self-biased PTAT current set by rhigh, so its swing depends on a ratio of resistors and on the temperature alone. An undriven replica carries the same bias, and the difference of the two, copied 1:1 by PMOS mirrors and a cascoded NMOS sink, flows through a series resistor into a switched rhigh load.
+The detector runs in weak inversion on a self-biased PTAT current set by rhigh, so its swing depends on a ratio of resistors and on the temperature alone. An undriven replica carries the same bias, and both drains are cascoded from a bias stack that holds them near vgb. The difference of the two currents, copied 1:1 by PMOS mirrors and a cascoded NMOS sink, flows through a series resistor into a switched rhigh load. The user drives rf or rfpa and ties the other pin to vss.
 
 ```
-rf ── C_c ──┬── detector ── PMOS diode ══ PMOS copy ──────────────────┐
-           C_sh  (gate: R_b from vgb)                                │ fold
-            │                                                        ├── R_s ──┬── load ── buffer ── vout ── 2 pF
-           vss   replica ── PMOS diode ══ PMOS copy ── NMOS sink ════┤         │
-                 (own C_c, C_sh, R_b)                                │        R_L (swing DAC s)
-                                                  zero DAC z ────────┘
-iref ── bias: reference mirrors, PTAT cell with start-up, enable ── vgb, vbz, vbb
+rf ───── C_c ──┬── detector ─ cascode ─ PMOS diode ══ PMOS copy ───────┐
+rfpa ─── C_pa ─┤  (gate: R_b from vgb)   (gate vbc)                    │ fold
+              C_sh                                                     ├── R_s ──┬── load ── buffer ── vout ── 2 pF
+               │  replica ─ cascode ─ PMOS diode ══ PMOS copy ── NMOS sink ══┤     │
+              vss (own C_c, C_pa, C_sh, R_b, all to vss)                 │    R_L (swing DAC s)
+                                                      zero DAC z ────────┘
+iref ── bias: reference mirrors, PTAT cell with start-up, vgb and cascode stacks, enable ── vgb, vbc, vbz, vbb
 ```
 
 The cells are listed below, one SPICE subcircuit a file under spice/.
 
 | Cell | Content |
 |---|---|
-| kited_core | detector and replica with their gate networks, PMOS mirrors, NMOS sink mirror |
-| kited_bias | reference mirrors, PTAT cell with start-up, vgb diode with start-up boost, enable inverter |
+| kited_core | detector and replica with their cascodes and the gate network of both taps, PMOS mirrors, NMOS sink mirror |
+| kited_bias | reference mirrors, PTAT cell with start-up, vgb diode with start-up boost, detector cascode bias, enable inverter |
 | kited_zdac | zero-input level current DAC |
 | kited_sdac | series resistor and switched load DAC |
 | kited_buf | PMOS-input five-transistor OTA follower |
@@ -70,6 +70,8 @@ Two commands serve a fresh machine. The first runs the main job: it trims a typi
     make check
 
 `tclsh trim/kited_trim.tcl --help` lists the trim command's options: `--model` trims the real-number model instead, and `--callback FILE` trims through any reading procedure, such as a lab bench. `make model` runs the model's self-checking testbench in Icarus (model/kited_tb.sv), whose last line is 'N passed, N failed'. `make datasheet-plots` redraws the datasheet's plots from the last sign-off run.
+
+The law and hold benches take `--tap pa`, which trims the part at the PA-output tap (rf tied to vss) at +7 dBm and reads it 15 dB higher than the line tap. The `pa` bench of signoff/kited.toml is the law bench in that mode.
 
 `make crossings` runs the shortest bench of each block, and the trimmed benches, at the process, passive and supply crossings that the specification's ranges allow. It is not part of CI, and doc/crossings.rst records its last run.
 
