@@ -255,3 +255,6 @@ ff_wcs_1v08,ff_bcs_1v08 --samples 0``) and read -1.90 dB (wcs) and
 the extracted core read -2.17 and -2.10 dB. The other benches and
 crossings of section 3 were not run again after the change, so the table
 above stays a record of the schematic before the core was drawn.
+
+The core revision of design notes section 7 was not run at the crossings,
+so every figure of this record belongs to the first revision.

@@ -508,6 +508,11 @@ signoff/pending open.
      - 1952 s wall time, 1492 s in the specification check and 437 s in
        the fault check, with the same figures. The mismatch runs still
        started before the model bench
+   * - ``bash .ci/run`` on a fresh clone with the core revision (noise,
+       droop and PA-output benches added), all 8 cores, nothing else
+       running
+     - 1669 s wall time and 9,020 s of CPU time (150 CPU minutes), 1270 s
+       in the specification check and 384 s in the fault check
 
 5 Drawn core, first revision
 ============================
@@ -854,7 +859,8 @@ ceiling pull the same network different ways:
   gate at 70% of the arm k fell 10% from the slow to the fast corner.
 
 A detector of 160 um2 (16 um / 1 um, m = 10, 0.44 pF of gate) keeps its
-pair offset near 0.44 mV and lets MIM carry about 60% of the arm. Its
+pair offset near 0.44 mV and lets MIM carry about 60% of the divider's
+capacitance. Its
 inversion level stays near 0.09 at 10 uA, and the cascode makes the
 shorter channel harmless. The network is C_c 300 fF, C_pa 54 fF (15 dB
 below C_c, so the PA-output tap reads 15 dB higher), C_sh 300 fF and R_b
@@ -1018,4 +1024,24 @@ it to the mirror well on vsw, which moves with the supply. The planted
 layout fault now draws the replica units with the detector's top-pad
 cell and contacts them under the detector's gate track, because the
 replica units of this drawing have no top gate pads to move a via onto.
+
+7.9 Sign-off of the core revision
+---------------------------------
+
+``bash .ci/run`` on a fresh clone ended SIGNOFF PASS for both
+configurations, with every binding row and every row of the project's own
+met (the README's results table). Two findings carry over to the
+temperature revision. The gain hold at fast fell from -1.09 to -1.42 dB
+(mismatch worst -1.45 dB at tt and 85 C). The gate holds about 40% of the
+divider's capacitance against 43% before, so the divider's share did not
+grow, and the cause (the cascoded detector's density, the PTAT cell's new
+cascode bias or the zero level's drift) was not split in this revision. The model's
+agreement fell from 0.12 to 0.27 dB, with the model reading high at the
+bottom of the sweep, because its single K does not follow the slightly
+steeper law of the larger k (model bench: R_LOAD_0 30.34 kohm,
+R_LOAD_STEP 2.41 kohm, I_ZERO_0 0.480 uA, I_ZERO_STEP 0.329 uA,
+K_DETECT 14.40 uA/mW, V_OFFSET +2.62 mV, TAU 10.9 ns, T_WAKE 0.823 us,
+which are now the model's defaults). The 150 CPU minutes of the run put
+a 2-core machine near 80 minutes of wall time by estimate; no 2-core run
+was made.
 

@@ -352,8 +352,9 @@ where it applies.
      - serious
      - The temperature revision takes the divider's share and the cascodes
        first and publishes the rest as a coefficient. This revision keeps
-       MIM at about 60% of the gate arm, so the gate capacitance's rise with
-       temperature moves k by about half its own share.
+       MIM at about 60% of the divider's capacitance, so the gate
+       capacitance's rise with temperature moves k by about 40% of its own
+       rise.
      - ``hold`` prints the swing loss in the temperature revision.
    * - R34
      - With a 0.5 dB swing loss and -2 mV of zero drift at 85 C, -20 dBm reads

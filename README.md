@@ -29,38 +29,49 @@ The cells are listed below, one SPICE subcircuit a file under spice/.
 
 ## 2 Results
 
-The table below gives each row of the specification at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss with wcs passives, 1.08 V, 0 C; fast: ff with bcs passives, 1.32 V, 85 C) and the worst of the mismatch samples where a row has them. Every figure comes from the run `signoff run signoff/kited.toml` that `make check` makes, here the one of `bash .ci/run` on a fresh clone of the commit that brought the bias change of design notes section 3.19. In that run kited_core is the extracted netlist of its drawn layout (capacitance only) and the other cells are their schematics, which the Netlist column marks as extracted core. signoff's own table (build/signoff/kited/spec/table.md) labels these rows "met on the schematic". Its notes name the four cells that were simulated from their SPICE netlists, and kited_core is not among them. The trimmed rows use the codes that each corner's part trimmed to at 1.2 V and 27 C.
+The table below gives each row of the specification at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss with wcs passives, 1.08 V, 0 C; fast: ff with bcs passives, 1.32 V, 85 C) and the worst of the mismatch samples where a row has them. Every figure comes from the run `signoff run signoff/kited.toml` that `make check` makes, here the one of `bash .ci/run` on a fresh clone of the commit that brought the model defaults of the core revision. In that run kited_core is the extracted netlist of its drawn layout (capacitance only) and the other cells are their schematics, which the Netlist column marks as extracted core. signoff's own table (build/signoff/kited/spec/table.md) labels these rows "met on the schematic". Its notes name the four cells that were simulated from their SPICE netlists, and kited_core is not among them. Line-tap rows are read with rfpa tied to vss. The trimmed rows use the codes that each corner's part trimmed to at 1.2 V and 27 C.
 
 | Row | Limit | tt | slow | fast | Mismatch, worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Law error, -20 to -5 dBm (dB) | 1.0 max | 0.11 | 0.05 | 0.14 | | extracted core | met |
-| Output above zero at -5 dBm, typical (mV) | 150 min | 201.7 | | | | extracted core | met |
-| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.11 | 6.89 | 4.06 | | extracted core | met |
-| Gain hold at -8 dBm (dB) | within 2 | -0.05 | +0.24 | -1.09 | -1.56 (tt, 85 C) | extracted core | met |
-| Zero-input level after trim (mV) | 120 to 180 | 150.2 | 150.2 | 163.9 | 142.8 to 159.4 | extracted core | met |
-| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | 162.2 to 184.5 | 169.9 to 196.0 | 162.6 to 180.2 | 8 samples a corner | extracted core | missed (stretch) |
-| Rise time, 10 to 90% (ns) | 60 max | 51.0 | 56.2 | 43.2 | | extracted core | met |
-| Rise time, stretch (ns) | 35 max | 51.0 | 56.2 | 43.2 | | extracted core | missed (stretch) |
-| Input shunt resistance (kohm) | 1.5 min | 29.0 | 33.5 | 24.4 | | extracted core | met |
-| Buffer phase margin into 2 pF (deg) | 60 min | 66.1 | 69.7 | 61.9 | | schematic (buffer alone) | met |
-| Supply current, enabled (uA) | 160 max | 109.8 | | | | extracted core | met |
-| Power-down current, reference excluded (nA) | 200 max | | | 42.0 | | extracted core | met |
-| Wake to 1% of the zero level (us) | 2.0 max | 0.68 | 0.67 | 0.54 | | extracted core | met |
-| Bias start-up to 90% (us) | 1.0 max | 0.34 | 0.63 | 0.06 | | extracted core | met |
-| Model against transistors (dB) | 0.5 max | 0.12 | | | | model against extracted core | met |
+| Law error, -20 to -5 dBm (dB) | 1.0 max | 0.11 | 0.14 | 0.17 | | extracted core | met |
+| Output above zero at -5 dBm, typical (mV) | 150 min | 199.1 | | | | extracted core | met |
+| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.02 | 7.13 | 4.14 | | extracted core | met |
+| Gain hold at -8 dBm (dB) | within 2 | 0.00 | +0.44 | -1.42 | -1.45 (tt, 85 C) | extracted core | met |
+| Zero-input level after trim (mV) | 120 to 180 | 147.0 | 151.6 | 156.6 | 146.5 to 155.8 | extracted core | met |
+| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | 150.4 to 177.9 | 157.9 to 187.4 | 144.0 to 167.5 | 8 samples a corner | extracted core | missed (stretch) |
+| Rise time, 10 to 90% (ns) | 60 max | 23.9 | 26.1 | 22.1 | | extracted core | met |
+| Rise time, stretch (ns) | 35 max | 23.9 | 26.1 | 22.1 | | extracted core | met (stretch) |
+| Input shunt resistance (kohm) | 1.5 min | 10.4 | 12.0 | 8.7 | | extracted core | met |
+| Buffer phase margin into 2 pF (deg) | 60 min | 71.0 | 74.4 | 67.1 | | schematic (buffer alone) | met |
+| Supply current, enabled (uA) | 160 max | 114.2 | | | | extracted core | met |
+| Power-down current, reference excluded (nA) | 200 max | | | 42.5 | | extracted core | met |
+| Wake to 1% of the zero level (us) | 2.0 max | 0.87 | 0.88 | 0.50 | | extracted core | met |
+| Bias start-up to 90% (us) | 1.0 max | 0.33 | 0.51 | 0.18 | | extracted core | met |
+| Model against transistors (dB) | 0.5 max | 0.27 | | | | model against extracted core | met |
 
-The drawn core is also judged alone in signoff/core.toml: zero DRC errors in the kit's KLayout deck, an LVS match against spice/kited_core.spice, and its input shunt resistance at 2.44 GHz (29.4, 31.4 and 26.8 kohm at tt, slow and fast against 1.5 kohm minimum, from `signoff run signoff/core.toml` on the extracted core, with a copy of the vgb diode and a resistor of the swing DAC's middle value as its bench). A planted layout fault, the replica fingers contacted on the detector's gate pads, is caught there by LVS. The layout is 139 um by 110 um (15,352 um2) and is shown below.
+The drawn core is also judged alone in signoff/core.toml: zero DRC errors in the kit's KLayout deck, an LVS match against spice/kited_core.spice, and its input shunt resistance at 2.44 GHz (10.4, 11.6 and 8.7 kohm at tt, slow and fast against 1.5 kohm minimum, from `signoff run signoff/core.toml` on the extracted core, with copies of the vgb diode and the cascode bias stack and a resistor near the swing DAC's typical trim as its bench). A planted layout fault, the replica units contacted under the detector's gate track, is caught there by LVS. The layout is 74.0 um by 120.2 um (8,897 um2) and is shown below.
 
 ![Core layout](doc/datasheet_layout.png)
 
-The project holds two more rows of its own, from the design review's corner tests. They are given below from the same run, on the extracted core.
+The project holds rows of its own, from the design reviews. They are given below from the same run, on the extracted core (the phase margin on the buffer's schematic).
 
-| Row | Limit | Corner | Figure | Status |
-|---|---|---|---|---|
-| Law error with the zero code two steps below its trim (dB) | 1.0 max | fast | 0.79 | met |
-| Output less the buffer's input at -5 dBm (mV) | within 1 | slow | -0.97 | met |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Law error with the zero code two steps below its trim (dB) | 1.0 max | | | 0.73 | met |
+| Output less the buffer's input at -5 dBm (mV) | within 1 | | -0.64 | | met |
+| Buffer compression, gain from -8 to -5 dBm over no RF to -14 dBm | 0.98 min | 1.010 | 1.009 | 1.015 | met |
+| Buffer phase margin into 2 pF (deg) | 63 min | 71.0 | 74.4 | 67.1 | met |
+| 1 dB at -20 dBm over rms output noise, 1 kHz to 10 MHz | 1.5 min | 2.42 | 2.93 | 1.67 | met |
+| Noise ratio at typical, stretch | 2.5 min | 2.42 | | | missed (stretch) |
+| Output excursion, 80 mV supply droop in 20 ns under -8 dBm (mV) | 10 max | 7.3 | 9.3 | 6.3 | met |
+| Swing shift per 100 mV of supply (dB) | within 0.1 | 0.059 | 0.088 | 0.057 | met |
+| Input capacitance at rf (fF) | 260 max | 221 | 236 | 208 | met |
+| PA-output tap law error, -5 to +10 dBm (dB) | 1.0 max | 0.09 | 0.11 | 0.14 | met |
+| PA-output tap gain hold at +7 dBm (dB) | within 2 | 0.00 | +0.43 | -1.42 | met |
+| Input shunt resistance at rfpa (kohm) | 5 min | 312 | 360 | 260 | met |
+| Input capacitance at rfpa (fF) | 200 max | 53 | 58 | 48 | met |
 
-The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 8, z = 6 at tt, s = 5, z = 7 at slow and s = 13, z = 5 at fast. The untrimmed stretch row stays unmet, because R_L follows the sheet resistance of rhigh while the reference share of the zero current does not. The circuit was also run once at the crossings of process, passives and supply (`make crossings`, recorded in doc/crossings.rst, on the schematic before the core was drawn), where every row held but the gain hold at fast and 85 C with a 1.08 V supply (-2.19 dB). After the bias change of design notes section 3.19 the hold bench alone reads -1.90 dB (wcs) and -1.81 dB (bcs) at those two crossings on the extracted core. The other crossing runs were not repeated. signoff/pending is empty, because every binding row is met. The two stretch rows are printed as missed and gate nothing. doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
+The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 6, z = 8 at tt, s = 4, z = 9 at slow and s = 11, z = 7 at fast, at both taps. The untrimmed stretch row stays unmet, because R_L follows the sheet resistance of rhigh while the reference share of the zero current does not. The noise stretch row misses by 3%, because the PMOS mirrors and the sink's cascode bias still add about as much noise as the detector pair's own shot noise. The gain hold at fast fell from -1.09 to -1.42 dB with the core revision, which the temperature revision takes up. The crossing runs (`make crossings`, doc/crossings.rst) were last made on the first revision and were not repeated for the core revision. signoff/pending is empty, because every binding row and every row of the project's own is met. doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
 
 ## 3 Use
 
