@@ -9,9 +9,9 @@
 .include bench/fixture.spice
 Xdut   vdd   0     rf rfpa iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
 
-* 80 mV down in 20 ns at 1.8 us, after 300 ns of carrier, held for
-* 300 ns, back in 20 ns at 2.12 us
-.param vdroop=80m tdroop=1.8u droop_edge=20n droop_hold=300n
+* 80 mV down in 20 ns at 1.66 us, after 160 ns of carrier, held for
+* 300 ns, back in 20 ns at 1.98 us
+.param vdroop=80m tdroop=1.66u droop_edge=20n droop_hold=300n
 
 .control
 set num_threads=1
@@ -24,12 +24,12 @@ set num_threads=1
 alterparam rfon = 0
 reset
 save v(vout) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-tran 1n 2.36u 0 1n
-meas tran off_before avg v(vout) from=1.7918033u to=1.8u
-meas tran off_hold avg v(vout) from=2.1118033u to=2.12u
-meas tran off_hold_prior avg v(vout) from=2.0868033u to=2.095u
-meas tran off_min min v(vout) from=1.8u to=2.36u
-meas tran off_max max v(vout) from=1.8u to=2.36u
+tran 1n 2.22u 0 1n
+meas tran off_before avg v(vout) from=1.6518033u to=1.66u
+meas tran off_hold avg v(vout) from=1.9718033u to=1.98u
+meas tran off_hold_prior avg v(vout) from=1.9468033u to=1.955u
+meas tran off_min min v(vout) from=1.66u to=2.22u
+meas tran off_max max v(vout) from=1.66u to=2.22u
 meas tran off_cell avg @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] from=1.3u to=1.5u
 let off_dip = (off_min - off_before) * 1e3
 let off_rise = (off_max - off_before) * 1e3
@@ -49,11 +49,11 @@ alterparam rfon = 1
 reset
 option method=trap reltol=1e-4
 save v(vout) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-tran 20.4918p 2.36u 1.3u 1n
-meas tran rf_before avg v(vout) from=1.7918033u to=1.8u
-meas tran rf_prior avg v(vout) from=1.7668033u to=1.775u
-meas tran rf_hold avg v(vout) from=2.1118033u to=2.12u
-meas tran rf_hold_prior avg v(vout) from=2.0868033u to=2.095u
+tran 20.4918p 2.22u 1.3u 1n
+meas tran rf_before avg v(vout) from=1.6518033u to=1.66u
+meas tran rf_prior avg v(vout) from=1.6268033u to=1.635u
+meas tran rf_hold avg v(vout) from=1.9718033u to=1.98u
+meas tran rf_hold_prior avg v(vout) from=1.9468033u to=1.955u
 meas tran off_nominal avg v(vout) from=1.3u to=1.5u
 meas tran early_nominal avg v(vout) from=1.3u to=1.4u
 meas tran late_nominal avg v(vout) from=1.4u to=1.5u
@@ -106,13 +106,13 @@ let count = length(time)
 let sums = avg(v(vout)) * (vector(count) + 1)
 let running = (sums[samples, count - 1] - sums[0, count - 1 - samples]) / samples
 let ends = time[samples, count - 1]
-let deviation = (running - $rf_before) * (ends ge 1.8u)
+let deviation = (running - $rf_before) * (ends ge 1.66u)
 let dip = vecmin(deviation) * 1e3
 let rise = vecmax(deviation) * 1e3
 let at_dip = deviation le vecmin(deviation)
 let at_rise = deviation ge vecmax(deviation)
-let dip_ns = (mean(at_dip * ends) / mean(at_dip) - 1.8u) * 1e9
-let rise_ns = (mean(at_rise * ends) / mean(at_rise) - 1.8u) * 1e9
+let dip_ns = (mean(at_dip * ends) / mean(at_dip) - 1.66u) * 1e9
+let rise_ns = (mean(at_rise * ends) / mean(at_rise) - 1.66u) * 1e9
 let excursion = -dip
 if rise > excursion
   let excursion = rise
@@ -133,9 +133,9 @@ alterparam droop_hold = 10u
 reset
 option method=trap reltol=1e-4
 save v(vout) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-tran 20p 1.8u 0 1n
-meas tran rf_low avg v(vout) from=1.7918033u to=1.8u
-meas tran rf_low_prior avg v(vout) from=1.7668033u to=1.775u
+tran 20p 1.66u 0 1n
+meas tran rf_low avg v(vout) from=1.6518033u to=1.66u
+meas tran rf_low_prior avg v(vout) from=1.6268033u to=1.635u
 meas tran off_low avg v(vout) from=1.3u to=1.5u
 meas tran early_low avg v(vout) from=1.3u to=1.4u
 meas tran late_low avg v(vout) from=1.4u to=1.5u

@@ -90,10 +90,37 @@ bench::run {
     bench::figure min_step_mv [expr {1000.0 * [dict get [kited::fit::min_step $levels] step_v]}]
     bench::figure swing_mv [expr {1000.0 * [lindex $above end]}]
 
-    # Power read back at the trim power with the stored V0 and S8
+    # Power read back with the stored V0 and S8, as the loop reads it.
+    # The row holds -14 to -5 dBm; -20 and -17 dBm are printed where the
+    # output stands above the stored zero, and lost_levels counts those
+    # that do not. With the zero read at the corner, as a loop that
+    # samples it before each burst, the whole range is read.
     if {$offset == 0} {
         set s8 [expr {[dict get $codes swing_mv] / 1000.0}]
         set v0 [expr {[dict get $codes zero_mv] / 1000.0}]
+        set reference [expr {-8 + $shift}]
         bench::figure hold_db [kited::fit::hold [lindex $levels 5] $v0 $s8]
+        set lost 0
+        foreach power [lrange $powers 0 1] out [lrange $levels 1 2] {
+            if {$out > $v0} {
+                set read [kited::fit::readback [list $power] [list $out] $v0 $s8 $reference]
+                bench::figure readback_[string map {- m} $power]_dbm_db [dict get $read worst_db]
+            } else {
+                incr lost
+            }
+        }
+        bench::figure lost_levels $lost
+        set stored [kited::fit::readback [lrange $powers 2 end] [lrange $levels 3 end] \
+            $v0 $s8 $reference]
+        foreach power [lrange $powers 2 end] error [dict get $stored errors] {
+            bench::figure readback_[string map {- m} $power]_dbm_db $error
+        }
+        bench::figure readback_db [dict get $stored worst_db]
+        set local [kited::fit::readback $powers [lrange $levels 1 end] $zero $s8 $reference]
+        foreach power $powers error [dict get $local errors] {
+            bench::figure readback_zero_[string map {- m} $power]_dbm_db $error
+        }
+        bench::figure readback_zero_db [dict get $local worst_db]
+        bench::figure zero_drift_mv [expr {1000.0 * ($zero - $v0)}]
     }
 }

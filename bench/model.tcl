@@ -13,6 +13,10 @@ namespace eval model {
     variable v_input 0.25
     variable i_test  2e-6
     variable powers  {-20 -17 -14 -11 -8 -5}
+    # Block runs for the square-law gain: the ends of the range and its
+    # middle in dB, so the geometric mean weighs the range as the six
+    # sweep powers do
+    variable fit_powers {-20 -12.5 -5}
 }
 
 #-----------------------------------------------------------------------
@@ -74,7 +78,7 @@ set model::serial 0
 # A second swing DAC, fed by a test current, gives the load at s = 0
 # and 15, and the buffer's offset comes from a held input.
 proc model::fit_blocks {z s} {
-    variable powers
+    variable fit_powers
     variable v_input
     variable i_test
     set handle [kited::spice::open [block_deck]]
@@ -83,7 +87,7 @@ proc model::fit_blocks {z s} {
     set high [block_run $handle 15 15 off]
     set trimmed [block_run $handle $z $s off]
     set detect {}
-    foreach power $powers {
+    foreach power $fit_powers {
         lappend detect [dict get [block_run $handle $z $s $power] core]
     }
     kited::spice::close $handle
@@ -98,7 +102,7 @@ proc model::fit_blocks {z s} {
     # Square-law gain as the geometric mean of current over power, which
     # weighs every power alike in dB
     set logs {}
-    foreach power $powers current $detect {
+    foreach power $fit_powers current $detect {
         set rise [expr {$current - $core_off}]
         if {$rise <= 0} {
             error "model: core current does not rise at $power dBm\

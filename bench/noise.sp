@@ -83,7 +83,7 @@ shell tclsh $ROOT/bench/noise_rank.tcl noise_totals.txt $inputdir 10
 * 1 dB step at -20 dBm
 *-----------------------------------------------------------------------
 * Each reading is the mean output over the last 20 carrier periods of
-* 300 ns of carrier, less the no-RF level over the 200 ns before it.
+* 160 ns of carrier, less the no-RF level over the 200 ns before it.
 * reset returns the save list and the options to the configuration's,
 * so both are set again after it.
 *
@@ -103,9 +103,9 @@ foreach side 1 2
   reset
   option method=trap reltol=1e-4
   save v(vout) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-  tran 20p 1.8u 0 1n
-  meas tran rf_$side avg v(vout) from=1.7918033u to=1.8u
-  meas tran prior_$side avg v(vout) from=1.7668033u to=1.775u
+  tran 20p 1.66u 0 1n
+  meas tran rf_$side avg v(vout) from=1.6518033u to=1.66u
+  meas tran prior_$side avg v(vout) from=1.6268033u to=1.635u
   meas tran off_$side avg v(vout) from=1.3u to=1.5u
   meas tran early_$side avg v(vout) from=1.3u to=1.4u
   meas tran late_$side avg v(vout) from=1.4u to=1.5u

@@ -11,7 +11,7 @@ bench::run {
     # Points are stored from 100 ns before the carrier, so the low level
     # is read from the settled no-RF output and not from the start-up.
     set t_step   $bench::t_rf
-    set t_end    [expr {$t_step + 400e-9}]
+    set t_end    [expr {$t_step + 250e-9}]
     set t_from   [expr {$t_step - 100e-9}]
     set period   [expr {1.0 / $bench::carrier}]
     lassign [bench::wave rise $z $s $vdd $temp \

@@ -17,7 +17,7 @@ namespace eval bench {
     # Carrier and windows
     variable carrier    2.44e9
     variable t_rf       1.5e-6
-    variable rf_length  300e-9
+    variable rf_length  160e-9
     variable periods    20
     variable t_off      2.5e-6
     variable off_window 200e-9
@@ -137,11 +137,14 @@ proc bench::off_reading {z s vdd temp} {
 }
 
 # An RF run reads the mean output over the last 20 carrier periods of
-# 300 ns of carrier, and the no-RF level over the window just before the
-# carrier starts. Both go into the cache, so a swing costs one run.
-# Integration is trapezoidal at reltol 1e-4. At -8 dBm it read within
-# 0.4 mV of both methods at reltol 1e-5, while gear at reltol 1e-4 read
-# 2.3 to 2.8 mV low and took 1.6 times as long.
+# 160 ns of carrier, and the no-RF level over the window just before the
+# carrier starts. At -20 dBm (tt, slow, fast), -11 dBm (slow) and -5 dBm
+# (slow, fast) the mean at 160 ns stood within 0.2% of the rise from its
+# value at 300 ns, after a 4% overshoot near 75 ns, and moved at most
+# 0.24% of the rise over its last 25 ns. Both go into the cache, so a
+# swing costs one run. Integration is trapezoidal at reltol 1e-4. At
+# -8 dBm it read within 0.4 mV of both methods at reltol 1e-5, while gear
+# at reltol 1e-4 read 2.3 to 2.8 mV low and took 1.6 times as long.
 proc bench::rf_reading {z s power vdd temp} {
     variable t_rf
     variable rf_length
@@ -271,10 +274,13 @@ proc bench::use_tap {name} {
     }
 }
 
+# The swing DAC's load is R_0 + s R_u (29.7 and 2.45 kohm), so the swing
+# is a line whose zero lies R_0/R_u = 12.1 codes below s = 0, and the
+# line search needs two RF readings where approximation took four.
 proc bench::trim_search {} {
     variable tap_offset
     set result [kited::trim::search [list bench::reading_at 1.2 27] \
-        -power [expr {-8 + $tap_offset}]]
+        -power [expr {-8 + $tap_offset}] -swing_offset 12.1]
     puts "trim_s = [dict get $result s]"
     puts "trim_z = [dict get $result z]"
     puts "trim_swing_mv = [format %.3f [dict get $result swing_mv]]"

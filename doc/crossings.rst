@@ -4,8 +4,10 @@
 
 The sign-off corners put slow transistors with wcs passives at 1.08 V and
 0 C, and fast transistors with bcs passives at 1.32 V and 85 C. The ranges
-of the specification also allow the crossings below, which were run once
-outside CI on the schematic with nominal devices (no mismatch). Each block's
+of the specification also allow the crossings below, which are run
+outside CI with nominal devices (no mismatch): last on the temperature
+revision with the extracted core, and before that on the first revision's
+schematic (section 5). Each block's
 shortest bench was run at each crossing, together with the trimmed benches
 of the whole circuit.
 
@@ -73,12 +75,255 @@ The command exits non-zero when a run fails or a row is missed, and
 ``tclsh crossings/run.tcl --logs`` reads the summary again from the last
 logs. Rows that the configuration holds to named corners (the typical
 swing, the follow check at slow, the forced zero code at fast) are printed
-there but not judged. The figures below come from that run on the circuit
-as committed with this record, after the swing DAC change of section 4.1.
-It ended CROSSINGS FAILED, for the gain hold of section 4.2 alone, which has since been mended (section 4.2).
+there but not judged. The figures below come from that run on the temperature revision
+(design notes section 8) with the extracted core, run once on the commit
+that brought it. It ended CROSSINGS FAILED, for the stored-trim read-back
+of section 4.3 alone, which stays open in signoff/pending.
 
 3 Results
 =========
+
+The table below gives the figure of each row at each crossing, and the
+trim codes, on the extracted core with the other cells' schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - Figure
+     - slow
+     - ss_wcs 1.32
+     - ss_bcs 1.08
+     - ss_bcs 1.32
+     - ff_bcs 1.08
+     - ff_wcs 1.08
+     - ff_wcs 1.32
+   * - Input shunt (kohm), 1.5 min
+     - 11.9
+     - 11.8
+     - 9.5
+     - 9.4
+     - 8.7
+     - 10.5
+     - 10.5
+   * - Input capacitance (fF), 260 max
+     - 236
+     - 236
+     - 203
+     - 203
+     - 208
+     - 241
+     - 242
+   * - Phase margin (deg), 60 and 63 min
+     - 70.9
+     - 70.9
+     - 67.8
+     - 67.6
+     - 67.2
+     - 68.3
+     - 68.3
+   * - Start-up (us), 1.0 max
+     - 0.49
+     - 0.26
+     - 0.52
+     - 0.35
+     - 0.27
+     - 0.27
+     - 0.12
+   * - Untrimmed zero (mV), stretch 130 to 170
+     - 143.3
+     - 149.5
+     - 131.1
+     - 135.9
+     - 145.5
+     - 155.1
+     - 160.6
+   * - Trim codes s, z
+     - 6, 9
+     - 6, 9
+     - 7, 10
+     - 7, 10
+     - 7, 9
+     - 6, 8
+     - 6, 8
+   * - Wake (us), 2.0 max
+     - 1.11
+     - 1.08
+     - 0.97
+     - 0.93
+     - 0.83
+     - 0.97
+     - 0.94
+   * - Gain hold at -8 dBm (dB), within 2
+     - +0.10
+     - +0.50
+     - +0.15
+     - +0.56
+     - -1.42
+     - -1.38
+     - -0.93
+   * - Read at -14 dBm, stored zero (dB)
+     - -0.78
+     - +0.49
+     - -0.81
+     - +0.46
+     - -2.21
+     - -3.35
+     - -1.63
+   * - Swing, zero read (dB)
+     - +0.32
+     - +0.47
+     - +0.42
+     - +0.57
+     - -1.23
+     - -0.92
+     - -0.76
+   * - Zero drift (mV)
+     - -5.5
+     - +0.9
+     - -6.6
+     - -0.4
+     - -3.2
+     - -8.3
+     - -3.3
+   * - Zero level after trim (mV), 120 to 180
+     - 141.4
+     - 147.9
+     - 142.3
+     - 148.5
+     - 149.1
+     - 142.4
+     - 147.3
+   * - Law error (dB), 1.0 max
+     - 0.16
+     - 0.19
+     - 0.04
+     - 0.07
+     - 0.13
+     - 0.13
+     - 0.14
+   * - Smallest step (mV), 1.0 min
+     - 6.75
+     - 6.97
+     - 6.87
+     - 7.10
+     - 4.46
+     - 4.96
+     - 5.16
+   * - Output above zero at -5 dBm (mV)
+     - 225.8
+     - 234.9
+     - 221.3
+     - 231.0
+     - 149.7
+     - 165.0
+     - 172.2
+   * - Read-back, stored zero, -14 to -5 dBm (dB), within 2
+     - -0.78
+     - +0.61
+     - -0.81
+     - +0.61
+     - -2.21
+     - -3.35
+     - -1.63
+   * - Read-back, zero read, -20 to -5 dBm (dB), within 2
+     - +0.42
+     - +0.60
+     - +0.43
+     - +0.62
+     - -1.46
+     - -1.09
+     - -0.91
+   * - Buffer compression, 0.98 min
+     - 1.008
+     - 1.008
+     - 1.008
+     - 1.008
+     - 1.015
+     - 1.017
+     - 1.016
+   * - Output less load node at -5 dBm (mV)
+     - +0.09
+     - -0.37
+     - +0.21
+     - -0.24
+     - -3.20
+     - -3.41
+     - -3.80
+
+Every binding row holds at every crossing. The stored-trim read-back row
+misses at both fast, hot, low-supply crossings (section 4.3), while the
+read-back with the zero read at the corner holds within 1.46 dB at all
+seven. Three rows that the configuration holds to named corners are
+printed here but not judged: the typical swing (149.7 mV at ff_bcs_1v08,
+a fast-process figure against the typical row), the follow check (up to
+-3.8 mV at the fast crossings, the slope of the buffer's error as at the
+fast corner) and the low-supply margin (-1.42 dB at ff_bcs_1v08, the
+fast corner at 1.08 V itself). The swing codes stay six or more codes
+off both rails and the zero codes five or more.
+
+4 Failures
+==========
+
+4.1 Swing DAC rail at ss with bcs passives
+------------------------------------------
+
+The first run of these crossings found the swing trim on s = 15 at both
+ss_bcs crossings (99.1 mV at -8 dBm against 100 mV), so every trimmed bench
+stopped there. The swing DAC was recentred and widened and the zero DAC's
+base cut to one unit (design notes, section 3.15). The table above is from
+the run after that change.
+
+4.2 Gain hold at fast and hot with a low supply
+-----------------------------------------------
+
+At ff, 85 C and 1.08 V the power read at -8 dBm is 2.09 dB (bcs) and
+2.19 dB (wcs) low, against the 2 dB of the gain-hold row, while the same
+transistors and temperature at 1.32 V read 1.11 dB (the fast corner) and
+1.25 dB low. The swing moves about 1.1 dB between 1.08 and 1.32 V at both
+ends of the temperature range. Three causes were read from scratch
+transients at ff, 85 C with no RF:
+
+- The detector's drain follows the supply through the PMOS diode, so
+  drain-induced barrier lowering raises its current by 11% from 1.08 to
+  1.32 V beyond the bias.
+- The PTAT cell's current rises 7% over the same range, because the drains
+  of its K = 8 device and its PMOS copy also follow the supply.
+- The zero level falls 7 mV at 1.08 V against the value stored at 1.2 V,
+  which the hold reads as lost swing.
+
+The bias cell now cascodes the PTAT cell's K = 8 device and splits the
+zero DAC bias evenly between reference and PTAT current (design notes,
+section 3.19). The hold bench alone was run again at both crossings on the
+extracted core (``signoff sim crossings/crossings.toml hold --corner
+ff_wcs_1v08,ff_bcs_1v08 --samples 0``) and read -1.90 dB (wcs) and
+-1.81 dB (bcs), so the row holds there. Before the change the same run on
+the extracted core read -2.17 and -2.10 dB. The other benches and
+crossings of section 3 were not run again after the change, so the table
+above stays a record of the schematic before the core was drawn.
+
+4.3 Stored-trim read-back at fast and hot with a low supply
+-----------------------------------------------------------
+
+With the stored zero, -14 dBm reads 2.21 dB low at ff_bcs_1v08 and
+3.35 dB low at ff_wcs_1v08. The swing there falls 1.23 and 0.92 dB, and the
+zero falls 3.2 and 8.3 mV from its stored value. About 3.1 mV of the fall
+is the zero DAC reference's supply sensitivity (26 mV/V, design notes
+section 8.3), and with wcs passives the zero falls a further 5 mV from 27
+to 85 C, whose cause was not split. Of the three zero-law attempts, the
+15% PTAT split read -1.39 dB at ff_bcs_1v08 but put the -20 dBm window at
+tt, 0 and 85 C out of reach, and the wcs crossing was run with the built
+8% split alone. The row stays open as crossing_readback_stored in
+signoff/pending. The read-back with the zero read at the corner holds
+there (-1.46 and -1.09 dB).
+
+5 First revision record
+=======================
+
+The first revision was run at the same crossings on the schematic, after
+the swing DAC change of section 4.1, and its table is kept below. That
+run ended CROSSINGS FAILED for the gain hold of section 4.2, which was
+mended then.
 
 The table below gives the figure of each row at each crossing, and the
 trim codes. All are schematic figures.
@@ -216,45 +461,4 @@ at the slow corner, where the load node is highest. Elsewhere the output is
 up to 3.1 mV under the load node at -5 dBm, which is the slope of the
 buffer's error and not a headroom limit (design notes, section 3.6).
 
-4 Failures
-==========
 
-4.1 Swing DAC rail at ss with bcs passives
-------------------------------------------
-
-The first run of these crossings found the swing trim on s = 15 at both
-ss_bcs crossings (99.1 mV at -8 dBm against 100 mV), so every trimmed bench
-stopped there. The swing DAC was recentred and widened and the zero DAC's
-base cut to one unit (design notes, section 3.15). The table above is from
-the run after that change.
-
-4.2 Gain hold at fast and hot with a low supply
------------------------------------------------
-
-At ff, 85 C and 1.08 V the power read at -8 dBm is 2.09 dB (bcs) and
-2.19 dB (wcs) low, against the 2 dB of the gain-hold row, while the same
-transistors and temperature at 1.32 V read 1.11 dB (the fast corner) and
-1.25 dB low. The swing moves about 1.1 dB between 1.08 and 1.32 V at both
-ends of the temperature range. Three causes were read from scratch
-transients at ff, 85 C with no RF:
-
-- The detector's drain follows the supply through the PMOS diode, so
-  drain-induced barrier lowering raises its current by 11% from 1.08 to
-  1.32 V beyond the bias.
-- The PTAT cell's current rises 7% over the same range, because the drains
-  of its K = 8 device and its PMOS copy also follow the supply.
-- The zero level falls 7 mV at 1.08 V against the value stored at 1.2 V,
-  which the hold reads as lost swing.
-
-The bias cell now cascodes the PTAT cell's K = 8 device and splits the
-zero DAC bias evenly between reference and PTAT current (design notes,
-section 3.19). The hold bench alone was run again at both crossings on the
-extracted core (``signoff sim crossings/crossings.toml hold --corner
-ff_wcs_1v08,ff_bcs_1v08 --samples 0``) and read -1.90 dB (wcs) and
--1.81 dB (bcs), so the row holds there. Before the change the same run on
-the extracted core read -2.17 and -2.10 dB. The other benches and
-crossings of section 3 were not run again after the change, so the table
-above stays a record of the schematic before the core was drawn.
-
-The core revision of design notes section 7 was not run at the crossings,
-so every figure of this record belongs to the first revision.

@@ -20,17 +20,19 @@ identical gate network carries the same bias current. Both drains are
 cascoded from a bias stack that holds them near vgb, so the detector
 current does not follow the supply. PMOS mirrors copy both currents 1:1,
 a cascoded NMOS sink turns the replica copy into a sink, and the
-difference flows through a series rhigh resistor into a grounded,
-switched rhigh load. The output above the zero-input level is therefore
+difference flows through a series p+ poly (rppd) resistor into a
+grounded, switched rppd load. The output above the zero-input level is therefore
 nearly proportional to the carrier power in mW.
 
 The detector bias comes from a self-biased PTAT cell built with rhigh, so
-the sheet resistance of rhigh and the mobility cancel from the swing. A
+the mobility cancels from the swing and the swing follows the ratio of
+the load to R_p, which rises with temperature (rppd +170 ppm/K against
+rhigh's -2300 ppm/K) and holds part of the swing the detector loses. A
 binary-weighted current DAC adds the zero-input current into the fold node,
 and the load is a switched resistor DAC. Two 4-bit pin codes therefore set
 the zero-input level (z) and the swing (s). Both are found once at 1.2 V and 27 C and then
 held. A PMOS-input five-transistor OTA in unity gain drives the output into
-the next stage. All devices are sg13_lv MOS, rhigh and cap_cmim from the
+the next stage. All devices are sg13_lv MOS, rhigh, rppd and cap_cmim from the
 PDK.
 
 2 Pins
@@ -130,9 +132,11 @@ the available power of the 50 ohm source that drives the PA line.
 4 Electrical characteristics
 ============================
 
-The figures below come from the two sign-off runs that ``bash .ci/run``
-made on a fresh clone of the commit that brought the model defaults of
-the core revision. The run ``signoff run signoff/kited.toml`` simulates
+The figures below come from ``signoff run signoff/kited.toml`` on the
+commit of the temperature revision, and the last row from
+``signoff run signoff/core.toml`` in the fresh-clone CI run of the core
+revision, whose core this revision keeps. The run ``signoff run
+signoff/kited.toml`` simulates
 the whole circuit at three corners: tt (tt devices, 1.2 V, 27 C), slow
 (ss devices with wcs passives, 1.08 V, 0 C) and fast (ff devices with bcs
 passives, 1.32 V, 85 C). Its mismatch run holds eight fixed-seed samples
@@ -153,8 +157,10 @@ row run at one condition other than tt shows the same figure in both, and a
 row run at tt alone gives its figure as typical only. The limits are the
 specification's where the specification names the row, and the project's
 own otherwise (the second phase margin limit, compression, noise, droop,
-supply shift, input capacitance and the PA-output rows, and the two rows
-after the model).
+supply shift, input capacitance, the read-back, low-supply, every-corner
+supply and buffer-alone rows, the PA-output rows, and the two rows after
+the model). The temperature coefficients have no limit; they are
+published for the loop to correct the reading.
 
 .. list-table::
    :header-rows: 1
@@ -173,64 +179,64 @@ after the model).
        against a unit-slope fit in dB
      - 0.11
      - 0.11
-     - 0.17
+     - 0.16
      - dB
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Output above the zero-input level
      - -5 dBm, tt
      - 
-     - 199.1
+     - 200.1
      - 
      - mV
      - 150 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Smallest step
      - Rise between adjacent levels, no RF and -20 to -5 dBm
-     - 4.14
-     - 6.02
-     - 7.13
+     - 4.69
+     - 6.07
+     - 6.75
      - mV
      - 1.0 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Gain hold
      - -8 dBm, power read with the stored S8 and V0, codes held,
        corners and 16 mismatch samples
-     - -1.45
-     - 0.00
-     - +0.68
+     - -0.96
+     - +0.01
+     - +0.43
      - dB
      - -2.0 to +2.0
      - extracted core, ``signoff run signoff/kited.toml``
    * - Zero-input level after trim
      - No RF, codes held, corners and 16 mismatch samples
-     - 146.5
-     - 147.0
+     - 141.4
+     - 145.4
      - 156.6
      - mV
      - 120 to 180
      - extracted core, ``signoff run signoff/kited.toml``
    * - Untrimmed zero-input level
      - z = s = 8, no RF, eight mismatch samples at each corner
-     - 144.0
+     - 131.4
      - 
-     - 187.4
+     - 165.2
      - mV
      - 130 to 170, stretch
      - extracted core, ``signoff run signoff/kited.toml``
    * - Rise time
      - Step from no RF to -5 dBm, 10 to 90%
-     - 22.1
-     - 23.9
-     - 26.1
+     - 27.6
+     - 27.9
+     - 29.5
      - ns
      - 60 max; 35 max, stretch
      - extracted core, ``signoff run signoff/kited.toml``
    * - Input shunt resistance, rf
      - 2.44 GHz, z = s = 8, rfpa tied to vss
      - 8.7
-     - 10.4
-     - 12.0
+     - 10.3
+     - 11.9
      - kohm
      - 1.5 min
      - extracted core, ``signoff run signoff/kited.toml``
@@ -244,9 +250,9 @@ after the model).
      - extracted core, ``signoff run signoff/kited.toml``
    * - Input shunt resistance, rfpa
      - 2.44 GHz, z = s = 8, rf tied to vss
-     - 260
+     - 261
      - 312
-     - 360
+     - 359
      - kohm
      - 5 min
      - extracted core, ``signoff run signoff/kited.toml``
@@ -260,35 +266,35 @@ after the model).
      - extracted core, ``signoff run signoff/kited.toml``
    * - Buffer phase margin
      - Loop gain into 2 pF, worst of three load levels
-     - 67.1
-     - 71.0
-     - 74.4
+     - 66.9
+     - 68.4
+     - 70.9
      - deg
      - 60 min; 63 min
      - schematic (bias and buffer), ``signoff run signoff/kited.toml``
    * - Buffer compression
      - Incremental gain from -8 to -5 dBm over that from no RF
        to -14 dBm
+     - 1.008
      - 1.009
-     - 1.010
-     - 1.015
+     - 1.013
      - 
      - 0.98 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Output noise
      - 1 kHz to 10 MHz, no RF, z = s = 8
-     - 522
-     - 641
-     - 691
+     - 585
+     - 627
+     - 627
      - uV rms
      - none
      - extracted core, ``signoff run signoff/kited.toml``
    * - Noise ratio
      - Output change from -20.5 to -19.5 dBm over the rms output
        noise, z = s = 8
-     - 1.67
-     - 2.42
-     - 2.93
+     - 1.78
+     - 2.46
+     - 2.95
      - 
      - 1.5 min; 2.5 min at tt, stretch
      - extracted core, ``signoff run signoff/kited.toml``
@@ -296,92 +302,159 @@ after the model).
      - 80 mV supply droop in 20 ns, held 300 ns, under -8 dBm,
        output averaged over one carrier period, z = s = 8
      - 6.3
+     - 6.3
      - 7.3
-     - 9.3
      - mV
      - 10 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Swing against supply
      - -8 dBm swing, settled at vdd and vdd - 80 mV, per 100 mV
      - 0.057
-     - 0.059
-     - 0.088
+     - 0.057
+     - 0.075
      - dB
      - 0.1 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Supply current, enabled
      - Codes 1111, the larger of no RF and -5 dBm, tt
      - 
-     - 114.2
+     - 100.2
      - 
      - uA
      - 160 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Power-down current
      - en low, reference excluded, codes 0000 and 1111, fast
-     - 34.8
+     - 33.3
      - 
-     - 42.5
+     - 41.0
      - nA
      - 200 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Wake time
      - en rising to within 1% of the settled zero-input level, no RF
-     - 0.50
-     - 0.87
-     - 0.88
+     - 0.80
+     - 0.95
+     - 1.11
      - us
      - 2.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Bias start-up
      - PTAT cell and vgb diode to 90% of their settled currents after an
        en step or a 1 us or 10 us supply ramp, the slowest
-     - 0.18
-     - 0.33
-     - 0.51
+     - 0.15
+     - 0.31
+     - 0.49
      - us
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Model against transistors
      - -20 to -5 dBm, trimmed, tt
      - 
-     - 0.27
+     - 0.28
      - 
      - dB
      - 0.5 max
      - model against the extracted core, ``signoff run signoff/kited.toml``
    * - Law error, zero code two steps below its trim
      - As the law error, fast
-     - 0.73
+     - 0.46
      - 
-     - 0.73
+     - 0.46
      - dB
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Output less buffer input
      - -5 dBm, slow
-     - -0.64
+     - +0.09
      - 
-     - -0.64
+     - +0.09
      - mV
      - -1.0 to +1.0
      - extracted core, ``signoff run signoff/kited.toml``
    * - Law error, PA-output tap
      - -5 to +10 dBm in 3 dB steps, trimmed in this mode
-     - 0.09
-     - 0.09
-     - 0.14
+     - 0.08
+     - 0.08
+     - 0.12
      - dB
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Gain hold, PA-output tap
      - +7 dBm, stored S8 and V0 of this mode, codes held
-     - -1.42
-     - 0.00
-     - +0.43
+     - -0.95
+     - +0.01
+     - +0.10
      - dB
      - -2.0 to +2.0
      - extracted core, ``signoff run signoff/kited.toml``
+   * - Power read back, stored zero
+     - -14 to -5 dBm, P = -8 dBm + 10 log10((vout - V0)/S8)
+       with the 27 C V0 and S8, less the true power, worst
+     - -0.96
+     - +0.09
+     - +0.09
+     - dB
+     - -2.0 to +2.0
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Power read back, zero read
+     - -20 to -5 dBm, as above with V0 read at the corner, worst
+     - -1.24
+     - +0.09
+     - +0.42
+     - dB
+     - -2.0 to +2.0
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Power read back at -14 dBm
+     - Stored V0 and S8, 16 mismatch samples at 0 and 85 C
+     - -0.82
+     - 
+     - +0.26
+     - dB
+     - -2.0 to +2.0
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Gain hold at low supply
+     - -8 dBm, fast corner with the supply at 1.08 V
+     - -1.42
+     - 
+     - -1.42
+     - dB
+     - -2.0 to +2.0; 1.4, stretch
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Swing temperature coefficient
+     - Swing change with the zero read at the corner, mismatch
+       mean, 0 to 27 C and 27 to 85 C
+     - -0.0159
+     - 
+     - -0.0152
+     - dB/K
+     - none
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Zero temperature coefficient
+     - Zero drift from its 27 C value, mismatch mean, 0 to 27 C
+       and 27 to 85 C
+     - +49
+     - 
+     - +35
+     - uV/K
+     - none
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Supply current, every corner
+     - Codes 1111, the larger of no RF and -5 dBm
+     - 75.2
+     - 100.2
+     - 156.8
+     - uA
+     - 160 max
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Buffer alone, output less input
+     - 0.37 V through 40 kohm into 2 pF, slow
+     - -0.08
+     - 
+     - -0.08
+     - mV
+     - -1.0 to +1.0
+     - schematic (buffer), ``signoff run signoff/kited.toml``
    * - Input shunt resistance of the core alone
      - 2.44 GHz, vgb and vbc from copies of the bias stacks,
        fold into a resistor near the typical trim
@@ -393,30 +466,40 @@ after the model).
      - extracted core, ``signoff run signoff/core.toml``
 
 Every row that has a limit is met at the three corners and on the
-mismatch samples, but for two stretch rows. The untrimmed zero-input
-level lies outside 130 to 170 mV in 7 of the 24 samples, because R_L
-follows the sheet resistance of rhigh while the reference share of the
-zero current does not. The noise ratio at tt reads 2.42 against the
-2.5 stretch target.
+mismatch samples, but for two stretch rows: the noise ratio at tt reads
+2.46 against the 2.5 stretch target, and the gain hold at fast and 1.08 V
+reads -1.42 dB against the 1.4 dB margin.
 
-A reading at -20 dBm at the line tap carries noise of about 1/2.4 dB rms
-at tt and 1/1.7 dB at fast, since 1 dB there is 2.4 and 1.7 times the rms
-output noise. The error falls as the square root of the number of
+The power is read from the output as P = -8 dBm + 10 log10((vout - V0)/S8)
+with the V0 and S8 stored at the trim. With the stored V0 it holds within
+2 dB from -14 to -5 dBm at the three corners and in the mismatch run. Below
+-14 dBm the zero's drift weighs against a few millivolts of signal: at the
+slow corner the zero falls 5.5 mV (of which about 3.1 mV comes from the
+1.08 V supply, at 26 mV/V) and -20 dBm then reads -7.2 dB low. A loop that
+reads the zero (no RF) before each burst reads within 1.3 dB from -20 to
+-5 dBm at every corner. For a loop that corrects temperature itself, the
+swing changes by -0.0159 dB/K below 27 C and -0.0152 dB/K above it, and
+the zero by +49 and +35 uV/K (means of eight samples; the swing's range
+is -0.0153 to -0.0167 dB/K cold and -0.0147 to -0.0158 dB/K hot, and at
+the fast corner -1.04 dB at 85 C). The crossings of fast transistors,
+85 C and a 1.08 V supply read -14 dBm 2.21 dB (bcs) and 3.35 dB (wcs)
+low with the stored zero, which signoff/pending lists; with the zero read
+there they stay within 2 dB (Crossings, section 3).
+
+A reading at -20 dBm at the line tap carries noise of about 1/2.5 dB rms
+at tt and 1/1.8 dB at fast, since 1 dB there is 2.46 and 1.78 times the
+rms output noise. The error falls as the square root of the number of
 independent readings, so averaging four readings taken at least 100 ns
 apart holds it to about 0.3 dB rms at fast, and nine to 0.2 dB. The
 spot noise is 534, 222 and 164 nV/rtHz at 10 kHz, 1 MHz and 10 MHz at tt.
 It rises toward low frequencies, so readings spread over more than about
 10 us gain less than the square root of their number.
 
-An 80 mV supply droop in 20 ns moves the output by at most 7.3, 9.3 and
-6.3 mV at tt, slow and fast, mostly as a dip that peaks within the first
-40 ns. Of that, the zero-input level shifts -1.8, -3.2 and -1.1 mV for as
+An 80 mV supply droop in 20 ns moves the output by at most 6.3, 7.3 and
+6.4 mV at tt, slow and fast, mostly as a dip that peaks within the first
+40 ns. Of that, the zero-input level shifts -1.8, -2.7 and -1.2 mV for as
 long as the droop lasts, and the swing moves by the supply figure in the
 table.
-
-The gain hold at ff, 85 C and 1.08 V was last read on the first revision
-(Crossings, section 4.2, -1.90 dB), and the crossing runs were not repeated
-for the core revision.
 
 .. image:: datasheet_output.png
 
@@ -430,6 +513,14 @@ Each point is the deviation of the trimmed output from the unit-slope fit,
 against the 1 dB limit. Made by doc/plots.py from the law bench of
 ``signoff run signoff/kited.toml`` on the extracted core.
 
+.. image:: datasheet_readback.png
+
+The power read back from the 27 C trim, less the true power, with the
+stored zero (solid) and with the zero read at the corner (dotted). The
+stored zero at the slow corner reads -20 dBm 7.2 dB low, below the plot.
+Made by doc/plots.py from the law bench of ``signoff run
+signoff/kited.toml`` on the extracted core.
+
 .. image:: datasheet_gain_hold.png
 
 The power read at -8 dBm with the 27 C trim stays within 2 dB at each
@@ -441,17 +532,22 @@ extracted core.
 ================
 
 Each part is trimmed once at 1.2 V and 27 C from settled outputs alone. An
-RF reading is the mean output over the last 20 carrier periods of a 300 ns
+RF reading is the mean output over the last 20 carrier periods of a 160 ns
 carrier, and a no-RF reading is the mean output of a settled transient.
 The swing is the -8 dBm reading less the no-RF reading at the same codes.
 The procedure runs in two steps:
 
-1. With z at 8, s is found by successive approximation on the swing at
-   -8 dBm. A bit is kept while the swing stays at or below 100 mV, and the
-   final code is then compared with the code above it, keeping the one
-   nearer 100 mV.
-2. With s held, z is found the same way on the no-RF output, nearest
-   150 mV.
+1. With z at 8, s is found along a line. The swing DAC's load is
+   R_0 + s R_u, so the swing at s = 8 and the ratio R_0/R_u (12.1 codes)
+   give a first code; the line through the two readings nearest 100 mV
+   gives the next, until its pick has been read, and the reading nearest
+   100 mV wins (the lower code on a tie). A part needs two RF readings
+   when the first code is right. The trim command (``make trim``) keeps
+   successive approximation, which needs no ratio and reads four or five.
+2. With s held, z is found by successive approximation on the no-RF
+   output: a bit is kept while the output stays at or below 150 mV, and
+   the final code is then compared with the code above it, keeping the
+   one nearer 150 mV.
 
 The trim stores two values with the codes. S8 is the swing at -8 dBm at
 the final s and z = 8, and V0 is the no-RF output at the final codes, both
@@ -481,23 +577,23 @@ The codes and stored values that each corner's part reached in
      - V0 (mV)
    * - tt
      - 6
-     - 8
-     - 98.06
-     - 146.97
-   * - slow
-     - 4
      - 9
-     - 102.56
-     - 155.21
+     - 98.27
+     - 145.35
+   * - slow
+     - 6
+     - 9
+     - 102.62
+     - 146.97
    * - fast
-     - 11
      - 7
-     - 101.39
-     - 153.35
+     - 9
+     - 98.73
+     - 152.35
 
 At the PA-output tap the trim runs the same way at +7 dBm with rf tied to
 vss, and it reaches the same codes at the three corners, with S8 of
-98.10, 102.19 and 101.90 mV.
+98.32, 102.27 and 99.23 mV.
 
 ``make trim`` trims a tt part at 1.2 V and 27 C on the extracted core and
 the schematic cells, and prints its codes, V0, S8 and the output at each
@@ -516,8 +612,11 @@ the chip's simulations. Its settled output is
 
 with P the available carrier power in mW. The output follows the settled
 value through a first-order envelope pole TAU. After en rises it is held
-at 0 V for the wake delay T_WAKE, and it stays at 0 V while en is low. The
-parameters are listed below.
+at 0 V for the wake delay T_WAKE, and it stays at 0 V while en is low. At a
+die temperature TEMP_C other than 27 C the detected term K P is scaled by
+10^(SWING_TC (TEMP_C - 27)/10) and the zero level moves by
+ZERO_TC (TEMP_C - 27), each with its cold or hot slope. The parameters are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -562,7 +661,19 @@ parameters are listed below.
    * - T_STEP
      - 
      - s
-     - Update interval of the output
+     - Update interval of the output (0.5 ns)
+   * - TEMP_C
+     - 
+     - C
+     - Die temperature (27 C, where the part is trimmed)
+   * - SWING_TC_COLD, SWING_TC_HOT
+     - 
+     - dB/K
+     - Swing change per kelvin below and above 27 C
+   * - ZERO_TC_COLD, ZERO_TC_HOT
+     - 
+     - V/K
+     - Zero-level change per kelvin below and above 27 C
 
 The command bench ``model`` fits the parameters at tt. The static ones
 come from block simulations of the core, the two DACs and the buffer, and
@@ -573,12 +684,14 @@ circuit from -20 to -5 dBm, which gives the model agreement row of
 section 4. ``make model`` runs the model's self-checking testbench.
 
 The fit at tt (``signoff run signoff/kited.toml``, on the extracted
-core) is listed below. With it the model's output above zero lies within
-0.27 dB of the transistors from -20 to -5 dBm, and its zero level is
-142.2 mV against 147.0 mV. The model reads 0.26 dB high at -20 dBm and
-0.10 dB at -5 dBm, because K is one constant while the transistors' law
-rises slightly faster than square at the top of the range. The model
-describes the line tap only.
+core) is listed below; the block runs for K are at -20, -12.5 and -5 dBm.
+With it the model's output above zero lies within 0.28 dB of the
+transistors from -20 to -5 dBm, and its zero level is 140.5 mV against
+145.4 mV. The model reads 0.27 dB high at -20 dBm and 0.12 dB at -5 dBm,
+because K is one constant while the transistors' law rises slightly faster
+than square at the top of the range. The temperature slopes come from the
+mismatch run's means at 0 and 85 C (section 4), and the model's defaults
+are these values. The model describes the line tap only.
 
 .. list-table::
    :header-rows: 1
@@ -588,29 +701,35 @@ describes the line tap only.
      - Fitted at tt
      - Unit
    * - R_LOAD_0
-     - 30.34
+     - 30.36
      - kohm
    * - R_LOAD_STEP
      - 2.41
      - kohm
    * - I_ZERO_0
-     - 0.480
+     - 0.424
      - uA
    * - I_ZERO_STEP
-     - 0.329
+     - 0.295
      - uA
    * - K_DETECT
-     - 14.40
+     - 14.51
      - uA/mW
    * - V_OFFSET
-     - +2.62
+     - +2.56
      - mV
    * - TAU
-     - 10.9
+     - 12.7
      - ns
    * - T_WAKE
-     - 0.823
+     - 0.894
      - us
+   * - SWING_TC_COLD, SWING_TC_HOT
+     - -0.0159, -0.0152
+     - dB/K
+   * - ZERO_TC_COLD, ZERO_TC_HOT
+     - +49, +35
+     - uV/K
 
 7 PA-output tap
 ===============

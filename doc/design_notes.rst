@@ -4,8 +4,9 @@
 
 These notes keep the numbers of the KITED schematic that differ from the
 plan, the cost of its simulations and every design failure met so far with
-its cause and fix. Section 1 describes the circuit as it now stands, and
-section 7 the second revision of the core that brought it there.
+its cause and fix. Section 1 describes the circuit as it now stands,
+section 7 the second revision of the core that brought it there, and
+section 8 the temperature, supply and run-time work that followed.
 Sections 3 and 4 keep the first revision's record on the schematic, and
 sections 5 and 6 its drawn core and model on the extracted core. Each
 figure names the run that made it: ``signoff sim signoff/kited.toml BENCH
@@ -60,24 +61,24 @@ The table below lists the numbers that differ from the plan.
      - sections 3.4 and 7.3
    * - R_L at s = 7.5, R_0, R_u, R_s
      - set from the first cut
-     - 46 kohm, 28.5 kohm, 2.35 kohm, 30 kohm
-     - sections 7.2 and 7.4
+     - 48 kohm, 29.7 kohm, 2.45 kohm, 31.3 kohm, all rppd
+     - sections 7.4 and 8.2
    * - Swing DAC span
      - 0.7 to 1.35 of mid code
      - 0.62 to 1.38 of mid code (R_L at s = 0 and 15)
      - section 3.15
    * - Zero DAC span
      - 0.6 to 1.5 of nominal
-     - 0.3 to 1.7 of mid code (base of one 0.32 uA unit)
-     - sections 3.15 and 7.4
+     - 0.3 to 1.7 of mid code (base of one 0.3 uA unit)
+     - sections 3.15, 7.4 and 8.6
    * - Input at the line tap, 2.44 GHz
      - 5 kohm or more
      - about 10 kohm in parallel with 230 fF
      - ``input`` at tt
    * - Untrimmed zero level, 8 samples, z = s = 8
      - 10 mV sigma or less at the trimmed gain
-     - 9.3 mV sigma at tt (150.4 to 177.9 mV), 9.6 at slow, 8.3 at fast
-     - ``signoff sim signoff/kited.toml untrimmed --samples 8``
+     - 131.4 to 165.2 mV over the 24 samples of tt, slow and fast
+     - ``signoff run signoff/kited.toml`` (section 8.7)
 
 2 Simulation cost
 =================
@@ -100,17 +101,26 @@ timed on one thread with the same models and stimulus.
    * - 109 MOS, trapezoidal, reltol 1e-4
      - 200 ns
      - 23.1 s
+   * - Second revision, extracted core, 161 instances, trapezoidal,
+       reltol 1e-4 (scratch deck, idle machine)
+     - 300 ns
+     - 68.0 s
+   * - The same
+     - 175 ns
+     - 41.2 s
 
 The trapezoidal method read -8 dBm within 0.4 mV of both methods at
 reltol 1e-5, while gear at reltol 1e-4 read 2.3 to 2.8 mV low and took 1.6
 times as long, so every command bench uses it and says so. The decks keep
 gear from the configuration.
 
-The carrier runs 300 ns rather than the planned 150 ns. At the slow corner
-the fold and load nodes settle with about 30 ns, so a 150 ns reading at
--8 dBm still moved 1.2% in its last 25 ns, and the benches refuse a reading
-that moves more than 1% of its rise in that time. At the fast corner a
-200 ns reading at low power still carried a slower tail (section 3.18).
+In the first revision the carrier ran 300 ns rather than the planned
+150 ns. At the slow corner the fold and load nodes settled with about
+30 ns, so a 150 ns reading at -8 dBm still moved 1.2% in its last 25 ns,
+and the benches refuse a reading that moves more than 1% of its rise in
+that time. At the fast corner a 200 ns reading at low power still carried
+a slower tail (section 3.18). The second revision's core settles faster,
+and the carrier now runs 160 ns (section 8.8).
 
 3 Design failures
 =================
@@ -1045,3 +1055,252 @@ which are now the model's defaults). The 150 CPU minutes of the run put
 a 2-core machine near 80 minutes of wall time by estimate; no 2-core run
 was made.
 
+8 Temperature, supply and run time
+==================================
+
+This revision gives the zero level and the swing each a temperature law
+of its own, holds the supply current at every corner and cuts the run
+time of the sign-off (design review, R24, R27, R30, R31, R33, R34). The
+core is not redrawn: every change lies in the swing DAC, the bias cell,
+the zero DAC and the buffer, which are not drawn yet. Figures come from
+``signoff sim signoff/kited.toml BENCH`` on the extracted core unless a
+paragraph names a scratch deck.
+
+8.1 Read-back rows
+------------------
+
+The law bench now prints the power read back at each level as the loop
+reads it, P = -8 dBm + 10 log10((vout - V0)/S8) with the stored V0 and
+S8, less the true power (readback_m20_dbm_db to readback_m5_dbm_db), the
+worst of -14 to -5 dBm (readback_db), the same with the zero read at the
+corner (readback_zero_db, -20 to -5 dBm) and the zero drift. The fit
+kited::fit::readback has tests on known signals (a 3.01 dB swing loss
+reads -3.01 dB at every level, a +2 mV drift reads +1.196 dB at -20 dBm
+and +0.043 dB at -5 dBm), on the worst pick in both orders and signs,
+and on missing, garbled and below-zero input. The hold bench reads
+-14 dBm as well (hold_14_db) and prints the swing loss with the zero read
+at the corner (swing_loss_db) beside the zero drift (zero_drift_mv).
+
+On the circuit of section 7 (``signoff sim signoff/kited.toml law`` and
+``hold --samples 0``, tt/slow/fast) the swing with the zero read at the
+corner moved 0/+0.57/-1.62 dB and the zero 0/-3.60/+3.28 mV. The stored
+read-back from -14 to -5 dBm was worst +0.08/+0.59/-1.46 dB and with the
+zero read at the corner +0.09/+0.65/-1.89 dB. At the fast corner with the
+supply at 1.08 V the swing fell 1.81 dB and the zero 0.90 mV, so -8 dBm
+read -1.86 dB and -14 dBm -2.24 dB.
+
+8.2 Swing law
+-------------
+
+In weak inversion the detected current is I (v/(n U_T))^2 / 4 and the
+PTAT current is I ~ U_T/R_p, so the swing goes as R_L/(R_p T): with R_L
+and R_p both rhigh, 0.77 dB is lost from 27 to 85 C before the divider's
+share. The lever is the resistor material. R_L and R_s are now p+ poly
+(rppd, +170 ppm/K) while R_p stays rhigh (-2300 ppm/K), so R_L/R_p
+rises 15% from 27 to 85 C (0.63 dB) and falls 6.5% from 27 to 0 C. The
+lengths keep the values at 27 C (R_s 31.3 kohm at 121.8 um, R_0 29.7 kohm
+at 115.5 um, R_u 2.45 kohm at 9.27 um, all 1 um wide; scratch op runs of
+both materials at 0, 27 and 85 C).
+
+The process spread of R_L/R_p also narrows, because rppd spreads 10%
+against rhigh's 25% in the same direction: the untrimmed swing at
+-8 dBm and z = s = 8 was 108.5/126.2/89.5 mV at tt/slow/fast and is now
+108.8/113.6/104.3 mV, and the swing codes moved from 6/4/11 to 6/6/7.
+
+With the zero read at the corner the swing now moves +0.32 dB at slow
+and -1.02 dB at fast (against +0.57 and -1.62 dB), and -0.87 dB at tt
+and 85 C (mean of eight samples). What remains is published as a
+temperature coefficient (section 8.4) and carried by the model.
+
+8.3 Zero law
+------------
+
+With R_L on rppd the zero current's temperature law sets the zero's
+drift nearly alone. Three splits of the zero DAC's bias between reference
+and PTAT current were tried (hold bench, tt/slow/fast, and the fast
+corner at 1.08 V):
+
+1. All reference: drift -2.79 mV at fast and -4.07 mV at slow. At fast
+   -14 dBm then read -1.95 dB, and at 1.08 V -3.85 dB, because the drift
+   fell with the swing instead of offsetting it.
+2. 25% PTAT: +9.55 mV at fast, -7.21 mV at slow, so each 10% of PTAT
+   share moves the fast corner by about 4.9 mV.
+3. 15% PTAT, first chosen: +4.76 mV at fast, -6.62 mV at slow, and +3.7
+   to +6.1 mV at tt and 85 C in the mismatch run (-1.9 to -3.2 mV at
+   0 C). Every row held, but at tt and 85 C -20 dBm read about +2 dB with
+   the stored zero.
+
+The built split is 8% PTAT (0.08 uA of 0.95 uA). It is right on its own
+terms rather than for one power: the -20 dBm reading (6.31 mV above the
+zero at 27 C) with the stored zero stays within 2 dB while the drift lies
+between 6.31 (10^-0.2 - g) and 6.31 (10^0.2 - g) mV, g being the swing's
+change. With g = 0.818 at 85 C (-0.87 dB) that window is -1.2 to +4.9 mV,
+and with g = 1.104 at 0 C (+0.43 dB) it is -3.0 to +3.0 mV, so the aim is
+about +1.9 mV at 85 C and 0 mV at 0 C, each with the mismatch spread of
+about 2.5 mV inside. The split of design notes section 3.19 was chosen by
+the -8 dBm figure, where a rising zero hid a falling swing.
+
+The zero level also moves with the supply, by about 26 mV/V: in a scratch
+transient at fast, z = 9, s = 7 and no RF, the zero DAC's current rose
+4.4% from 1.08 to 1.32 V, and the current of the reference copy that
+feeds its bias (XMR3) rose 2.5%. Doubling XMR3's length and the reference
+diode's did not change it, and at the slow corner its drain leaves no
+headroom for a cascode. This puts -3.1 mV of drift at 1.08 V and +3.1 mV
+at 1.32 V into the slow and fast corners, which is why the stored zero
+cannot read -20 dBm at the slow corner (section 8.5).
+
+8.4 Temperature coefficients
+----------------------------
+
+From the mismatch run of ``signoff run signoff/kited.toml`` (tt, 1.2 V,
+eight samples, each trimmed at 27 C), with the zero read at the corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - 0 C, mean (range)
+     - 85 C, mean (range)
+     - Coefficient, cold / hot
+   * - Swing change (dB)
+     - +0.428 (+0.414 to +0.452)
+     - -0.883 (-0.914 to -0.854)
+     - -0.0159 / -0.0152 dB/K
+   * - Zero drift (mV)
+     - -1.32 (-1.82 to -0.65)
+     - +2.05 (+0.71 to +2.94)
+     - +49 / +35 uV/K
+
+At the corners the swing moved +0.32 dB (slow: ss, wcs, 1.08 V, 0 C) and
+-1.04 dB (fast: ff, bcs, 1.32 V, 85 C), and the zero -5.54 and +1.53 mV,
+the supply's share included (section 8.3). The model carries the four
+coefficients as SWING_TC_COLD, SWING_TC_HOT, ZERO_TC_COLD and ZERO_TC_HOT
+with a TEMP_C parameter, and its testbench checks them at 0 and 85 C.
+
+8.5 Read-back at the corners
+----------------------------
+
+``signoff run signoff/kited.toml`` on the extracted core reads, at
+tt/slow/fast:
+
+- stored V0 and S8, worst of -14 to -5 dBm: +0.09/-0.78/-0.96 dB
+  (row readback_stored, 2 dB);
+- zero read at the corner, worst of -20 to -5 dBm: +0.09/+0.42/-1.24 dB
+  (row readback_corner_zero, 2 dB);
+- stored V0 and S8 at -20 dBm: -0.07/-7.23/-0.01 dB, printed only. At the
+  slow corner the stored zero stands 5.5 mV above the true one, against
+  7.2 mV of signal, so below -14 dBm a loop must read the zero before the
+  burst;
+- gain hold at -8 dBm: +0.01/+0.10/-0.96 dB, and -0.85 to +0.43 dB in the
+  mismatch run; at -14 dBm -0.82 to +0.26 dB in the mismatch run;
+- fast corner at 1.08 V: -1.42 dB at -8 dBm (row gain_hold_low_supply,
+  2 dB) and -2.21 dB at -14 dBm (printed only).
+
+8.6 Supply current at every corner
+----------------------------------
+
+The supply bench read 114.2/174.7 uA at tt/fast (codes 15, -5 dBm). A
+scratch transient with an ammeter on each block's supply split it as
+bias 19.5/33.4 uA, core 52.6/93.4 uA, zero DAC 5.2/8.0 uA and buffer
+36.9/39.8 uA. Every PTAT copy is about 1.96 times its typical value at
+fast, because R_p is rhigh at its bcs value (0.75 of nominal) and 85 C
+adds 19% of U_T and 13% of falling R_p.
+
+The copies that scale with the PTAT current, and why each must:
+
+- detector and replica (10 uA a side, 40 uA with their PMOS mirrors):
+  their current sets the detection law's temperature coefficient;
+- vgb diode (8 uA): the detector is its copy at the same density;
+- detector cascode stack (now 1 uA): its density must follow the
+  detector's so the drains stay near vgb;
+- PTAT cell, its cascode stack and the start-up comparators: they define
+  the current or compare against it;
+- 8% of the zero DAC's bias: the zero's temperature law (section 8.3).
+
+The buffer's tail (from the reference), the zero DAC's other 92% and the
+reference mirrors need no law. Two changes took the fast corner under
+160 uA: the buffer's tail fell from 14 to 9 bias units (38 to 22.5 uA at
+tt, with the pair at 43:40 fingers so the error at 0.37 V stays centred at
+slow; phase margin 68.4/71.0/66.9 deg alone), and the cascode stack from
+2 to 1 uA at the same density. A design run read 157.9 uA at fast after
+both (``signoff sim signoff/kited.toml supply --corner fast``).
+The sign-off run reads 100.2/75.2/156.8 uA at tt/slow/fast (row
+supply_current_corners, 160 uA).
+
+8.7 Margins and stretch rows
+----------------------------
+
+- Rise time 27.9/29.5/27.6 ns against the 42 ns margin row and the 35 ns
+  stretch row, both met. It rose from 23.9/26.1/22.1 ns with the smaller
+  buffer tail and the rppd load's larger capacitance.
+- Gain hold in the mismatch run: -0.85 to +0.43 dB against the 1.4 dB
+  margin row, met.
+- Gain hold at fast and 1.08 V: -1.42 dB against 1.4 dB, missed (stretch).
+  The 15% split of section 8.3 read -1.27 dB there, and the 8% split
+  trades those 0.15 dB for the -20 dBm window at tt, 0 and 85 C. The rest
+  is the swing's 1.23 dB loss and the zero's supply sensitivity.
+- Untrimmed zero at z = s = 8: 131.4 to 165.2 mV over 24 samples, within
+  130 to 170 mV, met. The range was 144 to 187 mV with R_L on rhigh; with
+  rppd it narrowed to 41 mV wide and was centred by the zero DAC bias
+  (1.11 to 0.95 uA), and the smaller PTAT share of section 8.3 narrowed
+  it to 34 mV.
+- Noise ratio at tt: 2.46 against the 2.5 stretch, missed, as in
+  section 7.9.
+
+8.8 Run time
+------------
+
+Each trimmed bench trims at every corner and sample, so the RF readings
+dominate. Three changes cut their number or their length, with no row,
+corner or sample dropped:
+
+1. The carrier runs 160 ns instead of 300 ns. Scratch transients of the
+   final circuit at -20 dBm (tt, slow, fast), -11 dBm (slow) and -5 dBm
+   (slow, fast) put the one-period mean at 160 ns within 0.2% of the rise
+   from its value at 300 ns, after a 4% overshoot near 75 ns; the bench's
+   own check (1% over the last 25 ns) sees at most 0.24%. The noise and
+   droop decks use the same length, and the rise bench records 250 ns
+   after the step instead of 400 ns.
+2. The swing trim follows a line: the swing DAC's load is R_0 + s R_u, so
+   kited::trim::linear reads s = 8, estimates the code from R_0/R_u = 12.1
+   codes, and reads codes until the line's pick has been read, keeping the
+   nearest reading. Every trim of the sign-off run took two RF readings
+   where approximation took four. Its tests check the exhaustive answer
+   over a process spread, a wrong offset hint in both directions, ties,
+   rails, a reversed DAC, noise and garbled options.
+3. The buffer fault is aimed at a buffer-alone deck with a row of its own
+   (buffer_alone_follow, -1 to +1 mV at 0.37 V, slow), which reads +4.3 mV
+   under the fault and -0.08 mV without it, instead of the law bench at
+   slow. The zero DAC's binary units are one instance a bit with m, and the
+   model bench fits its gain from three block runs instead of six.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Run
+     - Time
+   * - ``bash .ci/run`` on a fresh clone of the core revision, 8 cores
+     - 31 min 14 s wall, 10,088 s CPU (user and system)
+   * - ``signoff run signoff/kited.toml`` after changes 1 (at 175 ns) and
+       2, 8 cores, nothing else running
+     - 1286 s wall, 8,738 s CPU, 1264 s in the specification check
+
+8.9 Crossings
+-------------
+
+``make crossings`` was run in full on the extracted core after these
+changes (crossings record). Every binding row holds at the seven
+crossings. The stored-trim read-back row misses at fast transistors,
+85 C and 1.08 V: -3.35 dB at -14 dBm with wcs passives and -2.21 dB with
+bcs passives, where the zero falls 8.3 and 3.2 mV from its stored value
+while the swing falls 0.92 and 1.23 dB. About 3.1 mV of each fall is the
+zero's supply sensitivity (section 8.3); with wcs passives the zero falls
+a further 5 mV from 27 to 85 C that the bcs passives do not show, whose
+cause was not split. The three zero-law attempts of section 8.3 read
+-3.85 dB (all reference), -1.39 dB (15% PTAT) and -2.21 dB (8% PTAT) at
+-14 dBm on the bcs crossing; the wcs crossing was run only with the 8%
+split. The mend is a zero DAC reference that does not follow the supply,
+which the bias cell's headroom at the slow corner does not allow as a
+plain cascode; it stays open in signoff/pending.

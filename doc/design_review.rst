@@ -19,9 +19,9 @@ design notes give the change and its reason.
 
 Cases R24 to R31 come from a review of the signed-off first revision read
 as a transmit loop uses it, as a power meter, and R32 to R36 from a review
-of the plan for the second revision. Several of them are closed by the
-temperature revision that follows the core revision, and the table says so
-where it applies.
+of the plan for the second revision. R24, R27, R30, R31, R33 and R34 were
+closed by the temperature revision that followed the core revision (design
+notes section 8).
 
 .. list-table::
    :header-rows: 1
@@ -262,12 +262,17 @@ where it applies.
        -1.79 dB swing loss at -8 dBm, and -20 dBm then reads +3.96 dB off
        (-2.56 dB at slow).
      - serious
-     - The zero level and the swing each get a temperature law of their own
-       in the next revision, with the targets of R34. This revision takes
-       the supply part out of the detector current (R26) and prints the
-       read-back at the trim power beside the law (``hold_db``).
-     - Rows of the read-back from -20 to -5 dBm come with the temperature
-       revision. ``law`` prints ``hold_db`` at -8 dBm today.
+     - The swing's law comes from an rppd load over an rhigh R_p (R33), and
+       the zero's from a zero DAC bias of 92% reference and 8% PTAT current,
+       aimed at the -20 dBm window (+2.1 mV at 85 C, -1.3 mV at 0 C, design
+       notes section 8.3). Read with the stored zero, -14 to -5 dBm holds
+       within 0.96 dB at the corners; with the zero read at the corner,
+       -20 to -5 dBm within 1.24 dB. At fast transistors, 85 C and 1.08 V
+       the stored zero reads -14 dBm 2.21 to 3.35 dB low (crossings), which
+       stays pending.
+     - ``law`` at every corner (``readback_stored``, ``readback_corner_zero``),
+       ``hold`` with ``hold_14_db``, ``swing_loss_db`` and ``zero_drift_mv``
+       (``gain_hold_14_mismatch``), and ``make crossings``.
    * - R25
      - One reading at -20 dBm carries about 0.6 dB of noise: 1 dB of power is
        1.5 times the rms output noise from 1 kHz to 10 MHz at tt and 0.96 times
@@ -296,11 +301,11 @@ where it applies.
      - The supply current reaches 180 uA at fast, where every PTAT copy is
        1.9 times its typical current.
      - minor
-     - This revision keeps it at or below 180 uA at fast. The row at every
-       corner is set with the temperature law in the next revision, which
-       decides which copies must scale with the PTAT current.
-     - ``supply`` at fast in the design runs. The row at every corner comes
-       with the temperature revision.
+     - The buffer's tail (a reference copy) fell from 38 to 22.5 uA and the
+       detector cascode stack from 2 to 1 uA; the copies that must follow
+       PTAT are listed in design notes section 8.6. The supply reads 100.2,
+       75.2 and 156.8 uA at tt, slow and fast.
+     - ``supply`` at every corner (``supply_current_corners``, 160 uA).
    * - R28
      - The tap puts 549 to 635 fF across the 50 ohm line (13.3 dB return
        loss, 0.22 dB insertion loss).
@@ -326,15 +331,21 @@ where it applies.
      - minor
      - The cascodes take the pair's drain capacitance off the mirror diodes,
        the redrawn fold carries 4 fF, and R_L fell with the larger swing.
-       The wiring between blocks is judged once they are drawn.
-     - ``rise`` at every corner (``rise_time``, ``rise_time_stretch``).
+       The rise time reads 27.9/29.5/27.6 ns, 12.5 ns inside the 42 ns
+       margin at slow. The wiring between blocks is judged once they are
+       drawn.
+     - ``rise`` at every corner (``rise_time``, ``rise_time_stretch``,
+       ``rise_time_margin``).
    * - R31
      - The gain hold at ff, 85 C and 1.08 V reads -1.90 dB, and no bench
        visits that crossing.
      - serious
-     - The drain cascodes remove the barrier-lowering share. The row on the
-       hold bench at fast and 1.08 V comes with the temperature revision.
-     - The temperature revision's row on ``hold`` at fast and 1.08 V.
+     - The drain cascodes remove the barrier-lowering share, and the rppd
+       load the largest part of the swing's loss. The hold reads -1.42 dB
+       at fast and 1.08 V (-1.38 dB at ff, wcs, 1.08 V in the crossings),
+       0.02 dB outside the 1.4 dB stretch.
+     - ``hold`` at fast and 1.08 V (``gain_hold_low_supply``, and
+       ``gain_hold_low_supply_margin`` as a stretch row).
    * - R32
      - Shot noise of the pair caps the noise ratio near 2.8 at 11 uA a side.
        A small R_b lowers its own noise but lets the carrier onto vgb, where
@@ -350,20 +361,27 @@ where it applies.
        temperature law, and current rising faster than PTAT costs 20 to
        36 uA at fast.
      - serious
-     - The temperature revision takes the divider's share and the cascodes
-       first and publishes the rest as a coefficient. This revision keeps
-       MIM at about 60% of the divider's capacitance, so the gate
-       capacitance's rise with temperature moves k by about 40% of its own
-       rise.
-     - ``hold`` prints the swing loss in the temperature revision.
+     - The lever is the load's material: R_L and R_s are rppd
+       (+170 ppm/K) against R_p's rhigh (-2300 ppm/K), so R_L/R_p rises 15%
+       from 27 to 85 C. The swing with the zero read at the corner moves
+       -0.88 dB at tt and 85 C and -1.04 dB at fast, against -1.62 dB
+       before; the rest is published as -0.0152 dB/K (hot) and
+       -0.0159 dB/K (cold) and carried by the model. No current rises
+       faster than PTAT.
+     - ``hold`` (``swing_loss_db``) at the corners and in the mismatch run,
+       and ``supply`` at every corner.
    * - R34
      - With a 0.5 dB swing loss and -2 mV of zero drift at 85 C, -20 dBm reads
        -2.41 dB, and the eight mismatch samples already spread 3.5 mV of the
        window.
      - serious
-     - Read-back rows from -14 to -5 dBm with the stored trim, and from -20 to
-       -5 dBm with the zero read at the corner, in the temperature revision.
-     - The temperature revision's rows on ``law`` and ``hold``.
+     - Read-back rows from -14 to -5 dBm with the stored trim and from -20 to
+       -5 dBm with the zero read at the corner. The zero drift is aimed
+       inside the -20 dBm window (-1.2 to +4.9 mV at 85 C, -3.0 to +3.0 mV
+       at 0 C with the new swing law): the mismatch samples drift +0.7 to
+       +2.9 mV and -1.8 to -0.7 mV.
+     - ``law`` (``readback_stored``, ``readback_corner_zero``) and ``hold``
+       (``gain_hold_14_mismatch``).
    * - R35
      - A droop deck with no carrier sees nothing of a dip in the bias current,
        which cancels at fold with no RF but moves the detected current; an

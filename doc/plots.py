@@ -2,8 +2,9 @@
 # plots.py  Datasheet figures from a sign-off run
 #=======================================================================
 # The doc/datasheet_*.png files are generated: this script draws the
-# output, law error and gain hold plots from a sign-off run folder, and
-# layout/plot_layout.py draws the layout plot from the core's GDS.
+# output, law error, read-back and gain hold plots from a sign-off run
+# folder, and layout/plot_layout.py draws the layout plot from the core's
+# GDS.
 # Run with /usr/bin/python3 doc/plots.py build/signoff/kited
 import csv
 import math
@@ -110,12 +111,17 @@ def values_rows(run):
 # Trimmed law at the corners
 #-----------------------------------------------------------------------
 
+# The law bench's run folder and log at each corner
+def law_logs(run):
+    for corner in CORNERS:
+        folder = run / "spec" / "law" / corner
+        yield corner, folder, folder / "command.log"
+
+
 def law_sweeps(run):
     sweeps = {}
     netlists = set()
-    for corner in CORNERS:
-        folder = run / "spec" / "law" / corner
-        path = folder / "command.log"
+    for corner, folder, path in law_logs(run):
         names = ["zero_mv"]
         names += [f"out_m{-power}_dbm_mv" for power in POWERS]
         names += [f"deviation_m{-power}_dbm_db" for power in POWERS]
@@ -181,6 +187,74 @@ def plot_law_error(sweeps, subtitle, folder):
     ax.set_xticks(POWERS)
     ax.legend(fontsize=8, loc="lower right")
     save(figure, folder, "datasheet_law_error.png")
+
+
+#-----------------------------------------------------------------------
+# Power read back at the corners
+#-----------------------------------------------------------------------
+
+# The law bench prints the read-back error at each level with the stored
+# zero (readback_m20_dbm_db ...) and with the zero read at the corner
+# (readback_zero_m20_dbm_db ...). Below -14 dBm the stored-zero reading
+# is printed only where the output stands above the stored zero, and
+# lost_levels counts the levels left out.
+def readbacks(run):
+    result = {}
+    netlists = set()
+    for corner, folder, path in law_logs(run):
+        always = ["lost_levels"]
+        always += [f"readback_m{-power}_dbm_db" for power in POWERS if power >= -14]
+        always += [f"readback_zero_m{-power}_dbm_db" for power in POWERS]
+        texts = printed_figures(path, always)
+        lost = number(path, "lost_levels", texts["lost_levels"])
+        low = [f"readback_m{-power}_dbm_db" for power in POWERS if power < -14]
+        present = {}
+        for line in read_text(path).splitlines():
+            match = FIGURE.match(line)
+            if match and match.group(1) in low:
+                present[match.group(1)] = number(path, match.group(1), match.group(2))
+        if len(present) + lost != len(low):
+            raise PlotError(f"{path}: {len(present)} low-level read-backs printed"
+                            f" and {lost:g} lost, not {len(low)} in all")
+        stored = []
+        for power in POWERS:
+            name = f"readback_m{-power}_dbm_db"
+            if name in texts:
+                stored.append((power, number(path, name, texts[name])))
+            elif name in present:
+                stored.append((power, present[name]))
+        local = [(power, number(path, f"readback_zero_m{-power}_dbm_db",
+                                texts[f"readback_zero_m{-power}_dbm_db"])) for power in POWERS]
+        result[corner] = {"stored": stored, "local": local, "condition": conditions(folder)}
+        netlists.add(netlist_of(path))
+    if len(netlists) != 1:
+        raise PlotError(f"law logs name different netlists: {sorted(netlists)}")
+    return result, netlists.pop()
+
+
+def plot_readback(result, subtitle, folder):
+    figure, ax = axes("Power read back from the 27 C trim, less the true power", subtitle)
+    for limit in (-2.0, 2.0):
+        ax.axhline(limit, color="#555555", linestyle="--", linewidth=1.0)
+    ax.text(POWERS[0], 2.05, "limit 2 dB", fontsize=8, color="#555555", va="bottom")
+    ax.axvspan(-20.5, -14.5, color="#f2f2f2", zorder=0)
+    for corner in CORNERS:
+        colour, marker = STYLE[corner]
+        entry = result[corner]
+        ax.plot([p for p, _ in entry["stored"]], [e for _, e in entry["stored"]],
+                color=colour, marker=marker,
+                label=label(corner, entry["condition"]) + ", stored zero")
+        ax.plot([p for p, _ in entry["local"]], [e for _, e in entry["local"]],
+                color=colour, marker=marker, linestyle=":", markerfacecolor="none",
+                label=label(corner, entry["condition"]) + ", zero read")
+    ax.set_ylim(-4.0, 4.0)
+    ax.set_xlabel("Available input power (dBm)")
+    ax.set_ylabel("Power read - true power (dB)")
+    ax.set_xticks(POWERS)
+    ax.text(-17.5, -3.8, "stored zero: not held\nbelow -14 dBm", fontsize=7,
+            color="#555555", ha="center", va="bottom")
+    ax.legend(fontsize=6.5, loc="upper right")
+    save(figure, folder, "datasheet_readback.png")
 
 
 #-----------------------------------------------------------------------
@@ -298,16 +372,18 @@ def main(argv):
     name = run.resolve().name
 
     sweeps, law_netlist = law_sweeps(run)
+    reads, read_netlist = readbacks(run)
     corners, samples, hold_netlist = gain_hold(run)
     if not GDS.is_file():
         raise PlotError(f"missing file {GDS} (make layout draws it)")
 
     # The PNGs are drawn in a scratch folder and moved into doc/ only
-    # when all four exist, so a failed run leaves the committed plots
+    # when all five exist, so a failed run leaves the committed plots
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         plot_output(sweeps, f"{law_netlist}, signoff run {name}", folder)
         plot_law_error(sweeps, f"{law_netlist}, signoff run {name}", folder)
+        plot_readback(reads, f"{read_netlist}, signoff run {name}", folder)
         plot_gain_hold(corners, samples, f"{hold_netlist}, signoff run {name}", folder)
         plot_layout(folder)
         for path in sorted(folder.glob("datasheet_*.png")):

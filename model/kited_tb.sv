@@ -10,15 +10,15 @@ module kited_tb;
     //------------------------------------------------------------------
     // Kept apart from the model's defaults on purpose, so a changed
     // default fails here instead of moving the expected values with it.
-    localparam real R_LOAD_0    = 30.3e3;
+    localparam real R_LOAD_0    = 30.4e3;
     localparam real R_LOAD_STEP = 2.4e3;
-    localparam real I_ZERO_0    = 0.48e-6;
-    localparam real I_ZERO_STEP = 0.33e-6;
-    localparam real K_DETECT    = 14.4e-6;
+    localparam real I_ZERO_0    = 0.42e-6;
+    localparam real I_ZERO_STEP = 0.295e-6;
+    localparam real K_DETECT    = 14.5e-6;
     localparam real V_OFFSET    = 2.6e-3;
-    localparam real TAU         = 11e-9;
-    localparam real T_WAKE      = 0.82e-6;
-    localparam real T_STEP      = 1e-9;
+    localparam real TAU         = 12.7e-9;
+    localparam real T_WAKE      = 0.89e-6;
+    localparam real T_STEP      = 0.5e-9;
 
     //------------------------------------------------------------------
     // Tolerances and waits
@@ -46,6 +46,35 @@ module kited_tb;
         .vout    (vout)
     );
 
+    // Two further models at 0 and 85 C, each with different slopes on
+    // its own side and the other side's slopes large, so a swapped side,
+    // a swapped sign or a factor of 2 moves the output by millivolts
+    localparam real HOT_C         = 85.0;
+    localparam real COLD_C        = 0.0;
+    localparam real SWING_TC_HOT  = -0.02;     // dB/K, -1.16 dB at 85 C
+    localparam real SWING_TC_COLD = -0.01;     // dB/K, +0.27 dB at 0 C
+    localparam real ZERO_TC_HOT   = 50e-6;     // V/K, +2.9 mV at 85 C
+    localparam real ZERO_TC_COLD  = 150e-6;    // V/K, -4.05 mV at 0 C
+    real vout_hot, vout_cold;
+
+    kited_model #(.TEMP_C(HOT_C), .SWING_TC_HOT(SWING_TC_HOT), .SWING_TC_COLD(0.05),
+                  .ZERO_TC_HOT(ZERO_TC_HOT), .ZERO_TC_COLD(-1e-3)) dut_hot (
+        .prf_dbm (prf_dbm),
+        .en      (en),
+        .zcode   (zcode),
+        .scode   (scode),
+        .vout    (vout_hot)
+    );
+
+    kited_model #(.TEMP_C(COLD_C), .SWING_TC_HOT(0.05), .SWING_TC_COLD(SWING_TC_COLD),
+                  .ZERO_TC_HOT(-1e-3), .ZERO_TC_COLD(ZERO_TC_COLD)) dut_cold (
+        .prf_dbm (prf_dbm),
+        .en      (en),
+        .zcode   (zcode),
+        .scode   (scode),
+        .vout    (vout_cold)
+    );
+
     //------------------------------------------------------------------
     // Expected settled output
     //------------------------------------------------------------------
@@ -54,6 +83,16 @@ module kited_tb;
         power_mw = (dbm <= -100.0) ? 0.0 : $pow(10.0, dbm / 10.0);
         return (R_LOAD_0 + s * R_LOAD_STEP) * (I_ZERO_0 + z * I_ZERO_STEP + K_DETECT * power_mw)
              + V_OFFSET;
+    endfunction
+
+    // The same at a die temperature, with the slopes of its side
+    function automatic real expected_at(input real dbm, input int z, input int s,
+                                        input real temp_c, input real swing_tc, input real zero_tc);
+        real power_mw, gain;
+        power_mw = (dbm <= -100.0) ? 0.0 : $pow(10.0, dbm / 10.0);
+        gain     = $pow(10.0, swing_tc * (temp_c - 27.0) / 10.0);
+        return (R_LOAD_0 + s * R_LOAD_STEP) * (I_ZERO_0 + z * I_ZERO_STEP + gain * K_DETECT * power_mw)
+             + V_OFFSET + zero_tc * (temp_c - 27.0);
     endfunction
 
     // False for NaN and for either infinity
@@ -272,6 +311,23 @@ module kited_tb;
                $sformatf("smallest 1 dB step %0.3f mV, -20 to -5 dBm", 1e3 * step_least));
         report("law_equation", error_worst <= V_TOLERANCE,
                $sformatf("worst error %0.6f mV (%0.1f mV max)", 1e3 * error_worst, 1e3 * V_TOLERANCE));
+
+        // Temperature laws at -8 dBm and with no carrier
+        error_worst = 0.0;
+        for (int i = 0; i < 2; i++) begin
+            prf_dbm = (i == 0) ? -8.0 : -120.0;
+            #(SETTLE);
+            value = finite(vout_hot)
+                  ? $abs(vout_hot - expected_at(prf_dbm, zcode, scode, HOT_C,
+                                                SWING_TC_HOT, ZERO_TC_HOT)) : 1.0e9;
+            error_worst = $max(error_worst, value);
+            value = finite(vout_cold)
+                  ? $abs(vout_cold - expected_at(prf_dbm, zcode, scode, COLD_C,
+                                                 SWING_TC_COLD, ZERO_TC_COLD)) : 1.0e9;
+            error_worst = $max(error_worst, value);
+        end
+        report("temperature_law", error_worst <= V_TOLERANCE,
+               $sformatf("worst error %0.6f mV at 0 and 85 C, -8 dBm and no carrier", 1e3 * error_worst));
 
         // No carrier at and below -100 dBm
         error_worst = 0.0;

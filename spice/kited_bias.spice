@@ -102,21 +102,27 @@ XSGb   vgb   gboost gb   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; boost switch, narro
 * its density equals the vgb diode's. The stack has its own branch,
 * because the cascodes' gate-drain overlap couples every supply edge on
 * the mirror diodes into vbc, which must not move vgb.
-XMCB   cb    pgate vdd   vdd  sg13_lv_pmos w=2u l=4u m=2   ; 2 uA of PTAT current
-XSCB   vbc   en_n  cb    vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 2 uA
-XMBC   vbc   vbc   cbm   vss  sg13_lv_nmos w=4u l=0.5u     ; cascode unit at 2 uA against 2.5 uA in the core
-XMBD   cbm   cbm   vss   vss  sg13_lv_nmos w=16u l=1u ng=2 m=2 ; two detector units at the detector's 1 uA a unit
+XMCB   cb    pgate vdd   vdd  sg13_lv_pmos w=2u l=4u       ; 1 uA of PTAT current
+XSCB   vbc   en_n  cb    vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut, few mV at 1 uA
+XMBC   vbc   vbc   cbm   vss  sg13_lv_nmos w=2u l=0.5u     ; half a cascode unit, 0.5 uA/um against 0.63 uA/um in the core
+XMBD   cbm   cbm   vss   vss  sg13_lv_nmos w=16u l=1u ng=2 ; one detector unit at the detector's 1 uA
 XCBC   vbc   vss   cap_cmim w=18u l=18u                   ; 0.49 pF, absorbs the cascodes' overlap charge
 XPBC   vbc   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the cascode gates
 
 *-----------------------------------------------------------------------
 * Zero DAC bias
 *-----------------------------------------------------------------------
-XMZ    vbz   vbz   vdd   vdd  sg13_lv_pmos w=2u l=4u       ; DAC unit diode, 1 uA
+* R_L is rppd and moves 1% from 27 to 85 C, so the zero current is
+* mostly reference. A PTAT share of 8% aims the zero's drift at 85 C
+* where it offsets the swing's loss at -20 dBm (about +1.2 mV for
+* -0.87 dB), and keeps it near zero at 0 C, where the swing rises. The
+* reference copy's output conductance adds about 26 mV/V of supply to
+* the zero level.
+XMZ    vbz   vbz   vdd   vdd  sg13_lv_pmos w=2u l=4u       ; DAC unit diode, 0.97 uA; z = s = 8 centres the untrimmed zero
 XSZ    vbz   en    zc    vss  sg13_lv_nmos w=0.5u l=0.13u  ; series cut
 XCZ    zc    ncas  zs    vss  sg13_lv_nmos w=4u l=1u       ; cascode, holds the sinks at the diode voltage
-XMZR   zs    nref  vss   vss  sg13_lv_nmos w=0.92u l=4u m=2 ; 0.5 uA of reference current
-XMZP   zs    ngate vss   vss  sg13_lv_nmos w=2u l=2u m=2   ; 0.5 uA of PTAT current, so the zero level holds as R_L falls with temperature
+XMZR   zs    nref  vss   vss  sg13_lv_nmos w=0.79u l=4u m=4 ; 0.87 uA of reference current, four units
+XMZP   zs    ngate vss   vss  sg13_lv_nmos w=0.62u l=2u    ; 0.08 uA of PTAT current, 0.39 of a PTAT unit
 XPZ    vbz   en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; turns the DAC off
 
 *-----------------------------------------------------------------------

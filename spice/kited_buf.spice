@@ -9,7 +9,12 @@
 *-----------------------------------------------------------------------
 * Tail current
 *-----------------------------------------------------------------------
-XMT   tail vbb  vdd  vdd sg13_lv_pmos w=4u l=1u m=14    $ 14 copies of the bias unit, 38 uA at tt
+* The tail is a copy of the reference, so it does not grow with the
+* PTAT current at the fast corner. Nine units hold the phase margin
+* (the pair and the mirror both run in weak inversion, so the mirror
+* pole moves with the unity-gain frequency) and leave the rise time to
+* the load node.
+XMT   tail vbb  vdd  vdd sg13_lv_pmos w=4u l=1u m=9     $ 9 copies of the bias unit, 22.5 uA at tt
 
 *-----------------------------------------------------------------------
 * Power-down
@@ -32,11 +37,11 @@ XMD   out  en_n vss  vss sg13_lv_nmos w=0.5u l=0.13u    $ parks out, low leakage
 * At 0.13 um its threshold leaves too little headroom at slow.
 *
 * The mirror's drain voltages differ by the output level, so the error
-* falls 12 to 14 mV from 0.12 V to 0.42 V. The two extra fingers on the
-* output side put its zero at 0.37 V at slow, where the -5 dBm output
+* falls 12 to 14 mV from 0.12 V to 0.42 V. The three extra fingers on
+* the output side put its zero at 0.37 V at slow, where the -5 dBm output
 * lies, and the trim takes up the rest at the zero level.
 XMP1  mir  inp  src  src sg13_lv_pmos w=4u l=0.25u m=40 $ weak inversion, 100 fF against the load resistance
-XMP2  out  fb   src  src sg13_lv_pmos w=4u l=0.25u m=42 $ 42:40 centres the error at 0.37 V, slow
+XMP2  out  fb   src  src sg13_lv_pmos w=4u l=0.25u m=43 $ 43:40 centres the error at 0.37 V, slow
 
 *-----------------------------------------------------------------------
 * Mirror load

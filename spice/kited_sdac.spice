@@ -3,6 +3,12 @@
 *=======================================================================
 .subckt kited_sdac vdd vss s3 s2 s1 s0 fold load
 
+* Every resistor here is p+ poly (rppd, +170 ppm/K), while the PTAT
+* cell's R_p is rhigh (-2300 ppm/K). The detector current follows
+* 1/R_p, so R_L/R_p rises 15% from 27 to 85 C and holds 0.6 dB of the
+* swing that the detector's own weak-inversion law loses as 1/T. R_s is
+* rppd as well, so its lift stays 0.65 of the load level at every corner.
+
 *-----------------------------------------------------------------------
 * Series resistor
 *-----------------------------------------------------------------------
@@ -11,33 +17,33 @@
 * steps below the trim at the fast corner. More lift would push fold
 * toward vsw at the slow corner, where the detector's PMOS copy then
 * loses swing as the supply droops.
-XRs    fold  load  vss   rhigh w=1u    l=21.1u               $ R_s 30 kohm, 0.65 R_L at mid code
+XRs    fold  load  vss   rppd  w=1u    l=121.8u              $ R_s 31.3 kohm, 0.65 R_L at mid code
 
 *-----------------------------------------------------------------------
 * Fixed part of the load
 *-----------------------------------------------------------------------
-XR0    load  t0    vss   rhigh w=1u    l=20u                 $ R_0 28.5 kohm, swing 0.62 of mid code
+XR0    load  t0    vss   rppd  w=1u    l=115.5u              $ R_0 29.7 kohm, swing 0.62 of mid code
 
 *-----------------------------------------------------------------------
 * Switched segments
 *-----------------------------------------------------------------------
 * A segment is in circuit while its bit is high, so R_L rises with s.
-* Segments are built from one unit (R_u 2.35 kohm) for matching.
-XR3a   t0    t1a   vss   rhigh w=1u    l=1.55u               $ bit 3 segment, unit
-XR3b   t1a   t1b   vss   rhigh w=1u    l=1.55u               $ unit
-XR3c   t1b   t1c   vss   rhigh w=1u    l=1.55u               $ unit
-XR3d   t1c   t1d   vss   rhigh w=1u    l=1.55u               $ unit
-XR3e   t1d   t1e   vss   rhigh w=1u    l=1.55u               $ unit
-XR3f   t1e   t1f   vss   rhigh w=1u    l=1.55u               $ unit
-XR3g   t1f   t1g   vss   rhigh w=1u    l=1.55u               $ unit
-XR3h   t1g   t1    vss   rhigh w=1u    l=1.55u               $ unit
-XR2a   t1    t2a   vss   rhigh w=1u    l=1.55u               $ bit 2 segment, unit
-XR2b   t2a   t2b   vss   rhigh w=1u    l=1.55u               $ unit
-XR2c   t2b   t2c   vss   rhigh w=1u    l=1.55u               $ unit
-XR2d   t2c   t2    vss   rhigh w=1u    l=1.55u               $ unit
-XR1a   t2    t3a   vss   rhigh w=1u    l=1.55u               $ bit 1 segment, unit
-XR1b   t3a   t3    vss   rhigh w=1u    l=1.55u               $ unit
-XR0a   t3    vss   vss   rhigh w=1u    l=1.55u               $ bit 0 segment, unit at the grounded end
+* Segments are built from one unit (R_u 2.45 kohm) for matching.
+XR3a   t0    t1a   vss   rppd  w=1u    l=9.27u               $ bit 3 segment, unit
+XR3b   t1a   t1b   vss   rppd  w=1u    l=9.27u               $ unit
+XR3c   t1b   t1c   vss   rppd  w=1u    l=9.27u               $ unit
+XR3d   t1c   t1d   vss   rppd  w=1u    l=9.27u               $ unit
+XR3e   t1d   t1e   vss   rppd  w=1u    l=9.27u               $ unit
+XR3f   t1e   t1f   vss   rppd  w=1u    l=9.27u               $ unit
+XR3g   t1f   t1g   vss   rppd  w=1u    l=9.27u               $ unit
+XR3h   t1g   t1    vss   rppd  w=1u    l=9.27u               $ unit
+XR2a   t1    t2a   vss   rppd  w=1u    l=9.27u               $ bit 2 segment, unit
+XR2b   t2a   t2b   vss   rppd  w=1u    l=9.27u               $ unit
+XR2c   t2b   t2c   vss   rppd  w=1u    l=9.27u               $ unit
+XR2d   t2c   t2    vss   rppd  w=1u    l=9.27u               $ unit
+XR1a   t2    t3a   vss   rppd  w=1u    l=9.27u               $ bit 1 segment, unit
+XR1b   t3a   t3    vss   rppd  w=1u    l=9.27u               $ unit
+XR0a   t3    vss   vss   rppd  w=1u    l=9.27u               $ bit 0 segment, unit at the grounded end
 
 *-----------------------------------------------------------------------
 * Segment switches

@@ -27,27 +27,16 @@ XNi0   zn0   z0    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ static inverter
 *-----------------------------------------------------------------------
 * Always on while enabled. The fold node carries a further 0.3 to 0.6 uA
 * of mirror error, so z = 0 gives about 0.3 of the level at mid code.
-XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ base 0.32 uA, one unit, trims at z near 7.5 at tt
+XPb    out   vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ base 0.3 uA, one unit, trims at z = 9 at tt
 
 *-----------------------------------------------------------------------
 * Binary units
 *-----------------------------------------------------------------------
-* LSB unit 0.32 uA, so codes 0 to 15 span about 0.3 to 1.7 of mid code.
-XPu0a  c0    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ LSB unit, long for matching
-XPu1a  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 1 unit
-XPu1b  c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 1 unit
-XPu2a  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 2 unit
-XPu2b  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 2 unit
-XPu2c  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 2 unit
-XPu2d  c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 2 unit
-XPu3a  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
-XPu3b  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
-XPu3c  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
-XPu3d  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
-XPu3e  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
-XPu3f  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
-XPu3g  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
-XPu3h  c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u   $ bit 3 unit
+* LSB unit 0.3 uA, so codes 0 to 15 span about 0.3 to 1.7 of mid code.
+XPu0   c0    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u       $ LSB unit, long for matching
+XPu1   c1    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u m=2   $ bit 1, two units
+XPu2   c2    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u m=4   $ bit 2, four units
+XPu3   c3    vbz   vsz   vdd   sg13_lv_pmos w=0.6u  l=3.9u m=8   $ bit 3, eight units
 
 *-----------------------------------------------------------------------
 * Bit switches

@@ -228,6 +228,96 @@ test hold-2.7 {missing argument} -body {
 } -returnCodes error -match glob -result {wrong # args*}
 
 #-----------------------------------------------------------------------
+# Read-back error over the range
+#-----------------------------------------------------------------------
+
+# Outputs of a square-law part with zero v0 and swing s8 at -8 dBm,
+# whose zero has drifted by dv and whose swing has moved by ds_db
+proc part_outputs {powers v0 s8 dv ds_db} {
+    lmap power $powers {
+        expr {$v0 + $dv + $s8 * pow(10.0, ($power + 8.0 + $ds_db) / 10.0)}
+    }
+}
+
+test readback-1.1 {a part that has not moved reads 0 dB at every level} -body {
+    set powers {-20 -14 -8 -5}
+    set fit [kited::fit::readback $powers [part_outputs $powers 0.15 0.1 0 0] 0.15 0.1 -8]
+    list [near [dict get $fit worst_db] 0.0 1e-9] \
+        {*}[lmap e [dict get $fit errors] {near $e 0.0 1e-9}]
+} -result {ok ok ok ok ok}
+
+test readback-1.2 {a swing 3.01 dB low reads -3.01 dB everywhere, not +3.01 or -6.02} -body {
+    set powers {-14 -8 -5}
+    set fit [kited::fit::readback $powers [part_outputs $powers 0.15 0.1 0 -3.0103] 0.15 0.1 -8]
+    lmap e [dict get $fit errors] {near $e -3.0103 1e-3}
+} -result {ok ok ok}
+
+# A zero drift of +2 mV reads most at the bottom: 6.31 mV above zero at
+# -20 dBm reads 10 log10(8.31/6.31) = +1.196 dB, 199.5 mV at -5 dBm
+# +0.0433 dB.
+test readback-1.3 {zero drift weighs most at the lowest level} -body {
+    set powers {-20 -5}
+    set fit [kited::fit::readback $powers [part_outputs $powers 0.15 0.1 0.002 0] 0.15 0.1 -8]
+    list [near [lindex [dict get $fit errors] 0] 1.196 1e-3] \
+        [near [lindex [dict get $fit errors] 1] 0.0433 1e-3] \
+        [near [dict get $fit worst_db] 1.196 1e-3] [dict get $fit worst_power]
+} -result {ok ok ok -20}
+
+test readback-1.4 {the reference power moves every reading by its change} -body {
+    set powers {-14 -8}
+    set outputs [part_outputs $powers 0.15 0.1 0 0]
+    set fit [kited::fit::readback [lmap p $powers {expr {$p + 15}}] $outputs 0.15 0.1 7]
+    lmap e [dict get $fit errors] {near $e 0.0 1e-9}
+} -result {ok ok}
+
+# Worst pick of largest size with its sign, in both orders
+test readback-2.1 {negative worst is picked over a smaller positive, listed first} -body {
+    set fit [kited::fit::readback {-14 -8} \
+        [list [expr {0.15 + 0.1 * pow(10.0, (-6 - 1.5) / 10.0)}] \
+              [expr {0.15 + 0.1 * pow(10.0, 0.5 / 10.0)}]] 0.15 0.1 -8]
+    list [near [dict get $fit worst_db] -1.5 1e-9] [dict get $fit worst_power]
+} -result {ok -14}
+
+test readback-2.2 {negative worst is picked over a smaller positive, listed last} -body {
+    set fit [kited::fit::readback {-8 -14} \
+        [list [expr {0.15 + 0.1 * pow(10.0, 0.5 / 10.0)}] \
+              [expr {0.15 + 0.1 * pow(10.0, (-6 - 1.5) / 10.0)}]] 0.15 0.1 -8]
+    list [near [dict get $fit worst_db] -1.5 1e-9] [dict get $fit worst_power]
+} -result {ok -14}
+
+test readback-2.3 {positive worst is picked over a smaller negative, both orders} -body {
+    set a [expr {0.15 + 0.1 * pow(10.0, (-6 + 1.2) / 10.0)}]
+    set b [expr {0.15 + 0.1 * pow(10.0, -0.4 / 10.0)}]
+    set one [kited::fit::readback {-14 -8} [list $a $b] 0.15 0.1 -8]
+    set two [kited::fit::readback {-8 -14} [list $b $a] 0.15 0.1 -8]
+    list [near [dict get $one worst_db] 1.2 1e-9] [near [dict get $two worst_db] 1.2 1e-9]
+} -result {ok ok}
+
+test readback-3.1 {output below the stored zero fails at its level} -body {
+    kited::fit::readback {-20 -8} {0.149 0.25} 0.15 0.1 -8
+} -returnCodes error -match glob -result {*at -20 dBm*not above the stored zero level*}
+
+test readback-3.2 {more outputs than powers} -body {
+    kited::fit::readback {-14 -8} {0.17 0.25 0.3} 0.15 0.1 -8
+} -returnCodes error -match glob -result {*powers_dbm has 2 points but outputs_v has 3*}
+
+test readback-3.3 {garbled output} -body {
+    kited::fit::readback {-14 -8} {0.17 0.25mV} 0.15 0.1 -8
+} -returnCodes error -match glob -result {*outputs_v element 1 is not a number*}
+
+test readback-3.4 {empty powers} -body {
+    kited::fit::readback {} {} 0.15 0.1 -8
+} -returnCodes error -match glob -result {*powers_dbm is empty*}
+
+test readback-3.5 {missing reference power} -body {
+    kited::fit::readback {-14 -8} {0.17 0.25} 0.15 0.1 {}
+} -returnCodes error -match glob -result {*reference_dbm is empty*}
+
+test readback-3.6 {zero stored swing} -body {
+    kited::fit::readback {-14 -8} {0.17 0.25} 0.15 0 -8
+} -returnCodes error -match glob -result {*s8_v must be positive*}
+
+#-----------------------------------------------------------------------
 # Buffer compression
 #-----------------------------------------------------------------------
 

@@ -477,4 +477,104 @@ test trim-9.8 {measure command names no procedure} -body {
     kited::trim::search no_such_measure
 } -returnCodes error -match glob -result {*measure failed at z=8 s=8 power=-8: invalid command name "no_such_measure"*}
 
+#-----------------------------------------------------------------------
+# Line search of the swing code (-swing_offset)
+#-----------------------------------------------------------------------
+
+# The coupled model's load is rl (1 + rl_step (s - 7.5)), a line whose
+# zero lies 1/rl_step - 7.5 = 15.59 codes below code 0.
+set ::coupled_offset [expr {1.0 / 0.0433 - 7.5}]
+
+test trim-10.1 {line search finds the exhaustive nearest over the process spread} -body {
+    set result {}
+    foreach {irf iz} {7e-6 12e-6  8e-6 16e-6  9e-6 14e-6  11e-6 14e-6  10e-6 11e-6} {
+        set model [coupled irf $irf iz $iz]
+        set found [coupled_trim $model -swing_offset $::coupled_offset]
+        lappend result [expr {[list [dict get $found s] [dict get $found z]] eq [nearest $model]}]
+    }
+    set result
+} -result {1 1 1 1 1}
+
+test trim-10.2 {a wrong offset costs readings, not the answer, either side} -body {
+    set result {}
+    foreach offset {0 5 40 200} {
+        foreach irf {7e-6 9e-6 11e-6} {
+            set model [coupled irf $irf]
+            set found [coupled_trim $model -swing_offset $offset]
+            lappend result [expr {[list [dict get $found s] [dict get $found z]] eq [nearest $model]}]
+        }
+    }
+    lsort -unique $result
+} -result 1
+
+test trim-10.3 {two RF readings with the right offset, three at most, none repeated} -body {
+    set counts {}
+    set repeat 0
+    foreach irf {7e-6 8e-6 9e-6 10e-6 11e-6} {
+        set result [coupled_trim [coupled irf $irf] -swing_offset $::coupled_offset]
+        lassign [call_counts] rf off count
+        lappend counts $rf
+        set repeat [expr {max($repeat, $count)}]
+        if {[dict get $result readings rf] != $rf} {
+            return "readings $rf counted, [dict get $result readings rf] reported"
+        }
+    }
+    set sorted [lsort -integer $counts]
+    list [expr {[lindex $sorted end] <= 3}] [lindex $sorted 0] $repeat
+} -result {1 2 1}
+
+# dyadic's swing is 0.05859375 + s 0.0078125, a line whose zero lies 7.5
+# codes below code 0; 0.125 lies half-way between s = 8 and s = 9.
+test trim-10.4 {exact tie keeps the lower code} -body {
+    dict get [kited::trim::search dyadic -swing_target 0.125 -swing_offset 7.5] s
+} -result 8
+
+test trim-10.5 {neighbour nearer by 0.2 uV wins} -body {
+    dict get [kited::trim::search dyadic -swing_target 0.1250001 -swing_offset 7.5] s
+} -result 9
+
+test trim-10.6 {tie reached from above keeps the lower code} -body {
+    dict get [kited::trim::search dyadic -swing_target 0.125 -swing_offset 40] s
+} -result 8
+
+test trim-10.7 {weak detector ends on 15 and fails the check} -body {
+    set result [coupled_trim [coupled irf 3e-6] -swing_offset $::coupled_offset]
+    list [dict get $result s] [dict get $result out_of_range] \
+        [catch {kited::trim::check $result}]
+} -result {15 s 1}
+
+test trim-10.8 {strong detector ends on 0 and fails the check} -body {
+    set result [coupled_trim [coupled irf 30e-6] -swing_offset $::coupled_offset]
+    list [dict get $result s] [expr {"s" in [dict get $result out_of_range]}] \
+        [catch {kited::trim::check $result}]
+} -result {0 1 1}
+
+test trim-10.9 {reversed swing code is listed and fails the check} -body {
+    set result [coupled_trim [coupled reversed 1 irf 9e-6] -swing_offset $::coupled_offset]
+    list [dict get $result reversed] [catch {kited::trim::check $result}]
+} -result {s 1}
+
+test trim-10.10 {garbled offset} -body {
+    coupled_trim [coupled] -swing_offset 12x
+} -returnCodes error -match glob -result {*-swing_offset is not a number*}
+
+test trim-10.11 {offset that puts mid-scale at the line's zero} -body {
+    coupled_trim [coupled] -swing_offset -8
+} -returnCodes error -match glob -result {*-swing_offset -8.0 puts mid-scale at or below*}
+
+test trim-10.12 {no swing at mid-scale} -body {
+    coupled_trim [coupled irf 0.0] -swing_offset $::coupled_offset
+} -returnCodes error -match glob -result {*s reading at mid-scale is 0 V*}
+
+test trim-10.13 {1 mV noise lands within one code of the noiseless answer} -body {
+    set result {}
+    foreach seed {3 17 101 5003} {
+        set model [coupled noise 0.001 seed $seed]
+        set found [coupled_trim $model -swing_offset $::coupled_offset]
+        lassign [nearest $model] s z
+        lappend result [expr {abs([dict get $found s] - $s) <= 1}]
+    }
+    lsort -unique $result
+} -result 1
+
 cleanupTests

@@ -100,6 +100,35 @@ proc kited::fit::hold {vout_v v0_v s8_v} {
     return [expr {10.0 * log10($above / $s8)}]
 }
 
+# Read-back error at several powers. Each output is read as
+# P = reference + 10 log10((vout - v0) / s8) and the true power is taken
+# from it, so a square-law part whose zero and swing have not moved reads
+# 0 dB at every level. worst is the error of largest size, with its sign,
+# and worst_power the level it was read at; on a tie the first listed
+# level wins.
+proc kited::fit::readback {powers_dbm outputs_v v0_v s8_v reference_dbm} {
+    set where kited::fit::readback
+    set powers  [kited::check::numbers $where powers_dbm $powers_dbm]
+    set outputs [kited::check::numbers $where outputs_v $outputs_v]
+    kited::check::same_length $where powers_dbm $powers outputs_v $outputs
+    set reference [kited::check::number $where reference_dbm $reference_dbm]
+    set errors {}
+    set worst 0.0
+    set worst_power {}
+    foreach power $powers label $powers_dbm output $outputs {
+        if {[catch {hold $output $v0_v $s8_v} read]} {
+            error "$where: at $label dBm: $read"
+        }
+        set error [expr {$reference + $read - $power}]
+        lappend errors $error
+        if {$worst_power eq "" || abs($error) > abs($worst)} {
+            set worst $error
+            set worst_power $label
+        }
+    }
+    return [dict create errors $errors worst_db $worst worst_power $worst_power]
+}
+
 #-----------------------------------------------------------------------
 # Buffer compression
 #-----------------------------------------------------------------------

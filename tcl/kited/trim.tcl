@@ -83,6 +83,57 @@ proc kited::trim::approximate {state_name kind target} {
     return $best
 }
 
+# Search along a line, for a DAC whose reading is linear in its code,
+# (offset + code) times a scale. The reading at mid-scale and the offset
+# give the first estimate; from the second reading on, the line through
+# the two read codes nearest the target gives the next, until the line's
+# pick has been read. The nearest reading then wins, and on a tie the
+# lower code; Tcl rounds a half step away from zero, so a tie on the line
+# reads both codes. The offset is only a starting guess, so a wrong one
+# costs readings, not the answer.
+# A falling reading between two codes is a reversed DAC, listed as in
+# approximate.
+proc kited::trim::linear {state_name kind target offset} {
+    upvar 1 $state_name state
+    set where kited::trim::search
+    set read [dict create 8 [read_code state $kind 8]]
+    set mid [dict get $read 8]
+    if {$mid <= 0.0} {
+        error "$where: $kind reading at mid-scale is [format %.6g $mid] V,\
+            so no line through zero can be drawn from it"
+    }
+    set estimate [expr {int(round($target * ($offset + 8.0) / $mid - $offset))}]
+    set estimate [expr {min(15, max(0, $estimate))}]
+    if {$estimate == 8} {
+        set estimate [expr {$mid < $target ? 9 : 7}]
+    }
+    dict set read $estimate [read_code state $kind $estimate]
+
+    for {set guard 0} {$guard < 16} {incr guard} {
+        # The two read codes nearest the target, by reading; sorted by
+        # code first, so that on a tie the lower code leads
+        set order [lsort -real -index 1 [lmap code [lsort -integer [dict keys $read]] {
+            list $code [expr {abs([dict get $read $code] - $target)}]
+        }]]
+        set best [lindex $order 0 0]
+        set other [lindex $order 1 0]
+        set slope [expr {([dict get $read $best] - [dict get $read $other]) / double($best - $other)}]
+        if {$slope <= 0.0} {
+            dict lappend state reversed $kind
+            return $best
+        }
+
+        # The line's pick from the nearest reading, read if it is new
+        set step [expr {int(round(($target - [dict get $read $best]) / $slope))}]
+        set pick [expr {min(15, max(0, $best + $step))}]
+        if {[dict exists $read $pick]} {
+            return $best
+        }
+        dict set read $pick [read_code state $kind $pick]
+    }
+    error "$where: $kind line search did not settle in 16 steps"
+}
+
 proc kited::trim::read_code {state_name kind code} {
     upvar 1 $state_name state
     if {$kind eq "s"} {
@@ -107,7 +158,8 @@ proc kited::trim::search {measure args} {
     }
 
     # Options
-    set options [dict create -swing_target 0.100 -zero_target 0.150 -power -8]
+    set options [dict create -swing_target 0.100 -zero_target 0.150 -power -8 \
+        -swing_offset {}]
     if {[llength $args] % 2 != 0} {
         error "$where: option [lindex $args end] has no value"
     }
@@ -124,11 +176,23 @@ proc kited::trim::search {measure args} {
         [dict get $options -zero_target]]
     set power [string trim [dict get $options -power]]
     kited::check::number $where -power $power
+    set offset [string trim [dict get $options -swing_offset]]
+    if {$offset ne ""} {
+        set offset [kited::check::number $where -swing_offset $offset]
+        if {$offset + 8.0 <= 0.0} {
+            error "$where: -swing_offset $offset puts mid-scale at or below\
+                the line's zero"
+        }
+    }
 
     # Search
     set state [dict create measure $measure power $power cache {} \
         rf_count 0 off_count 0 z 8 s 0 reversed {}]
-    set s [approximate state s $swing_target]
+    if {$offset eq ""} {
+        set s [approximate state s $swing_target]
+    } else {
+        set s [linear state s $swing_target $offset]
+    }
     dict set state s $s
     set swing [swing state 8 $s]
     set z [approximate state z $zero_target]

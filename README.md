@@ -4,7 +4,7 @@ KITED is a square-law RF power detector IP on IHP SG13G2 for the transmit power-
 
 ## 1 Block diagram
 
-The detector runs in weak inversion on a self-biased PTAT current set by rhigh, so its swing depends on a ratio of resistors and on the temperature alone. An undriven replica carries the same bias, and both drains are cascoded from a bias stack that holds them near vgb. The difference of the two currents, copied 1:1 by PMOS mirrors and a cascoded NMOS sink, flows through a series resistor into a switched rhigh load. The user drives rf or rfpa and ties the other pin to vss.
+The detector runs in weak inversion on a self-biased PTAT current set by rhigh, and its load is p+ poly, so its swing depends on a ratio of resistors and on the temperature alone; the two materials' temperature coefficients hold part of the swing that the weak-inversion law loses as the part warms. An undriven replica carries the same bias, and both drains are cascoded from a bias stack that holds them near vgb. The difference of the two currents, copied 1:1 by PMOS mirrors and a cascoded NMOS sink, flows through a series resistor into a switched load. The user drives rf or rfpa and ties the other pin to vss.
 
 ```
 rf ───── C_c ──┬── detector ─ cascode ─ PMOS diode ══ PMOS copy ───────┐
@@ -29,27 +29,27 @@ The cells are listed below, one SPICE subcircuit a file under spice/.
 
 ## 2 Results
 
-The table below gives each row of the specification at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss with wcs passives, 1.08 V, 0 C; fast: ff with bcs passives, 1.32 V, 85 C) and the worst of the mismatch samples where a row has them. Every figure comes from the run `signoff run signoff/kited.toml` that `make check` makes, here the one of `bash .ci/run` on a fresh clone of the commit that brought the model defaults of the core revision. In that run kited_core is the extracted netlist of its drawn layout (capacitance only) and the other cells are their schematics, which the Netlist column marks as extracted core. signoff's own table (build/signoff/kited/spec/table.md) labels these rows "met on the schematic". Its notes name the four cells that were simulated from their SPICE netlists, and kited_core is not among them. Line-tap rows are read with rfpa tied to vss. The trimmed rows use the codes that each corner's part trimmed to at 1.2 V and 27 C.
+The table below gives each row of the specification at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss with wcs passives, 1.08 V, 0 C; fast: ff with bcs passives, 1.32 V, 85 C) and the worst of the mismatch samples where a row has them. Every figure comes from the run `signoff run signoff/kited.toml` that `make check` makes, here `signoff run signoff/kited.toml` on the commit that brought the temperature revision, whose figures the fresh-clone `bash .ci/run` of the same commit repeats. In that run kited_core is the extracted netlist of its drawn layout (capacitance only) and the other cells are their schematics, which the Netlist column marks as extracted core. signoff's own table (build/signoff/kited/spec/table.md) labels these rows "met on the schematic". Its notes name the four cells that were simulated from their SPICE netlists, and kited_core is not among them. Line-tap rows are read with rfpa tied to vss. The trimmed rows use the codes that each corner's part trimmed to at 1.2 V and 27 C.
 
 | Row | Limit | tt | slow | fast | Mismatch, worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Law error, -20 to -5 dBm (dB) | 1.0 max | 0.11 | 0.14 | 0.17 | | extracted core | met |
-| Output above zero at -5 dBm, typical (mV) | 150 min | 199.1 | | | | extracted core | met |
-| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.02 | 7.13 | 4.14 | | extracted core | met |
-| Gain hold at -8 dBm (dB) | within 2 | 0.00 | +0.44 | -1.42 | -1.45 (tt, 85 C) | extracted core | met |
-| Zero-input level after trim (mV) | 120 to 180 | 147.0 | 151.6 | 156.6 | 146.5 to 155.8 | extracted core | met |
-| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | 150.4 to 177.9 | 157.9 to 187.4 | 144.0 to 167.5 | 8 samples a corner | extracted core | missed (stretch) |
-| Rise time, 10 to 90% (ns) | 60 max | 23.9 | 26.1 | 22.1 | | extracted core | met |
-| Rise time, stretch (ns) | 35 max | 23.9 | 26.1 | 22.1 | | extracted core | met (stretch) |
-| Input shunt resistance (kohm) | 1.5 min | 10.4 | 12.0 | 8.7 | | extracted core | met |
-| Buffer phase margin into 2 pF (deg) | 60 min | 71.0 | 74.4 | 67.1 | | schematic (buffer alone) | met |
-| Supply current, enabled (uA) | 160 max | 114.2 | | | | extracted core | met |
-| Power-down current, reference excluded (nA) | 200 max | | | 42.5 | | extracted core | met |
-| Wake to 1% of the zero level (us) | 2.0 max | 0.87 | 0.88 | 0.50 | | extracted core | met |
-| Bias start-up to 90% (us) | 1.0 max | 0.33 | 0.51 | 0.18 | | extracted core | met |
-| Model against transistors (dB) | 0.5 max | 0.27 | | | | model against extracted core | met |
+| Law error, -20 to -5 dBm (dB) | 1.0 max | 0.11 | 0.16 | 0.14 | | extracted core | met |
+| Output above zero at -5 dBm, typical (mV) | 150 min | 200.1 | | | | extracted core | met |
+| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.07 | 6.75 | 4.69 | | extracted core | met |
+| Gain hold at -8 dBm (dB) | within 2 | +0.01 | +0.10 | -0.96 | -0.85 (tt, 85 C) | extracted core | met |
+| Zero-input level after trim (mV) | 120 to 180 | 145.4 | 141.4 | 153.9 | 144.3 to 156.6 | extracted core | met |
+| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | | | | 131.4 to 165.2, 8 samples a corner | extracted core | met (stretch) |
+| Rise time, 10 to 90% (ns) | 60 max | 27.9 | 29.5 | 27.6 | | extracted core | met |
+| Rise time, stretch (ns) | 35 max | 27.9 | 29.5 | 27.6 | | extracted core | met (stretch) |
+| Input shunt resistance (kohm) | 1.5 min | 10.3 | 11.9 | 8.7 | | extracted core | met |
+| Buffer phase margin into 2 pF (deg) | 60 min | 68.4 | 70.9 | 66.9 | | schematic (buffer alone) | met |
+| Supply current, enabled (uA) | 160 max | 100.2 | | | | extracted core | met |
+| Power-down current, reference excluded (nA) | 200 max | | | 41.0 | | extracted core | met |
+| Wake to 1% of the zero level (us) | 2.0 max | 0.95 | 1.11 | 0.80 | | extracted core | met |
+| Bias start-up to 90% (us) | 1.0 max | 0.31 | 0.49 | 0.15 | | extracted core | met |
+| Model against transistors (dB) | 0.5 max | 0.28 | | | | model against extracted core | met |
 
-The drawn core is also judged alone in signoff/core.toml: zero DRC errors in the kit's KLayout deck, an LVS match against spice/kited_core.spice, and its input shunt resistance at 2.44 GHz (10.4, 11.6 and 8.7 kohm at tt, slow and fast against 1.5 kohm minimum, from `signoff run signoff/core.toml` on the extracted core, with copies of the vgb diode and the cascode bias stack and a resistor near the swing DAC's typical trim as its bench). A planted layout fault, the replica units contacted under the detector's gate track, is caught there by LVS. The layout is 74.0 um by 120.2 um (8,897 um2) and is shown below.
+The drawn core is also judged alone in signoff/core.toml: zero DRC errors in the kit's KLayout deck, an LVS match against spice/kited_core.spice, and its input shunt resistance at 2.44 GHz (10.4, 11.6 and 8.7 kohm at tt, slow and fast against 1.5 kohm minimum, from `signoff run signoff/core.toml` in the fresh-clone CI run of the core revision on the extracted core, with copies of the vgb diode and the cascode bias stack and a resistor near the swing DAC's typical trim as its bench). A planted layout fault, the replica units contacted under the detector's gate track, is caught there by LVS. The layout is 74.0 um by 120.2 um (8,897 um2) and is shown below.
 
 ![Core layout](doc/datasheet_layout.png)
 
@@ -57,21 +57,30 @@ The project holds rows of its own, from the design reviews. They are given below
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Law error with the zero code two steps below its trim (dB) | 1.0 max | | | 0.73 | met |
-| Output less the buffer's input at -5 dBm (mV) | within 1 | | -0.64 | | met |
-| Buffer compression, gain from -8 to -5 dBm over no RF to -14 dBm | 0.98 min | 1.010 | 1.009 | 1.015 | met |
-| Buffer phase margin into 2 pF (deg) | 63 min | 71.0 | 74.4 | 67.1 | met |
-| 1 dB at -20 dBm over rms output noise, 1 kHz to 10 MHz | 1.5 min | 2.42 | 2.93 | 1.67 | met |
-| Noise ratio at typical, stretch | 2.5 min | 2.42 | | | missed (stretch) |
-| Output excursion, 80 mV supply droop in 20 ns under -8 dBm (mV) | 10 max | 7.3 | 9.3 | 6.3 | met |
-| Swing shift per 100 mV of supply (dB) | within 0.1 | 0.059 | 0.088 | 0.057 | met |
+| Law error with the zero code two steps below its trim (dB) | 1.0 max | | | 0.46 | met |
+| Output less the buffer's input at -5 dBm (mV) | within 1 | | +0.09 | | met |
+| Buffer alone, output less input at 0.37 V (mV) | within 1 | | -0.08 | | met |
+| Buffer compression, gain from -8 to -5 dBm over no RF to -14 dBm | 0.98 min | 1.009 | 1.008 | 1.013 | met |
+| Buffer phase margin into 2 pF (deg) | 63 min | 68.4 | 70.9 | 66.9 | met |
+| 1 dB at -20 dBm over rms output noise, 1 kHz to 10 MHz | 1.5 min | 2.46 | 2.95 | 1.78 | met |
+| Noise ratio at typical, stretch | 2.5 min | 2.46 | | | missed (stretch) |
+| Output excursion, 80 mV supply droop in 20 ns under -8 dBm (mV) | 10 max | 6.3 | 7.3 | 6.4 | met |
+| Swing shift per 100 mV of supply (dB) | within 0.1 | 0.057 | 0.075 | 0.061 | met |
 | Input capacitance at rf (fF) | 260 max | 221 | 236 | 208 | met |
-| PA-output tap law error, -5 to +10 dBm (dB) | 1.0 max | 0.09 | 0.11 | 0.14 | met |
-| PA-output tap gain hold at +7 dBm (dB) | within 2 | 0.00 | +0.43 | -1.42 | met |
-| Input shunt resistance at rfpa (kohm) | 5 min | 312 | 360 | 260 | met |
+| Power read back with the stored zero and swing, worst of -14 to -5 dBm (dB) | within 2 | +0.09 | -0.78 | -0.96 | met |
+| Power read back with the zero read at the corner, worst of -20 to -5 dBm (dB) | within 2 | +0.09 | +0.42 | -1.24 | met |
+| Power read at -14 dBm from the 27 C trim, mismatch at 0 and 85 C (dB) | within 2 | -0.82 to +0.26 | | | met |
+| Gain hold at fast with the supply at 1.08 V (dB) | within 2 | | | -1.42 | met |
+| Supply current at every corner (uA) | 160 max | 100.2 | 75.2 | 156.8 | met |
+| Rise time with 30% margin (ns), stretch | 42 max | 27.9 | 29.5 | 27.6 | met (stretch) |
+| Gain hold with 30% margin, mismatch at 0 and 85 C (dB), stretch | within 1.4 | -0.85 to +0.43 | | | met (stretch) |
+| Gain hold with 30% margin at fast and 1.08 V (dB), stretch | within 1.4 | | | -1.42 | missed (stretch) |
+| PA-output tap law error, -5 to +10 dBm (dB) | 1.0 max | 0.08 | 0.12 | 0.11 | met |
+| PA-output tap gain hold at +7 dBm (dB) | within 2 | +0.01 | +0.10 | -0.95 | met |
+| Input shunt resistance at rfpa (kohm) | 5 min | 312 | 359 | 261 | met |
 | Input capacitance at rfpa (fF) | 200 max | 53 | 58 | 48 | met |
 
-The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 6, z = 8 at tt, s = 4, z = 9 at slow and s = 11, z = 7 at fast, at both taps. The untrimmed stretch row stays unmet, because R_L follows the sheet resistance of rhigh while the reference share of the zero current does not. The noise stretch row misses by 3%, because the PMOS mirrors and the sink's cascode bias still add about as much noise as the detector pair's own shot noise. The gain hold at fast fell from -1.09 to -1.42 dB with the core revision, which the temperature revision takes up. The crossing runs (`make crossings`, doc/crossings.rst) were last made on the first revision and were not repeated for the core revision. signoff/pending is empty, because every binding row and every row of the project's own is met. doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
+The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 6, z = 9 at tt and slow and s = 7, z = 9 at fast, at both taps. With the zero read at the corner the swing moves +0.43 dB at 0 C and -0.88 dB at 85 C (mismatch mean at tt; -0.0159 and -0.0152 dB/K) and the zero -1.3 and +2.1 mV; the datasheet publishes these coefficients and the model carries them. Below -14 dBm the stored zero does not read the power at the slow corner (-7.2 dB at -20 dBm), so a loop reads the zero before each burst there. Two stretch rows stay unmet: the noise ratio at tt misses by 2%, because the PMOS mirrors and the sink's cascode bias add about as much noise as the detector pair's shot noise, and the gain hold at fast and 1.08 V misses the 1.4 dB margin by 0.02 dB. The crossing runs (`make crossings`, doc/crossings.rst) were made on the extracted core of this revision: every binding row holds there, and the stored-trim read-back at -14 dBm misses at fast transistors, 85 C and 1.08 V (-3.35 dB with wcs and -2.21 dB with bcs passives), which signoff/pending lists as crossing_readback_stored with its cause. doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
 
 ## 3 Use
 
