@@ -57,7 +57,7 @@ proc model::block_run {handle z s power} {
         set from [expr {$to - $bench::off_window}]
     } else {
         set to [expr {$bench::t_rf + $bench::rf_length}]
-        kited::spice::send $handle "tran 20p $to 0 1n"
+        kited::spice::send $handle "tran 20p $to 0 10n"
         set from [expr {$to - $bench::periods / $bench::carrier}]
     }
     set result {}

@@ -144,7 +144,10 @@ proc bench::off_reading {z s vdd temp} {
 # 0.24% of the rise over its last 25 ns. Both go into the cache, so a
 # swing costs one run. Integration is trapezoidal at reltol 1e-4. At
 # -8 dBm it read within 0.4 mV of both methods at reltol 1e-5, while gear
-# at reltol 1e-4 read 2.3 to 2.8 mV low and took 1.6 times as long.
+# at reltol 1e-4 read 2.3 to 2.8 mV low and took 1.6 times as long. The
+# largest step is 10 ns, which only the settled no-RF part of the run
+# reaches; at -20 dBm and tt it moved the reading by 0.15% of its rise
+# from a 1 ns limit and took 11% less time.
 proc bench::rf_reading {z s power vdd temp} {
     variable t_rf
     variable rf_length
@@ -156,7 +159,7 @@ proc bench::rf_reading {z s power vdd temp} {
     set_conditions $z $s $vdd $temp [list rfon 1 prf $power trf $t_rf ten 0 enable 1]
     set t_end [expr {$t_rf + $rf_length}]
     send "save v(vout) v(xdut.load)"
-    send "tran 20p $t_end 0 1n"
+    send "tran 20p $t_end 0 10n"
     set rf  [measure avg "v(vout) from=[expr {$t_end - $periods / $carrier}] to=$t_end"]
     set load_cache([key $z $s $power $vdd $temp]) \
         [measure avg "v(xdut.load) from=[expr {$t_end - $periods / $carrier}] to=$t_end"]
@@ -276,11 +279,14 @@ proc bench::use_tap {name} {
 
 # The swing DAC's load is R_0 + s R_u (29.7 and 2.45 kohm), so the swing
 # is a line whose zero lies R_0/R_u = 12.1 codes below s = 0, and the
-# line search needs two RF readings where approximation took four.
+# line search needs two RF readings where approximation took four. The
+# zero level is R_L (I_0 + z I_u) plus the buffer's offset, a line whose
+# zero lies about 1.6 codes below z = 0 (model fit at tt: I_0 0.424 uA,
+# I_u 0.295 uA, offset 2.6 mV).
 proc bench::trim_search {} {
     variable tap_offset
     set result [kited::trim::search [list bench::reading_at 1.2 27] \
-        -power [expr {-8 + $tap_offset}] -swing_offset 12.1]
+        -power [expr {-8 + $tap_offset}] -swing_offset 12.1 -zero_offset 1.6]
     puts "trim_s = [dict get $result s]"
     puts "trim_z = [dict get $result z]"
     puts "trim_swing_mv = [format %.3f [dict get $result swing_mv]]"

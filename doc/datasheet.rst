@@ -543,11 +543,10 @@ The procedure runs in two steps:
    gives the next, until its pick has been read, and the reading nearest
    100 mV wins (the lower code on a tie). A part needs two RF readings
    when the first code is right. The trim command (``make trim``) keeps
-   successive approximation, which needs no ratio and reads four or five.
-2. With s held, z is found by successive approximation on the no-RF
-   output: a bit is kept while the output stays at or below 150 mV, and
-   the final code is then compared with the code above it, keeping the
-   one nearer 150 mV.
+   successive approximation on both codes, which needs no ratio and reads
+   four or five.
+2. With s held, z is found the same way on the no-RF output, nearest
+   150 mV, from a line whose zero lies about 1.6 codes below z = 0.
 
 The trim stores two values with the codes. S8 is the swing at -8 dBm at
 the final s and z = 8, and V0 is the no-RF output at the final codes, both

@@ -1204,8 +1204,8 @@ The supply bench read 114.2/174.7 uA at tt/fast (codes 15, -5 dBm). A
 scratch transient with an ammeter on each block's supply split it as
 bias 19.5/33.4 uA, core 52.6/93.4 uA, zero DAC 5.2/8.0 uA and buffer
 36.9/39.8 uA. Every PTAT copy is about 1.96 times its typical value at
-fast, because R_p is rhigh at its bcs value (0.75 of nominal) and 85 C
-adds 19% of U_T and 13% of falling R_p.
+fast: R_p at its bcs value (0.75 of nominal) gives 1.33, U_T 1.19 and
+R_p's fall from 27 to 85 C 1.14, 1.82 together; the rest was not split.
 
 The copies that scale with the PTAT current, and why each must:
 
@@ -1233,7 +1233,7 @@ supply_current_corners, 160 uA).
 
 - Rise time 27.9/29.5/27.6 ns against the 42 ns margin row and the 35 ns
   stretch row, both met. It rose from 23.9/26.1/22.1 ns with the smaller
-  buffer tail and the rppd load's larger capacitance.
+  buffer tail and the rppd load; the two shares were not split.
 - Gain hold in the mismatch run: -0.85 to +0.43 dB against the 1.4 dB
   margin row, met.
 - Gain hold at fast and 1.08 V: -1.42 dB against 1.4 dB, missed (stretch).
@@ -1252,7 +1252,7 @@ supply_current_corners, 160 uA).
 ------------
 
 Each trimmed bench trims at every corner and sample, so the RF readings
-dominate. Three changes cut their number or their length, with no row,
+dominate. Four changes cut their number or their length, with no row,
 corner or sample dropped:
 
 1. The carrier runs 160 ns instead of 300 ns. Scratch transients of the
@@ -1262,18 +1262,24 @@ corner or sample dropped:
    own check (1% over the last 25 ns) sees at most 0.24%. The noise and
    droop decks use the same length, and the rise bench records 250 ns
    after the step instead of 400 ns.
-2. The swing trim follows a line: the swing DAC's load is R_0 + s R_u, so
+2. Both trims follow a line: the swing DAC's load is R_0 + s R_u, so
    kited::trim::linear reads s = 8, estimates the code from R_0/R_u = 12.1
    codes, and reads codes until the line's pick has been read, keeping the
-   nearest reading. Every trim of the sign-off run took two RF readings
-   where approximation took four. Its tests check the exhaustive answer
-   over a process spread, a wrong offset hint in both directions, ties,
-   rails, a reversed DAC, noise and garbled options.
+   nearest reading; the zero code is found the same way on the no-RF
+   output, whose line lies about 1.6 codes below z = 0. Every swing trim
+   of the sign-off run took two RF readings where approximation took four.
+   The tests check the exhaustive answer over a process spread, a wrong
+   offset hint in both directions, ties, rails, a reversed DAC, noise and
+   garbled options. The trim command keeps successive approximation.
 3. The buffer fault is aimed at a buffer-alone deck with a row of its own
    (buffer_alone_follow, -1 to +1 mV at 0.37 V, slow), which reads +4.3 mV
    under the fault and -0.08 mV without it, instead of the law bench at
    slow. The zero DAC's binary units are one instance a bit with m, and the
    model bench fits its gain from three block runs instead of six.
+4. The RF readings allow a 10 ns step, which only the settled no-RF part
+   of the run reaches (the carrier holds the step near 20 ps). At
+   -20 dBm and tt the reading moved by 0.15% of its rise and the run took
+   11% less time (scratch deck, 1 ns against 10 ns).
 
 .. list-table::
    :header-rows: 1
@@ -1284,8 +1290,12 @@ corner or sample dropped:
    * - ``bash .ci/run`` on a fresh clone of the core revision, 8 cores
      - 31 min 14 s wall, 10,088 s CPU (user and system)
    * - ``signoff run signoff/kited.toml`` after changes 1 (at 175 ns) and
-       2, 8 cores, nothing else running
+       2 (swing only), 8 cores, nothing else running
      - 1286 s wall, 8,738 s CPU, 1264 s in the specification check
+   * - ``bash .ci/run`` on a fresh clone after changes 1 to 3 (swing trim
+       only), 8 cores
+     - 24 min 55 s wall, 9,785 s CPU (163 min), 1437 s in the
+       specification check: over the 150 CPU minutes
 
 8.9 Crossings
 -------------

@@ -206,7 +206,7 @@ module kited_tb;
         bit ok;
         #(WAKE + 4 * STEP);
         ok = wake_delay >= WAKE - STEP && wake_delay <= WAKE + STEP;
-        report(name, ok, $sformatf("first nonzero vout %0.2f ns after en rose (%0.0f +/- %0.0f ns)",
+        report(name, ok, $sformatf("first nonzero vout %0.2f ns after en rose (%0.0f +/- %0.1f ns)",
                                    wake_delay, WAKE, STEP));
     endtask
 

@@ -577,4 +577,43 @@ test trim-10.13 {1 mV noise lands within one code of the noiseless answer} -body
     lsort -unique $result
 } -result 1
 
+# The coupled model's zero level is iz (1 + iz_step (z - 7.5)) R_L, a line
+# whose zero lies 1/iz_step - 7.5 = 17.5 codes below code 0.
+test trim-10.14 {line search of both codes finds the exhaustive nearest} -body {
+    set result {}
+    foreach {irf iz} {7e-6 12e-6  8e-6 16e-6  9e-6 14e-6  11e-6 14e-6  10e-6 11e-6} {
+        set model [coupled irf $irf iz $iz]
+        set found [coupled_trim $model -swing_offset $::coupled_offset -zero_offset 17.5]
+        lappend result [expr {[list [dict get $found s] [dict get $found z]] eq [nearest $model]}]
+    }
+    set result
+} -result {1 1 1 1 1}
+
+test trim-10.15 {zero line search with a wrong offset, either side} -body {
+    set result {}
+    foreach offset {0 3 60} {
+        foreach iz {11e-6 14e-6 16e-6} {
+            set model [coupled iz $iz]
+            set found [coupled_trim $model -swing_offset $::coupled_offset -zero_offset $offset]
+            lappend result [expr {[list [dict get $found s] [dict get $found z]] eq [nearest $model]}]
+        }
+    }
+    lsort -unique $result
+} -result 1
+
+test trim-10.16 {no-RF readings of the zero line search, none repeated} -body {
+    set result [coupled_trim [coupled] -swing_offset $::coupled_offset -zero_offset 17.5]
+    lassign [call_counts] rf off repeat
+    list [expr {$off <= 4}] $repeat [dict get $result readings off]
+} -result {1 1 3}
+
+test trim-10.17 {low zero level ends z on 15 and fails the check} -body {
+    set result [coupled_trim [coupled iz 4e-6] -swing_offset $::coupled_offset -zero_offset 17.5]
+    list [dict get $result z] [catch {kited::trim::check $result}]
+} -result {15 1}
+
+test trim-10.18 {garbled zero offset} -body {
+    coupled_trim [coupled] -zero_offset 1.4.2
+} -returnCodes error -match glob -result {*-zero_offset is not a number*}
+
 cleanupTests

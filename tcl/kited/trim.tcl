@@ -159,7 +159,7 @@ proc kited::trim::search {measure args} {
 
     # Options
     set options [dict create -swing_target 0.100 -zero_target 0.150 -power -8 \
-        -swing_offset {}]
+        -swing_offset {} -zero_offset {}]
     if {[llength $args] % 2 != 0} {
         error "$where: option [lindex $args end] has no value"
     }
@@ -176,14 +176,19 @@ proc kited::trim::search {measure args} {
         [dict get $options -zero_target]]
     set power [string trim [dict get $options -power]]
     kited::check::number $where -power $power
-    set offset [string trim [dict get $options -swing_offset]]
-    if {$offset ne ""} {
-        set offset [kited::check::number $where -swing_offset $offset]
-        if {$offset + 8.0 <= 0.0} {
-            error "$where: -swing_offset $offset puts mid-scale at or below\
-                the line's zero"
+    foreach name {-swing_offset -zero_offset} {
+        set value [string trim [dict get $options $name]]
+        if {$value ne ""} {
+            set value [kited::check::number $where $name $value]
+            if {$value + 8.0 <= 0.0} {
+                error "$where: $name $value puts mid-scale at or below\
+                    the line's zero"
+            }
         }
+        dict set options $name $value
     }
+    set offset [dict get $options -swing_offset]
+    set zero_offset [dict get $options -zero_offset]
 
     # Search
     set state [dict create measure $measure power $power cache {} \
@@ -195,7 +200,11 @@ proc kited::trim::search {measure args} {
     }
     dict set state s $s
     set swing [swing state 8 $s]
-    set z [approximate state z $zero_target]
+    if {$zero_offset eq ""} {
+        set z [approximate state z $zero_target]
+    } else {
+        set z [linear state z $zero_target $zero_offset]
+    }
     set zero [zero state $z $s]
 
     # Rails and reversed codes
