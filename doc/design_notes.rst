@@ -1296,6 +1296,11 @@ corner or sample dropped:
        only), 8 cores
      - 24 min 55 s wall, 9,785 s CPU (163 min), 1437 s in the
        specification check: over the 150 CPU minutes
+   * - ``bash .ci/run`` on a fresh clone after all four changes, 8 cores,
+       nothing else running
+     - 18 min 49 s wall, 7,598 s CPU (127 min: 126 min 9 s user, 28 s
+       system), 1090 s in the specification check; every figure as in the
+       run the documents quote, to their printed digits
 
 8.9 Crossings
 -------------
