@@ -71,13 +71,20 @@ Rrefo  irs   0     10meg                                      $ reference output
 .param tev1 = {tramp > 0 ? tramp : max(ten, 1p)}
 Ven    ven   0     pwl(0 {ven0} {tev1} {ven1} {tev1 + tedge} {enable*vdd})
 Ren    ven   en    1k
-Vz3    vz3   0     {zb3*vdd}
+* The zero code steps to zcode2 at tz when zcode2 is 0 to 15. A bench
+* that wants it sets both after this file; the defaults hold zcode.
+.param zcode2 = -1  tz = 1
+Vz3    vz3   0     pwl(0 {zb3*vdd} {tz} {zb3*vdd}
++                      {tz + tedge} {(zcode2 < 0 ? zb3 : floor(zcode2/8))*vdd})
 Rz3    vz3   z3    1k
-Vz2    vz2   0     {zb2*vdd}
+Vz2    vz2   0     pwl(0 {zb2*vdd} {tz} {zb2*vdd}
++                      {tz + tedge} {(zcode2 < 0 ? zb2 : floor(zcode2/4) - 2*floor(zcode2/8))*vdd})
 Rz2    vz2   z2    1k
-Vz1    vz1   0     {zb1*vdd}
+Vz1    vz1   0     pwl(0 {zb1*vdd} {tz} {zb1*vdd}
++                      {tz + tedge} {(zcode2 < 0 ? zb1 : floor(zcode2/2) - 2*floor(zcode2/4))*vdd})
 Rz1    vz1   z1    1k
-Vz0    vz0   0     {zb0*vdd}
+Vz0    vz0   0     pwl(0 {zb0*vdd} {tz} {zb0*vdd}
++                      {tz + tedge} {(zcode2 < 0 ? zb0 : zcode2 - 2*floor(zcode2/2))*vdd})
 Rz0    vz0   z0    1k
 Vs3    vs3   0     {sb3*vdd}
 Rs3    vs3   s3    1k
@@ -87,12 +94,20 @@ Vs1    vs1   0     {sb1*vdd}
 Rs1    vs1   s1    1k
 Vs0    vs0   0     {sb0*vdd}
 Rs0    vs0   s0    1k
+* The avg pin is avgmode (1 for the averaging mode, 0 for the fast
+* mode) and steps to avgmode2 at tavg when avgmode2 is 0 or 1. A bench
+* that wants either sets these after this file; the defaults hold the
+* fast mode.
+.param avgmode = 0  avgmode2 = -1  tavg = 1
+Vavg   vavg  0     pwl(0 {avgmode*vdd} {max(tavg, 1p)} {avgmode*vdd}
++                      {max(tavg, 1p) + tedge} {(avgmode2 < 0 ? avgmode : avgmode2)*vdd})
+Ravg   vavg  avg   1k
 
 *-----------------------------------------------------------------------
 * Tap ammeter and next-stage load
 *-----------------------------------------------------------------------
 * Each deck places the cell between these nodes as
-*   Xdut vdd 0 rf rfpa iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
+*   Xdut vdd 0 rf rfpa iref en avg z3 z2 z1 z0 s3 s2 s1 s0 vout kited
 * The pin of the unused tap is tied to vss and the other tap's wire is
 * left open, as the user wires the part.
 Vtap   tap   rft   0                                          $ ammeter at the line tap

@@ -7,7 +7,7 @@
 .param prf=-8 rfon=0 tap=0 trf=1u ten=0 zcode=8 scode=8 tramp=0 enable=1
 .include spice/kited.spice
 .include bench/fixture.spice
-Xdut   vdd   0     rf rfpa iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
+Xdut   vdd   0     rf rfpa iref en avg z3 z2 z1 z0 s3 s2 s1 s0 vout kited
 
 * Small-signal drive at both taps. The unused tap's wire is open, so
 * each run reads one pin through its own ammeter.

@@ -1,4 +1,4 @@
-* KITED output noise against the 1 dB step at -20 dBm, codes 1000
+* KITED output noise in both modes against the 1 dB step at -20 dBm, codes 1000
 *=======================================================================
 * noise.sp  Output noise and the 1 dB step at -20 dBm
 *=======================================================================
@@ -9,7 +9,7 @@
 .param prf=-20.5 rfon=0 tap=0 trf=1.5u ten=0 zcode=8 scode=8 tramp=0 enable=1
 .include spice/kited.spice
 .include bench/fixture.spice
-Xdut   vdd   0     rf rfpa iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
+Xdut   vdd   0     rf rfpa iref en avg z3 z2 z1 z0 s3 s2 s1 s0 vout kited
 
 Inoise 0     tap   dc 0 ac 1                                  $ noise analysis input, 0 A at dc
 
@@ -80,6 +80,46 @@ print all > noise_totals.txt
 shell tclsh $ROOT/bench/noise_rank.tcl noise_totals.txt $inputdir 10
 
 *-----------------------------------------------------------------------
+* Output noise in the averaging mode
+*-----------------------------------------------------------------------
+* The same quiescent check and sweep with avg high. The step below is
+* read in the fast mode only: the filter carries no DC current (its one
+* DC load is the buffer's gate), so its settled step is the fast mode's,
+* as the averaging bench's zero-level agreement shows with no RF.
+alterparam avgmode = 1
+reset
+op
+set avg_ok = 1
+let cell_err = abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] / $cell_ref - 1)
+let filt_err = abs(v(xdut.filt) - v(xdut.load))
+if cell_err > 0.01
+  echo "error: the averaging-mode operating point's PTAT current differs from the transient"
+  set avg_ok = 0
+end
+if filt_err > 1e-3
+  echo "error: the filter output differs from the load node at the operating point"
+  set avg_ok = 0
+end
+save all
+noise v(vout) inoise dec 20 1k 10meg 1
+setplot noise3
+let density_avg_10k = onoise_spectrum[20] * 1e9
+let density_avg_100k = onoise_spectrum[40] * 1e9
+let density_avg_1m = onoise_spectrum[60] * 1e9
+setplot noise4
+let noise_avg_uv = onoise_total * 1e6
+if $avg_ok = 1
+  echo "noise_avg_uv = $&noise_avg_uv"
+  echo "density_avg_nv_10k = $&noise3.density_avg_10k"
+  echo "density_avg_nv_100k = $&noise3.density_avg_100k"
+  echo "density_avg_nv_1m = $&noise3.density_avg_1m"
+end
+set noise_avg_ref = "$&noise_avg_uv"
+print all > noise_avg_totals.txt
+shell tclsh $ROOT/bench/noise_rank.tcl noise_avg_totals.txt $inputdir 6
+alterparam avgmode = 0
+
+*-----------------------------------------------------------------------
 * 1 dB step at -20 dBm
 *-----------------------------------------------------------------------
 * Each reading is the mean output over the last 20 carrier periods of
@@ -148,6 +188,10 @@ if $readings_ok = 1
   if $noise_ok = 1
     let ratio = step_1db / $noise_ref
     echo "ratio = $&ratio"
+  end
+  if $avg_ok = 1
+    let ratio_avg = step_1db / $noise_avg_ref
+    echo "ratio_avg = $&ratio_avg"
   end
 end
 echo "source = extracted kited_core, other cells schematic"

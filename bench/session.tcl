@@ -79,7 +79,7 @@ proc bench::open {} {
         ".param vdd=1.2" \
         ".param prf=-8 rfon=0 tap=0 trf=$t_rf ten=0 zcode=8 scode=8 tramp=0 enable=1" \
         ".include \"[file join $root bench fixture.spice]\"" \
-        "Xdut vdd 0 rf rfpa iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited"]]
+        "Xdut vdd 0 rf rfpa iref en avg z3 z2 z1 z0 s3 s2 s1 s0 vout kited"]]
     set handle [kited::spice::open $deck]
     send "set num_threads=1"
     return $handle

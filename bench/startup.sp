@@ -14,7 +14,7 @@
 .param prf=-8 rfon=0 tap=0 trf=1u ten=0.5u zcode=8 scode=8 tramp=0 enable=1
 .include spice/kited.spice
 .include bench/fixture.spice
-Xdut   vdd   0     rf rfpa iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
+Xdut   vdd   0     rf rfpa iref en avg z3 z2 z1 z0 s3 s2 s1 s0 vout kited
 
 .save v(vdd) v(en) v(xdut.vgb)
 .save @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmd.nsg13_lv_nmos[ids]

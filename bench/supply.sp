@@ -7,7 +7,7 @@
 .param prf=-5 rfon=1 tap=0 trf=1.5u ten=0 zcode=15 scode=15 tramp=0 enable=1
 .include spice/kited.spice
 .include bench/fixture.spice
-Xdut   vdd   0     rf rfpa iref en z3 z2 z1 z0 s3 s2 s1 s0 vout kited
+Xdut   vdd   0     rf rfpa iref en avg z3 z2 z1 z0 s3 s2 s1 s0 vout kited
 
 .control
 set num_threads=1

@@ -158,7 +158,7 @@ proc trim_command::circuit_setup {} {
     set out [open $netlist w]
     puts $out "* KITED trim cells, extracted core and schematic cells"
     puts $out ".include \"$core\""
-    foreach cell {kited_bias kited_zdac kited_sdac kited_buf} {
+    foreach cell {kited_bias kited_zdac kited_sdac kited_avg kited_buf} {
         puts $out ".include \"[file join $root spice $cell.spice]\""
     }
     close $out
