@@ -6,7 +6,7 @@ BENCH   ?= law
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim trim test model signoff check crossings layout extracted layout-plot datasheet-plots clean
+.PHONY: sim trim test model signoff check crossings records layout extracted layout-plot datasheet-plots clean
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -39,15 +39,33 @@ extracted: layout
 sim:
 	signoff sim signoff/kited.toml $(BENCH) --corner $(CORNER)
 
-# Trim of the typical part on the transistor circuit, then its sweep
+# Trim of the typical part on the transistor circuit, then its sweep on
+# up to JOBS ngspice runs at once (make trim TAP=pa MODE=avg JOBS=3)
+trim: TAP  ?= line
+trim: MODE ?= fast
 trim: extracted
-	tclsh trim/kited_trim.tcl
+	tclsh trim/kited_trim.tcl --tap $(TAP) --mode $(MODE) --jobs $(JOBS)
 
-# Self-checking testbench of the real-number model in Icarus
+# Self-checking testbench of the real-number model in Icarus and in
+# Verilator. Each run must exit cleanly and its last summary line must
+# count no failure; Verilator prints its own $finish note after it.
+# Verilator stops at the third error, one more than the two that the
+# unknown-input check provokes.
+MODEL_SOURCES := model/kited.sv model/kited_tb.sv
+MODEL_SUMMARY = grep -E '^[0-9]+ passed, [0-9]+ failed$$' $(1) | tail -n 1 | grep -Eq ', 0 failed$$'
+
 model:
 	mkdir -p build/model
-	iverilog -g2012 -Wall -o build/model/kited_tb.vvp model/kited.sv model/kited_tb.sv
-	vvp -n build/model/kited_tb.vvp
+	iverilog -g2012 -Wall -o build/model/kited_tb.vvp $(MODEL_SOURCES)
+	vvp -n build/model/kited_tb.vvp >build/model/icarus.log 2>&1; status=$$?; \
+	    cat build/model/icarus.log; \
+	    [ $$status -eq 0 ] && $(call MODEL_SUMMARY,build/model/icarus.log) || { echo "model: Icarus run failed"; exit 1; }
+	rm -rf build/model/verilator
+	verilator --binary --timing -Wall -j 2 --top-module kited_tb -Mdir build/model/verilator \
+	    $(MODEL_SOURCES) >build/model/verilator_build.log 2>&1 || { cat build/model/verilator_build.log; exit 1; }
+	build/model/verilator/Vkited_tb +verilator+error+limit+3 +verilator+quiet >build/model/verilator.log 2>&1; status=$$?; \
+	    cat build/model/verilator.log; \
+	    [ $$status -eq 0 ] && $(call MODEL_SUMMARY,build/model/verilator.log) || { echo "model: Verilator run failed"; exit 1; }
 
 test:
 	tclsh tests/all.tcl
@@ -55,6 +73,13 @@ test:
 # Shortest benches at the process, passive and supply crossings, outside CI
 crossings:
 	tclsh crossings/run.tcl
+
+# Averaging-mode and overload RF records at tt, three runs side by side,
+# outside CI; doc/records.rst is written from their logs
+records: extracted
+	tclsh records/records.test
+	tclsh records/run.tcl
+	tclsh records/summary.tcl
 
 signoff: extracted
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -34,8 +34,14 @@ Rsup   vsup  vdd   1                                          $ supply source an
 * 50 ohm source and PA line
 *-----------------------------------------------------------------------
 * The carrier starts at trf with a 1 ns ramp of its envelope, so a
-* step reading sees a real edge.
-Bsrc   vs    0     v = {rfon*(1 - tap)*vsrc} * sin(2*pi*frf*time) * min(1, max(0, (time - trf)/tedge))
+* step reading sees a real edge. Its available power steps from prf to
+* prf2 at tp2 with the same edge. A bench that wants the second level
+* sets both after this file; the defaults hold prf. A braced expression
+* enters a B source as text, so the difference is put in parentheses.
+.param prf2 = {prf}  tp2 = 1
+.param vsrc2 = {2*sqrt(2*50*1m*pwr(10, prf2/10))}
+Bsrc   vs    0     v = ({rfon*(1 - tap)*vsrc} + ({rfon*(1 - tap)*(vsrc2 - vsrc)}) * min(1, max(0, (time - tp2)/tedge)))
++                      * sin(2*pi*frf*time) * min(1, max(0, (time - trf)/tedge))
 Rsrc   vs    l0    50
 Ll1    l0    l1    0.5n
 Cl1    l1    0     0.2p
@@ -51,7 +57,8 @@ Rterm  l4    0     50
 *-----------------------------------------------------------------------
 * A 50 ohm source into its 50 ohm load, so the power is the stage's
 * available power and the tap sees half the open-circuit amplitude.
-Bpa    vpa   0     v = {rfon*tap*vsrc} * sin(2*pi*frf*time) * min(1, max(0, (time - trf)/tedge))
+Bpa    vpa   0     v = ({rfon*tap*vsrc} + ({rfon*tap*(vsrc2 - vsrc)}) * min(1, max(0, (time - tp2)/tedge)))
++                      * sin(2*pi*frf*time) * min(1, max(0, (time - trf)/tedge))
 Rpa    vpa   pan   50
 Rpal   pan   0     50
 

@@ -7,6 +7,7 @@
 # --tap pa the part is trimmed and swept at the PA-output tap, 15 dB
 # higher in power.
 source [file join [file dirname [info script]] session.tcl]
+source [file join [file dirname [info script]] model_sweep.tcl]
 
 bench::run {
     set offset 0
@@ -122,5 +123,17 @@ bench::run {
         }
         bench::figure readback_zero_db [dict get $local worst_db]
         bench::figure zero_drift_mv [expr {1000.0 * ($zero - $v0)}]
+    }
+
+    # Model as shipped at this part's codes, PA-output tap, fast mode,
+    # 27 C, against the sweep above; the model's parameters are fitted
+    # at tt
+    if {$tap eq "pa" && $offset == 0 && [dict get [bench::corner] name] eq "tt"} {
+        set model [model_sweep::levels {} $z $s $powers 1]
+        set comparison [model_sweep::compare $model $powers $above]
+        foreach power $powers error_db [dict get $comparison deviations] {
+            bench::figure model_deviation_[string map {- m} $power]_dbm_db $error_db
+        }
+        bench::figure model_error_db [dict get $comparison error_db]
     }
 }

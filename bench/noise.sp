@@ -63,6 +63,8 @@ end
 let density_10k = onoise_spectrum[decade] * 1e9
 let density_1m = onoise_spectrum[3*decade] * 1e9
 let density_10m = onoise_spectrum[4*decade] * 1e9
+* spectrum for the datasheet's plot
+wrdata noise_fast.txt onoise_spectrum
 setplot noise2
 let noise_uv = onoise_total * 1e6
 if $noise_ok = 1
@@ -103,6 +105,8 @@ end
 save all
 noise v(vout) inoise dec 20 1k 10meg 1
 setplot noise3
+* spectrum for the datasheet's plot
+wrdata noise_avg.txt onoise_spectrum
 let density_avg_10k = onoise_spectrum[20] * 1e9
 let density_avg_100k = onoise_spectrum[40] * 1e9
 let density_avg_1m = onoise_spectrum[60] * 1e9

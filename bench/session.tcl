@@ -349,3 +349,125 @@ proc bench::run {body} {
     puts "source = $label"
     exit 0
 }
+
+#-----------------------------------------------------------------------
+# Averaging-mode readings
+#-----------------------------------------------------------------------
+# The avg pin is high from the start, so the operating point already
+# holds the filter at the zero level. Raised during a run instead, it
+# kicks the output 5.7 mV up, which then decays on the filter's 1 us
+# (extracted core, tt, z = 9, s = 7). Under the carrier the output rises
+# on that time constant, so the carrier runs 7 us, about 44 times a fast
+# reading.
+proc bench::avg_rf_reading {z s power vdd temp} {
+    variable carrier
+    variable periods
+    variable off_window
+    variable t_rf
+    set t_end [expr {$t_rf + 7.0e-6}]
+    set window [expr {$periods / $carrier}]
+
+    # The run prints nothing for far longer than the usual idle limit
+    set idle $kited::spice::idle_ms
+    set kited::spice::idle_ms [expr {max($idle, 4 * 3600 * 1000)}]
+    set failed [catch {
+        set_conditions $z $s $vdd $temp [list rfon 1 prf $power trf $t_rf ten 0 \
+            enable 1 avgmode 1 avgmode2 -1 tavg 1]
+        send "save v(vout)"
+        send "tran 20p $t_end 0 10n"
+    } message options]
+    set kited::spice::idle_ms $idle
+    if {$failed} {
+        catch fast_mode_defaults
+        return -options $options $message
+    }
+    fast_mode_defaults
+    set rf  [measure avg "v(vout) from=[expr {$t_end - $window}] to=$t_end"]
+    set off [measure avg "v(vout) from=[expr {$t_rf - $off_window}] to=$t_rf"]
+
+    # Settled before the carrier
+    set t_middle [expr {$t_rf - $off_window / 2.0}]
+    set early [measure avg "v(vout) from=[expr {$t_rf - $off_window}] to=$t_middle"]
+    set late  [measure avg "v(vout) from=$t_middle to=$t_rf"]
+    if {abs($late - $early) > 20e-6} {
+        error "bench: averaging-mode no-RF level still moving before the carrier\
+            at z=$z s=$s ([format %.4f [expr {1000.0 * $early}]] mV then\
+            [format %.4f [expr {1000.0 * $late}]] mV)"
+    }
+
+    # Settled under the carrier
+    # The 25 ns test of the fast readings passes a 1 us tail from about
+    # one time constant on, so the window is also read 1 us earlier.
+    set allowed [expr {max(0.01 * abs($rf - $off), 20e-6)}]
+    foreach lead {25e-9 1e-6} {
+        set t_prior [expr {$t_end - $lead}]
+        set prior [measure avg "v(vout) from=[expr {$t_prior - $window}] to=$t_prior"]
+        if {abs($rf - $prior) > $allowed} {
+            error "bench: averaging-mode RF reading not settled at z=$z s=$s\
+                power=$power vdd=$vdd temp=$temp ([format %.4f [expr {1000.0 * $prior}]] mV\
+                [format %g [expr {1e9 * $lead}]] ns before the end,\
+                [format %.4f [expr {1000.0 * $rf}]] mV at the end,\
+                [format %.4f [expr {1000.0 * $off}]] mV with no RF)"
+        }
+    }
+    return $rf
+}
+
+# Same start with no carrier. The level must hold within 20 uV between
+# the two halves of its window, as in the averaging bench.
+proc bench::avg_off_reading {z s vdd temp} {
+    variable t_off
+    variable off_window
+    set failed [catch {
+        set_conditions $z $s $vdd $temp {rfon 0 ten 0 enable 1 avgmode 1 avgmode2 -1 tavg 1}
+        send "save v(vout)"
+        send "tran 10n $t_off 0 10n"
+    } message options]
+    if {$failed} {
+        catch fast_mode_defaults
+        return -options $options $message
+    }
+    fast_mode_defaults
+    set t_start  [expr {$t_off - $off_window}]
+    set t_middle [expr {$t_off - $off_window / 2.0}]
+    set early [measure avg "v(vout) from=$t_start to=$t_middle"]
+    set late  [measure avg "v(vout) from=$t_middle to=$t_off"]
+    if {abs($late - $early) > 20e-6} {
+        error "bench: averaging-mode no-RF level still moving at z=$z s=$s\
+            ([format %.4f [expr {1000.0 * $early}]] mV then\
+            [format %.4f [expr {1000.0 * $late}]] mV)"
+    }
+    return [measure avg "v(vout) from=$t_start to=$t_off"]
+}
+
+# alterparam values outlive the run, so the fixture's fast-mode values
+# are put back for the readings that follow in the same session.
+proc bench::fast_mode_defaults {} {
+    foreach {name value} {avgmode 0 avgmode2 -1 tavg 1} {
+        send "alterparam $name=$value"
+    }
+}
+
+# Settled reading in the fast or the averaging mode, cached like reading
+proc bench::mode_reading {mode z s power vdd temp} {
+    variable avg_cache
+    switch -- $mode {
+        fast {
+            return [reading $z $s $power $vdd $temp]
+        }
+        avg {
+            set key [key $z $s $power $vdd $temp]
+            if {![info exists avg_cache($key)]} {
+                if {$power eq "off"} {
+                    set avg_cache($key) [avg_off_reading $z $s $vdd $temp]
+                } else {
+                    set avg_cache($key) [avg_rf_reading $z $s $power $vdd $temp]
+                }
+            }
+            return $avg_cache($key)
+        }
+        default {
+            error "bench: unknown mode \"$mode\", expected fast or avg"
+        }
+    }
+}

@@ -67,6 +67,10 @@ The macro has the pins below. The code pins are static logic levels.
    * - en
      - digital input
      - High enables, low powers the macro down
+   * - avg
+     - digital input
+     - High selects the averaging mode (time constant about 1 us), low the
+       fast mode
    * - z3 z2 z1 z0
      - digital input
      - Zero-input level code (z3 is the MSB), held after trim
@@ -749,7 +753,73 @@ The pin presents about 310 kohm in parallel with 53 fF at 2.44 GHz (260 to
 by less than 0.01 dB. The law error, gain hold and input rows of this mode
 are in section 4.
 
-8 Layout
+The plot below gives the trimmed output above the zero-input level at
+both taps and the three corners, each tap trimmed in its own mode (law and
+pa benches). The two families lie 15 dB apart with the same slope.
+
+.. image:: datasheet_taps.png
+
+8 Averaging mode
+================
+
+With avg high, an RC low-pass of about 1 us (rppd R_f of about 270 kohm
+and a 3 pF MIM, with the load resistance) lies between the load node and
+the buffer, so the envelope band narrows from about 6.6 MHz to 250 kHz and
+a reading at -20 dBm carries about a quarter of the fast mode's noise.
+With avg low, the buffer input follows the load node through one switch
+and the filter follows the buffer output, so a change to averaging starts
+from the present reading. No DC current flows in the filter, so the
+settled output is the same in both modes and one trim serves both. The pin
+may change while the part is enabled and under a carrier.
+
+The table below gives the mode's figures, each from ``signoff run
+signoff/kited.toml`` on the extracted core and the other cells'
+schematics at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Time constant, 10 to 90% rise of a no-RF zero-code step (codes 4
+       to 12, s = 8)
+     - 1.74
+     - 2.14
+     - 2.58
+     - us
+     - 1.54 to 2.86
+   * - Settled no-RF output, averaging less fast
+     - +0.004
+     - +0.010
+     - +0.034
+     - mV
+     - -0.5 to +0.5
+   * - 1 dB at -20 dBm over the rms output noise, 1 kHz to 10 MHz
+     - 6.11
+     - 9.27
+     - 11.56
+     - 
+     - 4.5 min
+   * - rms output noise, 1 kHz to 10 MHz, codes 8 and 8
+     - 148
+     - 165
+     - 182
+     - uV
+     - none
+
+Below 100 kHz the output noise is the mirrors' and the detector's flicker
+noise, which the filter does not reach, so the averaging mode gains a
+factor of 3.5 to 3.8 in noise and not the square root of the band ratio.
+The plot below gives the output noise density in both modes.
+
+.. image:: datasheet_noise.png
+
+9 Layout
 ========
 
 kited_core is drawn from the PDK's Magic device generators and measures

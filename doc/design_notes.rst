@@ -1319,3 +1319,98 @@ cause was not split. The three zero-law attempts of section 8.3 read
 split. The mend is a zero DAC reference that does not follow the supply,
 which the bias cell's headroom at the slow corner does not allow as a
 plain cascode; it stays open in signoff/pending.
+
+9 Averaging mode
+================
+
+A reading at -20 dBm carries noise worth about 1 dB of power in the fast
+envelope band (section 8.7), so the averaging mode narrows the band ahead
+of the buffer when the avg pin is high (design review, R35 and R36). No
+core change belongs to it. Figures come from ``signoff sim
+signoff/kited.toml BENCH`` on the extracted core and the other cells'
+schematics.
+
+9.1 Filter
+----------
+
+Three arrangements were weighed by area, noise and what they cost the
+fast mode:
+
+- A switched MIM on the load node needs tau/R_L, about 22 pF (15,000 um2)
+  at the trimmed code, more than the drawn core.
+- A switched rhigh and MIM needs 3 pF, but rhigh spreads from 1020 to
+  1700 ohm/sq and falls 13% at 85 C. By the kit's corner values the time
+  constant would then fall 41% below typical at the fast corner, outside
+  the 30% that the row allows.
+- A switched rppd and MIM (the one built) spreads with rppd (234 to
+  286 ohm/sq, +170 ppm/K) and the MIM (+-10%), about 20% either way.
+
+kited_avg holds R_f (rppd, 0.5 um by 520 um, about 270 kohm) and C_f
+(3 pF MIM, 2000 um2). Its kT/C noise of 37 uV rms is a tenth of the
+noise that a ratio of 4.5 allows. The filter is cut from the load node at
+both ends in the fast mode, where one 2 um NMOS switch joins the load node
+to the buffer input, so the load node gains only two switch drains. All
+three switches are NMOS, because the load node lies between 0.1 and
+0.45 V, and each off switch holds its gate at least 0.1 V below its
+source, so its leakage never bypasses R_f. The mode pin drives one small
+inverter and a second stage, as the DAC code pins do.
+
+9.2 Floating filter in the fast mode
+------------------------------------
+
+The first cut left R_f and C_f floating in the fast mode, joined to the
+rest of the circuit only by off switches. The noise deck's operating
+point then failed at the slow corner (gmin and source stepping, then
+'timestep too small'), where the off switches leak least, and a switch
+to averaging would have started from whatever C_f held. Fix: a third
+switch joins R_f to the buffer output in the fast mode, so C_f follows the
+reading through R_f (about 0.8 us) and every node has a DC path in both
+modes. At the buffer output, 270 kohm in series with 3 pF is no load
+beside the 2 pF next stage.
+
+9.3 Figures
+-----------
+
+The table below gives the averaging mode's rows at the three corners
+(avg and noise benches) and what the filter cost the fast mode's rise
+time at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Time constant, 10 to 90% of a zero-code step (us), 1.54 to 2.86
+     - 2.14
+     - 2.58
+     - 1.74
+   * - No-RF output, averaging less fast (mV), within 0.5
+     - +0.010
+     - +0.004
+     - +0.034
+   * - rms output noise, 1 kHz to 10 MHz, fast / averaging (uV)
+     - 624 / 165
+     - 576 / 148
+     - 622 / 182
+   * - 1 dB at -20 dBm over the noise, fast / averaging (4.5 or more)
+     - 2.48 / 9.27
+     - 2.97 / 11.56
+     - 1.79 / 6.11
+
+In the averaging mode the density at 1 MHz falls from 224 to 40 nV/rtHz
+at tt, while at 10 kHz it stays at 524 nV/rtHz: below 100 kHz the
+mirrors' and the detector pair's flicker noise sets the floor, as the
+noise ranking of the averaging run shows (the four PMOS mirror halves
+first, then the detector and replica). The step for 1 dB is read in the
+fast mode, because the filter carries no DC current and its settled
+output equals the fast mode's. The rise time at slow moved from 29.5 to
+30.1 ns with the fast-path switch on the load node.
+
+The planted fault drives the fast-path switch from the in-phase side of
+the mode inverters, so it closes in the averaging mode and shorts R_f.
+The time constant then reads 0.28, 0.37 and 0.20 us at tt, slow and fast,
+and the zero agreement -540 to -110 mV, since the buffer input floats in
+the fast mode.

@@ -21,7 +21,8 @@ Cases R24 to R31 come from a review of the signed-off first revision read
 as a transmit loop uses it, as a power meter, and R32 to R36 from a review
 of the plan for the second revision. R24, R27, R30, R31, R33 and R34 were
 closed by the temperature revision that followed the core revision (design
-notes section 8).
+notes section 8), and R35 and R36 by the averaging mode (design notes
+section 9).
 
 .. list-table::
    :header-rows: 1
@@ -389,8 +390,13 @@ notes section 8).
      - serious
      - The droop deck runs under a -8 dBm carrier, averaged over one carrier
        period, with a 300 ns hold and the steady shift from settled readings.
-       The averaging mode's time-constant row comes with that mode.
-     - ``droop`` at every corner. The averaging row comes with its mode.
+       The averaging mode has a row on its own time constant, the 10 to 90%
+       rise of a no-RF zero-code step (2.2 us within 30%), which a stuck
+       fast-mode switch fails; the mode's planted fault, the fast-path
+       switch on the wrong phase, reads 0.20 to 0.37 us there.
+     - ``droop`` at every corner; ``avg`` (``avg_time_constant``,
+       ``avg_zero_agreement``) and ``noise`` (``avg_noise_ratio``) at
+       every corner; fault ``avg_switch_phase``.
    * - R36
      - Adding the PA-output capacitors after the line tap was closed would
        redraw the core a second time and move the line tap's k by 3.8%; a
@@ -399,5 +405,10 @@ notes section 8).
      - minor
      - The core carries both taps' capacitors and was drawn once for them.
        Compression is judged as a ratio, and the phase margin row is 63 deg.
+       The averaging mode adds a cell of its own and no core change, and
+       its RF-driven records (agreement at -5 dBm, switching under a
+       carrier, overload at the PA-output tap) are ``make records``,
+       outside CI.
      - ``pa`` and ``input`` at every corner (PA-output rows),
-       ``buffer_compression`` and ``buffer_phase_margin``.
+       ``buffer_compression`` and ``buffer_phase_margin``; the averaging-mode
+       records.

@@ -2,8 +2,8 @@
 # plots.py  Datasheet figures from a sign-off run
 #=======================================================================
 # The doc/datasheet_*.png files are generated: this script draws the
-# output, law error, read-back and gain hold plots from a sign-off run
-# folder, and layout/plot_layout.py draws the layout plot from the core's
+# output, law error, read-back, gain hold, tap and noise plots from a
+# sign-off run folder, and layout/plot_layout.py draws the layout plot from the core's
 # GDS.
 # Run with /usr/bin/python3 doc/plots.py build/signoff/kited
 import csv
@@ -77,9 +77,12 @@ def netlist_of(path):
     return NETLISTS[source]
 
 
-# The header of each simulation holds its process, temperature and supply
+# The header of each simulation holds its process, temperature and
+# supply, in header.spice for a command bench and atop run.sp for a deck
 def conditions(folder):
     path = folder / "header.spice"
+    if not path.is_file() and (folder / "run.sp").is_file():
+        path = folder / "run.sp"
     text = read_text(path)
     process = re.search(r"cornerMOSlv\.lib\s+mos_(\w+?)(?:_mismatch)?\s*$", text, re.M)
     temp = re.search(r"^\.temp\s+(\S+)\s*$", text, re.M)
@@ -258,6 +261,107 @@ def plot_readback(result, subtitle, folder):
 
 
 #-----------------------------------------------------------------------
+# Both taps
+#-----------------------------------------------------------------------
+PA_POWERS = (-5, -2, 1, 4, 7, 10)
+
+
+def power_name(power):
+    return f"m{-power}" if power < 0 else f"{power}"
+
+
+# The PA-output tap's bench prints its sweep under the same names, 15 dB
+# higher
+def pa_sweeps(run):
+    sweeps = {}
+    netlists = set()
+    for corner in CORNERS:
+        folder = run / "spec" / "pa" / corner
+        path = folder / "command.log"
+        names = ["zero_mv"] + [f"out_{power_name(power)}_dbm_mv" for power in PA_POWERS]
+        texts = printed_figures(path, names)
+        figures = {name: number(path, name, texts[name]) for name in names}
+        above = [figures[f"out_{power_name(power)}_dbm_mv"] - figures["zero_mv"]
+                 for power in PA_POWERS]
+        if min(above) <= 0.0:
+            raise PlotError(f"{path}: an output is not above the zero level")
+        sweeps[corner] = {"above": above, "condition": conditions(folder)}
+        netlists.add(netlist_of(path))
+    if len(netlists) != 1:
+        raise PlotError(f"pa logs name different netlists: {sorted(netlists)}")
+    return sweeps, netlists.pop()
+
+
+def plot_taps(line, pa, subtitle, folder):
+    figure, ax = axes("Output above the zero-input level at both taps, trimmed", subtitle)
+    for corner in CORNERS:
+        colour, marker = STYLE[corner]
+        ax.plot(POWERS, line[corner]["above"], color=colour, marker=marker,
+                label=label(corner, line[corner]["condition"]) + ", rf")
+        ax.plot(PA_POWERS, pa[corner]["above"], color=colour, marker=marker,
+                linestyle="--", markerfacecolor="none",
+                label=label(corner, pa[corner]["condition"]) + ", rfpa")
+    ax.set_yscale("log")
+    ax.set_xlabel("Available power at the tap in use (dBm)")
+    ax.set_ylabel("vout - zero-input level (mV)")
+    ax.set_xticks(list(range(-20, 11, 5)))
+    ax.legend(fontsize=6.5, loc="upper left")
+    save(figure, folder, "datasheet_taps.png")
+
+
+#-----------------------------------------------------------------------
+# Output noise in both modes
+#-----------------------------------------------------------------------
+
+# The noise bench writes each mode's output noise spectrum (V/rtHz) as
+# frequency and value columns beside its log
+def spectrum(path):
+    points = []
+    for index, line in enumerate(read_text(path).splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise PlotError(f"{path}: line {index} has {len(fields)} columns, not 2")
+        frequency, value = (number(path, f"line {index}", field) for field in fields)
+        if frequency <= 0.0 or value <= 0.0:
+            raise PlotError(f"{path}: line {index} is not a positive frequency and density")
+        points.append((frequency, value))
+    if len(points) < 20:
+        raise PlotError(f"{path}: {len(points)} points, too few for a spectrum")
+    return points
+
+
+def noise_spectra(run):
+    spectra = {}
+    netlists = set()
+    for corner in CORNERS:
+        folder = run / "spec" / "noise" / corner
+        netlists.add(netlist_of(folder / "run.log"))
+        spectra[corner] = {"fast": spectrum(folder / "noise_fast.txt"),
+                           "avg": spectrum(folder / "noise_avg.txt"),
+                           "condition": conditions(folder)}
+    if len(netlists) != 1:
+        raise PlotError(f"noise logs name different netlists: {sorted(netlists)}")
+    return spectra, netlists.pop()
+
+
+def plot_noise(spectra, subtitle, folder):
+    figure, ax = axes("Output noise density, codes 8 and 8, no RF", subtitle)
+    for corner in CORNERS:
+        colour, _ = STYLE[corner]
+        entry = spectra[corner]
+        for mode, style in (("fast", "-"), ("avg", "--")):
+            ax.plot([f for f, _ in entry[mode]], [1e9 * v for _, v in entry[mode]],
+                    color=colour, linestyle=style,
+                    label=label(corner, entry["condition"]) + f", {mode}")
+    ax.set_xscale("log")
+    ax.set_yscale("log")
+    ax.set_xlabel("Frequency (Hz)")
+    ax.set_ylabel("Output noise (nV/rtHz)")
+    ax.legend(fontsize=6.5, loc="lower left")
+    save(figure, folder, "datasheet_noise.png")
+
+
+#-----------------------------------------------------------------------
 # Gain hold against temperature
 #-----------------------------------------------------------------------
 
@@ -374,17 +478,21 @@ def main(argv):
     sweeps, law_netlist = law_sweeps(run)
     reads, read_netlist = readbacks(run)
     corners, samples, hold_netlist = gain_hold(run)
+    pa, pa_netlist = pa_sweeps(run)
+    spectra, noise_netlist = noise_spectra(run)
     if not GDS.is_file():
         raise PlotError(f"missing file {GDS} (make layout draws it)")
 
     # The PNGs are drawn in a scratch folder and moved into doc/ only
-    # when all five exist, so a failed run leaves the committed plots
+    # when all seven exist, so a failed run leaves the committed plots
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         plot_output(sweeps, f"{law_netlist}, signoff run {name}", folder)
         plot_law_error(sweeps, f"{law_netlist}, signoff run {name}", folder)
         plot_readback(reads, f"{read_netlist}, signoff run {name}", folder)
         plot_gain_hold(corners, samples, f"{hold_netlist}, signoff run {name}", folder)
+        plot_taps(sweeps, pa, f"{pa_netlist}, signoff run {name}", folder)
+        plot_noise(spectra, f"{noise_netlist}, signoff run {name}", folder)
         plot_layout(folder)
         for path in sorted(folder.glob("datasheet_*.png")):
             shutil.move(path, DOC / path.name)

@@ -10,99 +10,163 @@ module kited_tb;
     //------------------------------------------------------------------
     // Kept apart from the model's defaults on purpose, so a changed
     // default fails here instead of moving the expected values with it.
-    localparam real R_LOAD_0    = 30.4e3;
-    localparam real R_LOAD_STEP = 2.4e3;
-    localparam real I_ZERO_0    = 0.42e-6;
-    localparam real I_ZERO_STEP = 0.295e-6;
-    localparam real K_DETECT    = 14.5e-6;
-    localparam real V_OFFSET    = 2.6e-3;
-    localparam real TAU         = 12.7e-9;
-    localparam real T_WAKE      = 0.89e-6;
-    localparam real T_STEP      = 0.5e-9;
+    // Values of the fit of `signoff sim signoff/kited.toml model --corner
+    // tt` on the extracted kited_core and the other cells' schematics.
+    localparam real R_LOAD_0      = 30.36e3;
+    localparam real R_LOAD_STEP   = 2.411e3;
+    localparam real I_ZERO_0      = 0.4107e-6;
+    localparam real I_ZERO_STEP   = 0.2948e-6;
+    localparam real K_DETECT      = 14.46e-6;
+    localparam real K_DETECT_PA   = 0.4586e-6;
+    localparam real V_OFFSET      = 2.558e-3;
+    localparam real TAU           = 13.48e-9;
+    localparam real TAU_AVG       = 0.966e-6;
+    localparam real TAU_PRE       = 0.810e-6;
+    localparam real T_WAKE        = 0.969e-6;
+    localparam real T_STEP        = 0.5e-9;
+    localparam real SWING_TC_COLD = -0.01442;
+    localparam real SWING_TC_HOT  = -0.01522;
+    localparam real ZERO_TC_COLD  = 45.8e-6;
+    localparam real ZERO_TC_HOT   = 30.8e-6;
 
     //------------------------------------------------------------------
     // Tolerances and waits
     //------------------------------------------------------------------
     localparam real     TAU_TOLERANCE = 0.05;      // relative
-    localparam real     V_TOLERANCE   = 0.1e-3;    // V
+    localparam real     V_TOLERANCE   = 10e-6;     // V
     localparam realtime STEP          = T_STEP * 1s;
     localparam realtime SETTLE        = 15.0 * TAU * 1s;
+    localparam realtime SETTLE_AVG    = 15.0 * TAU_AVG * 1s;
+    localparam realtime SETTLE_PRE    = 15.0 * TAU_PRE * 1s;
     localparam realtime WAKE          = T_WAKE * 1s;
+    localparam real     HOT_C         = 85.0;
+    localparam real     COLD_C        = 0.0;
 
     //------------------------------------------------------------------
     // Model
     //------------------------------------------------------------------
     real        prf_dbm = -120.0;
+    logic       tap     = 1'b0;
+    logic       avg     = 1'b0;
+    real        temp_c  = 27.0;
+    // The enable is an edge for the wake timers and a level for the
+    // output hold, which is a model's behaviour and no flop
+    /* verilator lint_off SYNCASYNCNET */
     logic       en      = 1'b0;
+    /* verilator lint_on SYNCASYNCNET */
     logic [3:0] zcode   = 4'd8;
     logic [3:0] scode   = 4'd8;
     real        vout;
 
     kited_model dut (
         .prf_dbm (prf_dbm),
+        .tap     (tap),
+        .avg     (avg),
+        .temp_c  (temp_c),
         .en      (en),
         .zcode   (zcode),
         .scode   (scode),
         .vout    (vout)
     );
 
-    // Two further models at 0 and 85 C, each with different slopes on
-    // its own side and the other side's slopes large, so a swapped side,
-    // a swapped sign or a factor of 2 moves the output by millivolts
-    localparam real HOT_C         = 85.0;
-    localparam real COLD_C        = 0.0;
-    localparam real SWING_TC_HOT  = -0.02;     // dB/K, -1.16 dB at 85 C
-    localparam real SWING_TC_COLD = -0.01;     // dB/K, +0.27 dB at 0 C
-    localparam real ZERO_TC_HOT   = 50e-6;     // V/K, +2.9 mV at 85 C
-    localparam real ZERO_TC_COLD  = 150e-6;    // V/K, -4.05 mV at 0 C
-    real vout_hot, vout_cold;
+    // A second model whose slopes differ by a factor of 2 to 5 from one
+    // side to the other, so a swapped side moves its output by
+    // millivolts whatever the fitted slopes are
+    localparam real SIDES_SWING_COLD = -0.01;      // dB/K, +0.27 dB at 0 C
+    localparam real SIDES_SWING_HOT  = -0.02;      // dB/K, -1.16 dB at 85 C
+    localparam real SIDES_ZERO_COLD  = 150e-6;     // V/K, -4.05 mV at 0 C
+    localparam real SIDES_ZERO_HOT   = 50e-6;      // V/K, +2.9 mV at 85 C
+    real vout_sides;
 
-    kited_model #(.TEMP_C(HOT_C), .SWING_TC_HOT(SWING_TC_HOT), .SWING_TC_COLD(0.05),
-                  .ZERO_TC_HOT(ZERO_TC_HOT), .ZERO_TC_COLD(-1e-3)) dut_hot (
+    kited_model #(.SWING_TC_COLD(SIDES_SWING_COLD), .SWING_TC_HOT(SIDES_SWING_HOT),
+                  .ZERO_TC_COLD(SIDES_ZERO_COLD), .ZERO_TC_HOT(SIDES_ZERO_HOT)) dut_sides (
         .prf_dbm (prf_dbm),
+        .tap     (tap),
+        .avg     (avg),
+        .temp_c  (temp_c),
         .en      (en),
         .zcode   (zcode),
         .scode   (scode),
-        .vout    (vout_hot)
-    );
-
-    kited_model #(.TEMP_C(COLD_C), .SWING_TC_HOT(0.05), .SWING_TC_COLD(SWING_TC_COLD),
-                  .ZERO_TC_HOT(-1e-3), .ZERO_TC_COLD(ZERO_TC_COLD)) dut_cold (
-        .prf_dbm (prf_dbm),
-        .en      (en),
-        .zcode   (zcode),
-        .scode   (scode),
-        .vout    (vout_cold)
+        .vout    (vout_sides)
     );
 
     //------------------------------------------------------------------
-    // Expected settled output
+    // Arithmetic
     //------------------------------------------------------------------
-    function automatic real expected(input real dbm, input int z, input int s);
-        real power_mw;
-        power_mw = (dbm <= -100.0) ? 0.0 : $pow(10.0, dbm / 10.0);
-        return (R_LOAD_0 + s * R_LOAD_STEP) * (I_ZERO_0 + z * I_ZERO_STEP + K_DETECT * power_mw)
-             + V_OFFSET;
+    // Icarus offers $abs, $min and $max, Verilator does not.
+    function automatic real magnitude(input real x);
+        return (x < 0.0) ? -x : x;
     endfunction
 
-    // The same at a die temperature, with the slopes of its side
-    function automatic real expected_at(input real dbm, input int z, input int s,
-                                        input real temp_c, input real swing_tc, input real zero_tc);
-        real power_mw, gain;
-        power_mw = (dbm <= -100.0) ? 0.0 : $pow(10.0, dbm / 10.0);
-        gain     = $pow(10.0, swing_tc * (temp_c - 27.0) / 10.0);
-        return (R_LOAD_0 + s * R_LOAD_STEP) * (I_ZERO_0 + z * I_ZERO_STEP + gain * K_DETECT * power_mw)
-             + V_OFFSET + zero_tc * (temp_c - 27.0);
+    function automatic real larger(input real a, input real b);
+        return (a > b) ? a : b;
     endfunction
 
-    // False for NaN and for either infinity
+    function automatic real smaller(input real a, input real b);
+        return (a < b) ? a : b;
+    endfunction
+
+    // False for NaN and for either infinity, read from the bits below
+    // the sign, because Verilator folds x - x == 0.0 to true
     function automatic bit finite(input real x);
-        return x - x == 0.0;
+        logic [62:0] bits;
+        bits = 63'($realtobits(x));
+        return bits < 63'h7ff0_0000_0000_0000;
+    endfunction
+
+    //------------------------------------------------------------------
+    // Expected values
+    //------------------------------------------------------------------
+    function automatic real expected_with(input real dbm, input logic [3:0] z, input logic [3:0] s, input bit pa,
+                                          input real temp, input real swing_cold, input real swing_hot,
+                                          input real zero_cold, input real zero_hot);
+        real power_mw, dt, gain, shift;
+        power_mw = (dbm <= -100.0) ? 0.0 : $pow(10.0, dbm / 10.0);
+        dt       = temp - 27.0;
+        gain     = $pow(10.0, dt * ((dt < 0.0) ? swing_cold : swing_hot) / 10.0);
+        shift    = dt * ((dt < 0.0) ? zero_cold : zero_hot);
+        return (R_LOAD_0 + s * R_LOAD_STEP)
+             * (I_ZERO_0 + z * I_ZERO_STEP + gain * (pa ? K_DETECT_PA : K_DETECT) * power_mw)
+             + V_OFFSET + shift;
+    endfunction
+
+    function automatic real expected_at(input real dbm, input logic [3:0] z, input logic [3:0] s, input bit pa,
+                                        input real temp);
+        return expected_with(dbm, z, s, pa, temp, SWING_TC_COLD, SWING_TC_HOT,
+                             ZERO_TC_COLD, ZERO_TC_HOT);
+    endfunction
+
+    function automatic real expected(input real dbm, input logic [3:0] z, input logic [3:0] s, input bit pa);
+        return expected_at(dbm, z, s, pa, 27.0);
+    endfunction
+
+    // Step response of two poles in cascade, and the time at which it
+    // reaches a fraction of the step
+    function automatic real cascade(input real t, input real tau_a, input real tau_b);
+        return 1.0 - (tau_b * $exp(-t / tau_b) - tau_a * $exp(-t / tau_a)) / (tau_b - tau_a);
+    endfunction
+
+    function automatic real cascade_time(input real fraction, input real tau_a, input real tau_b);
+        real low, high, middle;
+        low  = 0.0;
+        high = 20.0 * (tau_a + tau_b);
+        repeat (100) begin
+            middle = 0.5 * (low + high);
+            if (cascade(middle, tau_a, tau_b) < fraction)
+                low = middle;
+            else
+                high = middle;
+        end
+        return 0.5 * (low + high);
     endfunction
 
     // Distance of vout from a target, huge when vout is not finite
     function automatic real deviation(input real target);
-        return finite(vout) ? $abs(vout - target) : 1.0e9;
+        return finite(vout) ? magnitude(vout - target) : 1.0e9;
+    endfunction
+
+    function automatic real deviation_sides(input real target);
+        return finite(vout_sides) ? magnitude(vout_sides - target) : 1.0e9;
     endfunction
 
     //------------------------------------------------------------------
@@ -127,7 +191,7 @@ module kited_tb;
     int      samples          = 0;
     int      bad_samples      = 0;
     real     start_value;
-    realtime t_fall           = 0.0;   // en low from time zero
+    realtime t_fall;                   // en low from time zero
     int      disabled_samples = 0;
     real     disabled_worst   = 0.0;
 
@@ -137,11 +201,12 @@ module kited_tb;
             bad_samples++;
         if (en !== 1'b1 && $realtime - t_fall > STEP) begin
             disabled_samples++;
-            disabled_worst = $max(disabled_worst, deviation(0.0));
+            disabled_worst = larger(disabled_worst, deviation(0.0));
         end
     endtask
 
     initial begin
+        t_fall = 0.0;
         #0 start_value = vout;
         look();
         #(STEP / 4);
@@ -154,24 +219,31 @@ module kited_tb;
     always @(vout)
         look();
 
-    always @(en)
-        if (en !== 1'b1 && t_fall < 0.0)
-            t_fall = $realtime;
-        else if (en === 1'b1)
-            t_fall = -1.0;
-
     //------------------------------------------------------------------
     // Wake and crossing monitors
     //------------------------------------------------------------------
     realtime t_rise;
-    realtime wake_delay = -1.0;        // rise to first nonzero vout
-    bit      waking     = 1'b0;
+    realtime wake_delay;               // rise to first nonzero vout
+    bit      waking;
+
+    initial begin
+        wake_delay = -1.0;
+        waking     = 1'b0;
+    end
+
+    // Blocking, so the watch reads them in the same time step
+    /* verilator lint_off BLKSEQ */
+    always @(negedge en)
+        if (t_fall < 0.0)
+            t_fall = $realtime;
 
     always @(posedge en) begin
+        t_fall     = -1.0;
         t_rise     = $realtime;
         wake_delay = -1.0;
         waking     = 1'b1;
     end
+    /* verilator lint_on BLKSEQ */
 
     always @(vout)
         if (waking && vout != 0.0) begin
@@ -181,12 +253,14 @@ module kited_tb;
 
     // Crossing time interpolated between the two updates around it, so
     // a rounding error at the level does not cost a whole step
-    bit      watch_armed = 1'b0;
+    bit      watch_armed;
     bit      watch_rising;
     real     watch_level;
     real     watch_value;
     realtime watch_last;
     realtime watch_time;
+
+    initial watch_armed = 1'b0;
 
     always @(vout)
         if (watch_armed) begin
@@ -222,14 +296,17 @@ module kited_tb;
                                             1e3 * vout, 1e3 * v_before));
     endtask
 
-    task automatic check_pole(input string name, input real from_dbm, input real to_dbm);
+    // Time for a step of power to reach 63.2% of its swing, against the
+    // one pole of the fast mode or the two poles of the averaging mode
+    task automatic check_pole(input string name, input real from_dbm, input real to_dbm,
+                              input realtime settle, input real tau_expected);
         real     v_from, v_to;
         realtime t_edge, tau_seen;
         bit      ok;
         prf_dbm = from_dbm;
-        #(SETTLE);
-        v_from       = expected(from_dbm, zcode, scode);
-        v_to         = expected(to_dbm, zcode, scode);
+        #(settle);
+        v_from       = expected(from_dbm, zcode, scode, tap);
+        v_to         = expected(to_dbm, zcode, scode, tap);
         watch_level  = v_from + (v_to - v_from) * (1.0 - $exp(-1.0));
         watch_rising = v_to > v_from;
         watch_value  = vout;
@@ -238,19 +315,45 @@ module kited_tb;
         watch_last   = t_edge;
         watch_armed  = 1'b1;
         prf_dbm      = to_dbm;
-        #(10.0 * TAU * 1s);
+        #(10.0 * tau_expected * 1s);
         watch_armed = 1'b0;
         tau_seen    = watch_time < 0.0 ? -1.0 : watch_time - t_edge;
-        ok = watch_time >= 0.0 && $abs(tau_seen / (TAU * 1s) - 1.0) <= TAU_TOLERANCE;
+        ok = watch_time >= 0.0 && magnitude(tau_seen / (tau_expected * 1s) - 1.0) <= TAU_TOLERANCE;
         report(name, ok, $sformatf("63.2%% of the %0.0f to %0.0f dBm step after %0.2f ns (%0.1f ns +/- %0.0f%%)",
-                                   from_dbm, to_dbm, tau_seen, TAU * 1s, 100.0 * TAU_TOLERANCE));
+                                   from_dbm, to_dbm, tau_seen, tau_expected * 1s,
+                                   100.0 * TAU_TOLERANCE));
+    endtask
+
+    // Settled law over a power range at the present tap and mode
+    task automatic check_law(input string name, input real from_dbm, input int count,
+                             input realtime settle);
+        real error_worst, step_least, previous;
+        bit  rising, ok;
+        error_worst = 0.0;
+        step_least  = 1.0e9;
+        rising      = 1'b1;
+        previous    = 0.0;
+        for (int i = 0; i < count; i++) begin
+            prf_dbm = from_dbm + i;
+            #(settle);
+            error_worst = larger(error_worst, deviation(expected(prf_dbm, zcode, scode, tap)));
+            if (i > 0) begin
+                rising     = rising && vout > previous;
+                step_least = smaller(step_least, vout - previous);
+            end
+            previous = vout;
+        end
+        ok = rising && finite(step_least) && error_worst <= V_TOLERANCE;
+        report(name, ok, $sformatf("worst error %0.6f mV, smallest 1 dB step %0.3f mV, %0.0f to %0.0f dBm",
+                                   1e3 * error_worst, 1e3 * step_least, from_dbm,
+                                   from_dbm + count - 1));
     endtask
 
     // Worst output just after an input turned unknown and 20 steps on
     task automatic hold_unknown(inout real worst);
         repeat (2) begin
             #(STEP / 4);
-            worst = $max(worst, deviation(0.0));
+            worst = larger(worst, deviation(0.0));
             #(20 * STEP);
         end
     endtask
@@ -260,12 +363,13 @@ module kited_tb;
     //------------------------------------------------------------------
     // Stimulus changes half a step off the model's update grid, so no
     // input moves at the same time as a tick.
-    real law[16];
     real codes[16];
 
     initial begin : stimulus
-        real error_worst, step_least, value;
-        bit  rising, ok;
+        real     error_worst, step_least, value, v_before, v_jump, v_far, v_start, v_target;
+        realtime t_probe;
+        bit      rising, ok;
+        string   covered;
 
         #(STEP / 2);
 
@@ -289,55 +393,148 @@ module kited_tb;
         en = 1'b1;
         check_wake("wake_restart");
 
-        // Envelope pole
-        check_pole("pole_rise", -20.0, -5.0);
-        check_pole("pole_fall", -5.0, -20.0);
+        // Envelope pole, fast mode
+        check_pole("pole_rise", -20.0, -5.0, SETTLE, TAU);
+        check_pole("pole_fall", -5.0, -20.0, SETTLE, TAU);
 
-        // Law over the specified range
-        error_worst = 0.0;
-        step_least  = 1.0e9;
-        rising      = 1'b1;
-        for (int i = 0; i < 16; i++) begin
-            prf_dbm = -20.0 + i;
-            #(SETTLE);
-            law[i]      = vout;
-            error_worst = $max(error_worst, deviation(expected(prf_dbm, zcode, scode)));
-            if (i > 0) begin
-                rising     = rising && law[i] > law[i - 1];
-                step_least = $min(step_least, law[i] - law[i - 1]);
-            end
-        end
-        report("law_rising", rising && finite(step_least),
-               $sformatf("smallest 1 dB step %0.3f mV, -20 to -5 dBm", 1e3 * step_least));
-        report("law_equation", error_worst <= V_TOLERANCE,
-               $sformatf("worst error %0.6f mV (%0.1f mV max)", 1e3 * error_worst, 1e3 * V_TOLERANCE));
-
-        // Temperature laws at -8 dBm and with no carrier
-        error_worst = 0.0;
-        for (int i = 0; i < 2; i++) begin
-            prf_dbm = (i == 0) ? -8.0 : -120.0;
-            #(SETTLE);
-            value = finite(vout_hot)
-                  ? $abs(vout_hot - expected_at(prf_dbm, zcode, scode, HOT_C,
-                                                SWING_TC_HOT, ZERO_TC_HOT)) : 1.0e9;
-            error_worst = $max(error_worst, value);
-            value = finite(vout_cold)
-                  ? $abs(vout_cold - expected_at(prf_dbm, zcode, scode, COLD_C,
-                                                 SWING_TC_COLD, ZERO_TC_COLD)) : 1.0e9;
-            error_worst = $max(error_worst, value);
-        end
-        report("temperature_law", error_worst <= V_TOLERANCE,
-               $sformatf("worst error %0.6f mV at 0 and 85 C, -8 dBm and no carrier", 1e3 * error_worst));
+        // Settled law at each tap, fast mode
+        check_law("law_line", -20.0, 16, SETTLE);
+        tap = 1'b1;
+        check_law("law_pa", -5.0, 16, SETTLE);
+        tap = 1'b0;
 
         // No carrier at and below -100 dBm
         error_worst = 0.0;
         for (int i = 0; i < 3; i++) begin
             prf_dbm = -100.0 - 20.0 * i;
             #(SETTLE);
-            error_worst = $max(error_worst, deviation(expected(-200.0, zcode, scode)));
+            error_worst = larger(error_worst, deviation(expected(-200.0, zcode, scode, 1'b0)));
         end
         report("no_carrier", error_worst <= V_TOLERANCE,
                $sformatf("worst error %0.6f mV at -100, -120 and -140 dBm", 1e3 * error_worst));
+
+        // Averaging pole: the envelope pole followed by the filter's
+        avg = 1'b1;
+        check_pole("avg_pole_rise", -20.0, -5.0, SETTLE_AVG,
+                   cascade_time(1.0 - $exp(-1.0), TAU, TAU_AVG));
+        check_pole("avg_pole_fall", -5.0, -20.0, SETTLE_AVG,
+                   cascade_time(1.0 - $exp(-1.0), TAU, TAU_AVG));
+
+        // Settled output in the averaging mode, each tap
+        error_worst = 0.0;
+        for (int i = 0; i < 2; i++) begin
+            tap     = (i == 1);
+            prf_dbm = (i == 1) ? 10.0 : -5.0;
+            #(SETTLE_AVG);
+            error_worst = larger(error_worst, deviation(expected(prf_dbm, zcode, scode, tap)));
+        end
+        report("avg_settled", error_worst <= V_TOLERANCE,
+               $sformatf("worst error %0.6f mV at -5 dBm line tap and +10 dBm PA tap",
+                         1e3 * error_worst));
+        tap = 1'b0;
+        avg = 1'b0;
+
+        // Fast to averaging and back under a held power. The filter
+        // holds the output, so the averaging output starts one buffer
+        // offset above it, relaxes to the settled level, and the fast
+        // mode takes over at that level.
+        prf_dbm = -8.0;
+        #(SETTLE_PRE);
+        v_before = vout;
+        avg      = 1'b1;
+        #(STEP);
+        v_jump = vout - v_before;
+        ok = magnitude(v_jump - V_OFFSET) <= V_TOLERANCE;
+        report("avg_enter", ok, $sformatf("output moved %0.4f mV one step after avg rose (%0.4f mV)",
+                                          1e3 * v_jump, 1e3 * V_OFFSET));
+        #(SETTLE_AVG);
+        value = deviation(v_before);
+        avg   = 1'b0;
+        #(STEP);
+        error_worst = larger(value, deviation(v_before));
+        report("avg_hold", error_worst <= V_TOLERANCE,
+               $sformatf("worst error %0.6f mV against the fast level, settled in averaging and one step after avg fell",
+                         1e3 * error_worst));
+
+        // Precharge pole: the filter follows a fast-mode step through
+        // the envelope pole and its own, and avg rising shows its state
+        // one time constant on
+        prf_dbm = -20.0;
+        #(SETTLE_PRE);
+        v_start  = vout;
+        prf_dbm  = -5.0;
+        t_probe  = TAU_PRE * 1s;
+        #(t_probe);
+        v_target = expected(-5.0, zcode, scode, 1'b0);
+        avg      = 1'b1;
+        #(STEP);
+        value = v_start + (v_target - v_start) * cascade(t_probe / 1s, TAU, TAU_PRE) + V_OFFSET;
+        ok = finite(vout) && magnitude(vout - value) <= 0.01 * magnitude(v_target - v_start);
+        report("precharge_pole", ok,
+               $sformatf("output %0.3f mV one step after avg rose %0.0f ns into a -20 to -5 dBm step (%0.3f mV +/- 1%% of the step)",
+                         1e3 * vout, t_probe, 1e3 * value));
+
+        // Averaging to fast mid-way: the output is the load node's at once
+        #(SETTLE_AVG);
+        prf_dbm = -20.0;
+        #(2.0 * TAU_AVG * 1s);
+        v_far = deviation(expected(-20.0, zcode, scode, 1'b0));
+        avg   = 1'b0;
+        #(STEP);
+        value = deviation(expected(-20.0, zcode, scode, 1'b0));
+        ok = v_far > 100.0 * V_TOLERANCE && value <= V_TOLERANCE;
+        report("avg_leave", ok,
+               $sformatf("error %0.6f mV one step after avg fell, %0.3f mV before",
+                         1e3 * value, 1e3 * v_far));
+
+        // Temperature laws at -8 dBm and with no carrier, each tap, on the
+        // fitted slopes and on the second model's distinct ones
+        error_worst = 0.0;
+        value       = 0.0;
+        for (int i = 0; i < 8; i++) begin
+            temp_c  = (i % 2 == 0) ? HOT_C : COLD_C;
+            tap     = (i / 2) % 2 == 1;
+            prf_dbm = (i < 4) ? (tap ? 7.0 : -8.0) : -120.0;
+            #(SETTLE);
+            error_worst = larger(error_worst,
+                                 deviation(expected_at(prf_dbm, zcode, scode, tap, temp_c)));
+            value = larger(value, deviation_sides(
+                expected_with(prf_dbm, zcode, scode, tap, temp_c, SIDES_SWING_COLD,
+                              SIDES_SWING_HOT, SIDES_ZERO_COLD, SIDES_ZERO_HOT)));
+        end
+        temp_c = 27.0;
+        tap    = 1'b0;
+        report("temperature_fit", error_worst <= V_TOLERANCE,
+               $sformatf("worst error %0.6f mV at 0 and 85 C, each tap, carrier and none, fitted slopes",
+                         1e3 * error_worst));
+        report("temperature_sides", value <= V_TOLERANCE,
+               $sformatf("worst error %0.6f mV at 0 and 85 C, slopes distinct on each side",
+                         1e3 * value));
+
+        // The fitted terms are large enough for the check above to see a
+        // swapped side, a swapped sign or a factor of 2 in either term
+        step_least = 1.0e9;
+        for (int side = 0; side < 2; side++) begin
+            value = (side == 1) ? HOT_C : COLD_C;
+            v_target = expected_at(-8.0, 4'd8, 4'd8, 1'b0, value);
+            step_least = smaller(step_least, magnitude(v_target - expected_with(
+                -8.0, 4'd8, 4'd8, 1'b0, value, SWING_TC_HOT, SWING_TC_COLD, ZERO_TC_COLD, ZERO_TC_HOT)));
+            step_least = smaller(step_least, magnitude(v_target - expected_with(
+                -8.0, 4'd8, 4'd8, 1'b0, value, SWING_TC_COLD, SWING_TC_HOT, ZERO_TC_HOT, ZERO_TC_COLD)));
+            step_least = smaller(step_least, magnitude(v_target - expected_with(
+                -8.0, 4'd8, 4'd8, 1'b0, value, -SWING_TC_COLD, -SWING_TC_HOT, ZERO_TC_COLD, ZERO_TC_HOT)));
+            step_least = smaller(step_least, magnitude(v_target - expected_with(
+                -8.0, 4'd8, 4'd8, 1'b0, value, SWING_TC_COLD, SWING_TC_HOT, -ZERO_TC_COLD, -ZERO_TC_HOT)));
+            step_least = smaller(step_least, magnitude(v_target - expected_with(
+                -8.0, 4'd8, 4'd8, 1'b0, value, 2.0 * SWING_TC_COLD, 2.0 * SWING_TC_HOT,
+                ZERO_TC_COLD, ZERO_TC_HOT)));
+            step_least = smaller(step_least, magnitude(v_target - expected_with(
+                -8.0, 4'd8, 4'd8, 1'b0, value, SWING_TC_COLD, SWING_TC_HOT,
+                2.0 * ZERO_TC_COLD, 2.0 * ZERO_TC_HOT)));
+        end
+        report("temperature_reach", step_least >= 10.0 * V_TOLERANCE,
+               $sformatf("smallest output change from a swapped side or sign or a doubled slope %0.4f mV",
+                         1e3 * step_least));
 
         // Swing code with carrier
         prf_dbm     = -10.0;
@@ -345,13 +542,13 @@ module kited_tb;
         step_least  = 1.0e9;
         rising      = 1'b1;
         for (int s = 0; s < 16; s++) begin
-            scode = s;
+            scode = 4'(s);
             #(SETTLE);
             codes[s]    = vout;
-            error_worst = $max(error_worst, deviation(expected(prf_dbm, zcode, s)));
+            error_worst = larger(error_worst, deviation(expected(prf_dbm, zcode, scode, 1'b0)));
             if (s > 0) begin
                 rising     = rising && codes[s] > codes[s - 1];
-                step_least = $min(step_least, codes[s] - codes[s - 1]);
+                step_least = smaller(step_least, codes[s] - codes[s - 1]);
             end
         end
         ok = rising && finite(step_least) && error_worst <= V_TOLERANCE;
@@ -365,13 +562,13 @@ module kited_tb;
         step_least  = 1.0e9;
         rising      = 1'b1;
         for (int z = 0; z < 16; z++) begin
-            zcode = z;
+            zcode = 4'(z);
             #(SETTLE);
             codes[z]    = vout;
-            error_worst = $max(error_worst, deviation(expected(prf_dbm, z, scode)));
+            error_worst = larger(error_worst, deviation(expected(prf_dbm, zcode, scode, 1'b0)));
             if (z > 0) begin
                 rising     = rising && codes[z] > codes[z - 1];
-                step_least = $min(step_least, codes[z] - codes[z - 1]);
+                step_least = smaller(step_least, codes[z] - codes[z - 1]);
             end
         end
         ok = rising && finite(step_least) && error_worst <= V_TOLERANCE;
@@ -379,29 +576,49 @@ module kited_tb;
                                           1e3 * step_least, 1e3 * error_worst));
         zcode = 4'd8;
 
-        // Unknown inputs pull the output low, then recover
-        $display("INFO  unknown_input      one model error expected below");
+        // Unknown inputs pull the output low, then recover. Verilator
+        // holds two states only, so an X or Z there is a known level and
+        // only the NaN inputs can be checked.
+        $display("INFO  unknown_input      one model error from each of the two models expected below");
         prf_dbm = -5.0;
         #(SETTLE);
         error_worst = 0.0;
+`ifndef VERILATOR
+        covered = "X zcode, Z scode, X tap, Z avg, NaN prf_dbm, NaN temp_c and X en";
         zcode = 4'b10x0;
         hold_unknown(error_worst);
         zcode = 4'd8;
         scode = 4'bz000;
         hold_unknown(error_worst);
         scode = 4'd8;
+        tap = 1'bx;
+        hold_unknown(error_worst);
+        tap = 1'b0;
+        avg = 1'bz;
+        hold_unknown(error_worst);
+        avg = 1'b0;
+`else
+        covered = "NaN prf_dbm and NaN temp_c (two-state simulator, no X or Z)";
+`endif
         prf_dbm = $sqrt(-1.0);
         hold_unknown(error_worst);
         prf_dbm = -5.0;
+        temp_c = $sqrt(-1.0);
+        hold_unknown(error_worst);
+        temp_c = 27.0;
+`ifndef VERILATOR
         en = 1'bx;
         hold_unknown(error_worst);
         en = 1'b1;
         #(WAKE + SETTLE);
-        value = deviation(expected(prf_dbm, zcode, scode));
+`else
+        #(SETTLE);
+`endif
+        value = deviation(expected(prf_dbm, zcode, scode, 1'b0));
         ok = error_worst == 0.0 && value <= V_TOLERANCE;
         report("unknown_input", ok,
-               $sformatf("worst |vout| %0.4f mV under X zcode, Z scode, NaN prf_dbm and X en, %0.6f mV error after",
-                         1e3 * error_worst, 1e3 * value));
+               $sformatf("worst |vout| %0.4f mV under %s, %0.6f mV error after",
+                         1e3 * error_worst, covered, 1e3 * value));
 
         // Output watch totals
         en = 1'b0;

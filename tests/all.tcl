@@ -66,7 +66,10 @@ proc ::tcltest::test {name args} {
 #-----------------------------------------------------------------------
 
 ::tcltest::configure -testdir $here -verbose {body error}
-foreach file [lsort [glob -nocomplain -directory $here *.test]] {
+# The RF records keep their measurement tests beside them
+set test_files [lsort [glob -nocomplain -directory $here *.test]]
+lappend test_files {*}[lsort [glob -nocomplain -directory [file join $root records] *.test]]
+foreach file $test_files {
     puts "---- [file tail $file]"
     if {[catch {uplevel #0 [list source $file]} message]} {
         puts "==== [file tail $file] did not complete: $message"
