@@ -12,8 +12,9 @@ Xbias  vdd 0 iref en en_n vgb vbc vbz vbb       kited_bias
 Xcore  vdd 0 rf rfpa vgb vbc en en_n fold      kited_core
 Xzdac  vdd 0 vbz z3 z2 z1 z0 en_n fold          kited_zdac
 Xsdac  vdd 0 s3 s2 s1 s0 fold load              kited_sdac
-Xbuf   vdd 0 vbb en_n load vout vout            kited_buf
-.probe i(Xbias,1) i(Xcore,1) i(Xzdac,1) i(Xsdac,1) i(Xbuf,1)
+Xavg   vdd 0 avg load vout filt                 kited_avg
+Xbuf   vdd 0 vbb en_n filt vout vout            kited_buf
+.probe i(Xbias,1) i(Xcore,1) i(Xzdac,1) i(Xsdac,1) i(Xavg,1) i(Xbuf,1)
 
 .control
 set num_threads=1
@@ -33,6 +34,7 @@ foreach code $codes
   meas tran icore_$code avg xcore:vdd#branch from=35u to=40u
   meas tran izdac_$code avg xzdac:vdd#branch from=35u to=40u
   meas tran isdac_$code avg xsdac:vdd#branch from=35u to=40u
+  meas tran iavg_$code avg xavg:vdd#branch from=35u to=40u
   meas tran ibuf_$code avg xbuf:vdd#branch from=35u to=40u
   meas tran vout_$code avg v(vout) from=35u to=40u
   let ipd = (-ivdd_$code - iref_$code) * 1e9
@@ -40,6 +42,7 @@ foreach code $codes
   let ncore = icore_$code * 1e9
   let nzdac = izdac_$code * 1e9
   let nsdac = isdac_$code * 1e9
+  let navg = iavg_$code * 1e9
   let nbuf = ibuf_$code * 1e9
   let nref = iref_$code * 1e9
   let vout_mv = vout_$code * 1e3
@@ -48,6 +51,7 @@ foreach code $codes
   echo "ipd_code{$code}_core_na = $&ncore"
   echo "ipd_code{$code}_zdac_na = $&nzdac"
   echo "ipd_code{$code}_sdac_na = $&nsdac"
+  echo "ipd_code{$code}_avg_na = $&navg"
   echo "ipd_code{$code}_buf_na = $&nbuf"
   echo "iref_code{$code}_na = $&nref"
   echo "vout_off_code{$code}_mv = $&vout_mv"

@@ -357,8 +357,8 @@ proc bench::run {body} {
 # holds the filter at the zero level. Raised during a run instead, it
 # kicks the output 5.7 mV up, which then decays on the filter's 1 us
 # (extracted core, tt, z = 9, s = 7). Under the carrier the output rises
-# on that time constant, so the carrier runs 7 us, about 44 times a fast
-# reading.
+# on that time constant, so the carrier runs 7 us against the fast
+# reading's 160 ns.
 proc bench::avg_rf_reading {z s power vdd temp} {
     variable carrier
     variable periods

@@ -12,9 +12,9 @@
 * holds C_f at the reading and gives every node a DC path in both
 * modes, so the switch to averaging starts from the present level.
 * C_f's charging current flows out of the buffer, whose closed-loop
-* output resistance is about 3.5 kohm, so after a step the fast-mode
-* output carries a tail of about 1% of the step that fades with R_f C_f
-* (0.8 us). R_f is rppd (234 to 286 ohm/sq, +170 ppm/K) and C_f a
+* output resistance is about 3.5 kohm, so the precharge path carries a
+* further 1.35 Mohm, which holds the fast-mode output's tail after a step
+* to about 0.2% of the step. R_f is rppd (234 to 286 ohm/sq, +170 ppm/K) and C_f a
 * MIM (+-10%), so the time constant holds within about 20% of typical
 * at every corner; rhigh's spread (1020 to 1700 ohm/sq, -2300 ppm/K)
 * would leave it outside 30% at both.
@@ -51,7 +51,8 @@ XNf    load  avn   out   vss   sg13_lv_nmos w=2u l=0.13u     $ fast-mode switch,
 * noise of 37 uV rms is a tenth of the noise that the 4.5 ratio allows
 * at -20 dBm. R_f is 0.5 um wide rppd, about 500 um long.
 XNi    load  avb   rin   vss   sg13_lv_nmos w=0.5u l=0.13u   $ filter input switch, 4 kohm in series with R_f
-XNp    pre   avn   rin   vss   sg13_lv_nmos w=0.5u l=0.13u   $ precharge from the buffer output in the fast mode
+XNp    pre   avn   pch   vss   sg13_lv_nmos w=0.5u l=0.13u   $ precharge from the buffer output in the fast mode
+XRp    pch   rin   vss   rhigh w=0.5u  l=500u                $ R_pre 1.35 Mohm; spread and drift only move the 5 us precharge
 XRf    rin   flt   vss   rppd  w=0.5u  l=520u                $ R_f, about 270 kohm
 XCf    flt   vss   cap_cmim    w=44.7u l=44.7u               $ C_f 3.0 pF
 XNo    flt   avb   out   vss   sg13_lv_nmos w=0.5u l=0.13u   $ filter output switch, on while avg is high

@@ -321,7 +321,7 @@ test trim_command-5.4 {averaging mode asked of the sweep only} -body {
 test trim_command-5.5 {averaging mode says why the search runs fast} -body {
     set out [dict get [logged_case trim_tapped.tcl --mode avg] out]
     list [printed $out mode] \
-        [string match "fast mode at -8 dBm, because the averaging mode settles to the same output*" \
+        [string match "fast mode at -8 dBm, because the averaging mode settles to the same zero level*" \
             [printed $out search]]
 } -result {averaging 1}
 

@@ -728,7 +728,7 @@ proc trim_command::print_setup {} {
     }
     puts [format "%-10s %s" mode [expr {$mode eq "avg" ? "averaging" : "fast"}]]
     puts [format "%-10s %s" search "fast mode at [expr {$search_power + $offset}] dBm,\
-        because the averaging mode settles to the same output (avg_zero_agreement, within 0.5 mV)"]
+        because the averaging mode settles to the same zero level (avg_zero_agreement, within 0.5 mV)"]
     set range "no RF and [expr {[lindex $powers 0] + $offset}] to\
         [expr {[lindex $powers end] + $offset}] dBm"
     if {$worker_source eq ""} {
