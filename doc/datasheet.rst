@@ -137,7 +137,7 @@ the available power of the 50 ohm source that drives the PA line.
 ============================
 
 The figures below come from ``signoff run signoff/kited.toml`` on the
-commit of the temperature revision, and the last row from
+commit of the averaging mode, and the last row from
 ``signoff run signoff/core.toml`` in the fresh-clone CI run of the core
 revision, whose core this revision keeps. The run ``signoff run
 signoff/kited.toml`` simulates
@@ -197,9 +197,9 @@ published for the loop to correct the reading.
      - extracted core, ``signoff run signoff/kited.toml``
    * - Smallest step
      - Rise between adjacent levels, no RF and -20 to -5 dBm
-     - 4.69
-     - 6.07
-     - 6.75
+     - 4.68
+     - 6.05
+     - 6.73
      - mV
      - 1.0 min
      - extracted core, ``signoff run signoff/kited.toml``
@@ -216,23 +216,23 @@ published for the loop to correct the reading.
      - No RF, codes held, corners and 16 mismatch samples
      - 141.4
      - 145.4
-     - 156.6
+     - 156.5
      - mV
      - 120 to 180
      - extracted core, ``signoff run signoff/kited.toml``
    * - Untrimmed zero-input level
      - z = s = 8, no RF, eight mismatch samples at each corner
-     - 131.4
+     - 131.9
      - 
-     - 165.2
+     - 165.8
      - mV
      - 130 to 170, stretch
      - extracted core, ``signoff run signoff/kited.toml``
    * - Rise time
      - Step from no RF to -5 dBm, 10 to 90%
-     - 27.6
-     - 27.9
-     - 29.5
+     - 28.3
+     - 28.6
+     - 30.3
      - ns
      - 60 max; 35 max, stretch
      - extracted core, ``signoff run signoff/kited.toml``
@@ -281,40 +281,40 @@ published for the loop to correct the reading.
        to -14 dBm
      - 1.008
      - 1.009
-     - 1.013
+     - 1.014
      - 
      - 0.98 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Output noise
      - 1 kHz to 10 MHz, no RF, z = s = 8
-     - 585
-     - 627
-     - 627
+     - 581
+     - 622
+     - 620
      - uV rms
      - none
      - extracted core, ``signoff run signoff/kited.toml``
    * - Noise ratio
      - Output change from -20.5 to -19.5 dBm over the rms output
        noise, z = s = 8
-     - 1.78
-     - 2.46
-     - 2.95
+     - 1.79
+     - 2.47
+     - 2.96
      - 
      - 1.5 min; 2.5 min at tt, stretch
      - extracted core, ``signoff run signoff/kited.toml``
    * - Droop excursion
      - 80 mV supply droop in 20 ns, held 300 ns, under -8 dBm,
        output averaged over one carrier period, z = s = 8
-     - 6.3
-     - 6.3
-     - 7.3
+     - 6.6
+     - 6.6
+     - 7.5
      - mV
      - 10 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Swing against supply
      - -8 dBm swing, settled at vdd and vdd - 80 mV, per 100 mV
-     - 0.057
-     - 0.057
+     - 0.058
+     - 0.058
      - 0.075
      - dB
      - 0.1 max
@@ -329,17 +329,17 @@ published for the loop to correct the reading.
      - extracted core, ``signoff run signoff/kited.toml``
    * - Power-down current
      - en low, reference excluded, codes 0000 and 1111, fast
-     - 33.3
+     - 36.2
      - 
-     - 41.0
+     - 44.0
      - nA
      - 200 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Wake time
      - en rising to within 1% of the settled zero-input level, no RF
-     - 0.80
-     - 0.95
-     - 1.11
+     - 0.83
+     - 0.97
+     - 1.12
      - us
      - 2.0 max
      - extracted core, ``signoff run signoff/kited.toml``
@@ -360,6 +360,39 @@ published for the loop to correct the reading.
      - dB
      - 0.5 max
      - model against the extracted core, ``signoff run signoff/kited.toml``
+   * - Model as shipped, PA-output tap
+     - -5 to +10 dBm, trimmed in this mode, tt
+     - 
+     - 0.28
+     - 
+     - dB
+     - 0.5 max
+     - model against the extracted core, ``signoff sim signoff/kited.toml
+       pa`` after its defaults were set from this run
+   * - Averaging time constant
+     - avg high, 10 to 90% of a no-RF zero-code step, codes 4 to 12
+     - 1.74
+     - 2.14
+     - 2.58
+     - us
+     - 1.54 to 2.86
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Noise ratio, averaging
+     - avg high, as the noise ratio above
+     - 6.10
+     - 9.35
+     - 11.65
+     - 
+     - 4.5 min
+     - extracted core, ``signoff run signoff/kited.toml``
+   * - Zero level, averaging less fast
+     - No RF, settled, z = 4, s = 8
+     - +0.004
+     - +0.010
+     - +0.033
+     - mV
+     - -0.5 to +0.5
+     - extracted core, ``signoff run signoff/kited.toml``
    * - Law error, zero code two steps below its trim
      - As the law error, fast
      - 0.46
@@ -368,11 +401,11 @@ published for the loop to correct the reading.
      - dB
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
-   * - Output less buffer input
+   * - Output less load node
      - -5 dBm, slow
-     - +0.09
+     - -0.16
      - 
-     - +0.09
+     - -0.16
      - mV
      - -1.0 to +1.0
      - extracted core, ``signoff run signoff/kited.toml``
@@ -411,7 +444,7 @@ published for the loop to correct the reading.
      - extracted core, ``signoff run signoff/kited.toml``
    * - Power read back at -14 dBm
      - Stored V0 and S8, 16 mismatch samples at 0 and 85 C
-     - -0.82
+     - -0.80
      - 
      - +0.26
      - dB
@@ -445,7 +478,7 @@ published for the loop to correct the reading.
      - extracted core, ``signoff run signoff/kited.toml``
    * - Supply current, every corner
      - Codes 1111, the larger of no RF and -5 dBm
-     - 75.2
+     - 73.3
      - 100.2
      - 156.8
      - uA
@@ -471,7 +504,7 @@ published for the loop to correct the reading.
 
 Every row that has a limit is met at the three corners and on the
 mismatch samples, but for two stretch rows: the noise ratio at tt reads
-2.46 against the 2.5 stretch target, and the gain hold at fast and 1.08 V
+2.47 against the 2.5 stretch target, and the gain hold at fast and 1.08 V
 reads -1.42 dB against the 1.4 dB margin.
 
 The power is read from the output as P = -8 dBm + 10 log10((vout - V0)/S8)
@@ -491,16 +524,18 @@ low with the stored zero, which signoff/pending lists; with the zero read
 there they stay within 2 dB (Crossings, section 3).
 
 A reading at -20 dBm at the line tap carries noise of about 1/2.5 dB rms
-at tt and 1/1.8 dB at fast, since 1 dB there is 2.46 and 1.78 times the
+at tt and 1/1.8 dB at fast, since 1 dB there is 2.47 and 1.79 times the
 rms output noise. The error falls as the square root of the number of
 independent readings, so averaging four readings taken at least 100 ns
 apart holds it to about 0.3 dB rms at fast, and nine to 0.2 dB. The
-spot noise is 534, 222 and 164 nV/rtHz at 10 kHz, 1 MHz and 10 MHz at tt.
-It rises toward low frequencies, so readings spread over more than about
-10 us gain less than the square root of their number.
+averaging mode (section 8) does the same in the circuit and holds it to
+1/9.4 dB rms at tt and 1/6.1 dB at fast. The spot noise is 521, 223 and
+150 nV/rtHz at 10 kHz, 1 MHz and 10 MHz at tt. It rises toward low
+frequencies, so readings spread over more than about 10 us gain less
+than the square root of their number.
 
-An 80 mV supply droop in 20 ns moves the output by at most 6.3, 7.3 and
-6.4 mV at tt, slow and fast, mostly as a dip that peaks within the first
+An 80 mV supply droop in 20 ns moves the output by at most 6.6, 7.5 and
+6.6 mV at tt, slow and fast, mostly as a dip that peaks within the first
 40 ns. Of that, the zero-input level shifts -1.8, -2.7 and -1.2 mV for as
 long as the droop lasts, and the swing moves by the supply figure in the
 table.
@@ -581,120 +616,111 @@ The codes and stored values that each corner's part reached in
    * - tt
      - 6
      - 9
-     - 98.27
+     - 98.12
      - 145.35
    * - slow
      - 6
      - 9
-     - 102.62
+     - 102.50
      - 146.97
    * - fast
      - 7
      - 9
-     - 98.73
-     - 152.35
+     - 98.53
+     - 152.36
 
 At the PA-output tap the trim runs the same way at +7 dBm with rf tied to
 vss, and it reaches the same codes at the three corners, with S8 of
-98.32, 102.27 and 99.23 mV.
+98.17, 102.15 and 99.03 mV.
 
 ``make trim`` trims a tt part at 1.2 V and 27 C on the extracted core and
 the schematic cells, and prints its codes, V0, S8 and the output at each
-power from -20 to -5 dBm. The search takes a callback that returns one
-settled output, so the same procedure can trim the model or a measured
-part.
+power from -20 to -5 dBm, each reading as it lands. ``TAP=pa`` trims and
+sweeps at the PA-output tap, and ``MODE=avg`` runs the final sweep in the
+averaging mode. The search itself always runs in the fast mode, because
+the two modes settle to the same zero level. The sweep's levels run side
+by side, one ngspice process a level. The search takes a callback that
+returns one settled output, so the same procedure can trim the model or a
+measured part.
 
 6 Model
 =======
 
 The real-number SystemVerilog model ``kited_model`` (model/kited.sv) maps
-the available carrier power (prf_dbm), en and the two codes to vout for
+the available carrier power at the tap in use (prf_dbm), the tap, the
+mode, the die temperature (temp_c, in C), en and the two codes to vout for
 the chip's simulations. Its settled output is
 
-    v = R_L(s) (I_Z0 + z I_Zu + K P) + V_os,    R_L(s) = R_L0 + s R_Lu
+    v = R_L(s) (I_Z0 + z I_Zu + g(T) K_tap P) + V_os + dV0(T),    R_L(s) = R_L0 + s R_Lu
 
-with P the available carrier power in mW. The output follows the settled
-value through a first-order envelope pole TAU. After en rises it is held
-at 0 V for the wake delay T_WAKE, and it stays at 0 V while en is low. At a
-die temperature TEMP_C other than 27 C the detected term K P is scaled by
-10^(SWING_TC (TEMP_C - 27)/10) and the zero level moves by
-ZERO_TC (TEMP_C - 27), each with its cold or hot slope. The parameters are
-listed below.
+with P the available carrier power in mW and K_tap the line tap's or the
+PA-output tap's gain. g(T) = 10^(SWING_TC (T - 27)/10) and
+dV0(T) = ZERO_TC (T - 27), each with its cold or hot slope, so both
+follow temp_c while the model runs. In the fast mode the output follows
+the settled value through the envelope pole TAU, and the filter's state
+follows the output through TAU_PRE. With avg high the output follows the
+filter's state, which follows the load node through TAU_AVG, so a change
+of mode starts from the filter's state; the buffer offset is added after
+the filter, as in the circuit. After en rises the output is held at 0 V
+for T_WAKE, and it stays at 0 V while en is low. An unknown input (X or Z
+in Icarus, NaN in either simulator) pulls the output to 0 V with one
+message. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 10 56
+   :widths: 18 14 68
 
-   * - Parameter
-     - Symbol
-     - Unit
-     - Meaning
-   * - R_LOAD_0
-     - R_L0
-     - ohm
-     - Load resistance at s = 0
-   * - R_LOAD_STEP
-     - R_Lu
-     - ohm
-     - Load resistance added per swing code step
-   * - I_ZERO_0
-     - I_Z0
-     - A
-     - Current into the load at z = 0 with no carrier
-   * - I_ZERO_STEP
-     - I_Zu
-     - A
-     - Zero DAC step
-   * - K_DETECT
-     - K
-     - A/mW
-     - Detected current per mW of available carrier power
-   * - V_OFFSET
-     - V_os
-     - V
-     - Buffer offset, output less buffer input
-   * - TAU
-     - 
-     - s
-     - Time constant of the envelope pole
-   * - T_WAKE
-     - 
-     - s
-     - Time the output is held low after en rises
-   * - T_STEP
-     - 
-     - s
-     - Update interval of the output (0.5 ns)
-   * - TEMP_C
-     - 
-     - C
-     - Die temperature (27 C, where the part is trimmed)
-   * - SWING_TC_COLD, SWING_TC_HOT
-     - 
-     - dB/K
-     - Swing change per kelvin below and above 27 C
-   * - ZERO_TC_COLD, ZERO_TC_HOT
-     - 
-     - V/K
-     - Zero-level change per kelvin below and above 27 C
+   * - Port
+     - Type
+     - Function
+   * - prf_dbm
+     - real in
+     - Available power at the tap in use (dBm), none at -100 or below
+   * - tap
+     - logic in
+     - 0 for the line tap (rf), 1 for the PA-output tap (rfpa)
+   * - avg
+     - logic in
+     - 1 for the averaging mode
+   * - temp_c
+     - real in
+     - Die temperature (C)
+   * - en, zcode, scode
+     - logic in
+     - Enable and the two 4-bit codes
+   * - vout
+     - real out
+     - Output voltage (V)
 
-The command bench ``model`` fits the parameters at tt. The static ones
-come from block simulations of the core, the two DACs and the buffer, and
-TAU and T_WAKE from a step and an enable edge of the whole circuit. The
-bench then runs the model at the trimmed codes in Icarus and compares its
-output above the zero-input level with a transistor sweep of the whole
-circuit from -20 to -5 dBm, which gives the model agreement row of
-section 4. ``make model`` runs the model's self-checking testbench.
+The command bench ``model`` fits every parameter at tt from block runs.
+The static ones come from the core, the two DACs and the buffer run as
+separate blocks at the trimmed codes; K from the core's detected current
+at -20, -12.5 and -5 dBm and K_PA from one run at +2.5 dBm at the PA-output
+tap, corrected by the line tap's bend; the temperature slopes from one
+no-RF and one -12.5 dBm block run at 0 and at 85 C; TAU and T_WAKE from a
+step and an enable edge of the whole circuit; TAU_AVG and TAU_PRE from
+no-RF zero-code steps of the whole circuit in each mode. The bench then
+runs the model at the trimmed codes in Icarus and compares its output
+above the zero-input level with a transistor sweep from -20 to -5 dBm,
+which gives the model agreement row of section 4. The ``pa`` bench runs
+the model as shipped against its own trimmed sweep at the PA-output tap
+(the PA-tap model row). ``make model`` runs the model's self-checking
+testbench in Icarus and in Verilator.
 
-The fit at tt (``signoff run signoff/kited.toml``, on the extracted
-core) is listed below; the block runs for K are at -20, -12.5 and -5 dBm.
-With it the model's output above zero lies within 0.28 dB of the
-transistors from -20 to -5 dBm, and its zero level is 140.5 mV against
-145.4 mV. The model reads 0.27 dB high at -20 dBm and 0.12 dB at -5 dBm,
-because K is one constant while the transistors' law rises slightly faster
-than square at the top of the range. The temperature slopes come from the
-mismatch run's means at 0 and 85 C (section 4), and the model's defaults
-are these values. The model describes the line tap only.
+The fit of ``signoff run signoff/kited.toml`` at tt on the extracted core
+(codes z = 9, s = 6) is listed below, and the model's defaults are these
+values. With it the model's output above zero lies within 0.28 dB of the
+transistors from -20 to -5 dBm at the line tap, and within 0.28 dB from
+-5 to +10 dBm at the PA-output tap. It reads 0.27 dB high at -20 dBm and
+0.12 dB at -5 dBm, because K is one constant while the transistors' law
+rises slightly faster than square at the top of the range, and its zero
+level is 140.5 mV against 145.4 mV, because the buffer's offset is fitted
+at 0.25 V and is larger near the zero level. The model's temperature
+slopes come from block runs of the typical part and differ from the
+mismatch means of section 4 by at most 0.0016 dB/K and 3 uV/K. On
+entering averaging the transistors' output jumps about 9 mV at z = 4 (one
+buffer offset near that level) and relaxes with TAU_AVG, where the model
+jumps by V_os.
 
 .. list-table::
    :header-rows: 1
@@ -718,20 +744,29 @@ are these values. The model describes the line tap only.
    * - K_DETECT
      - 14.51
      - uA/mW
+   * - K_DETECT_PA
+     - 0.460
+     - uA/mW
    * - V_OFFSET
      - +2.56
      - mV
    * - TAU
-     - 12.7
+     - 13.0
      - ns
+   * - TAU_AVG
+     - 0.960
+     - us
+   * - TAU_PRE
+     - 3.32
+     - us
    * - T_WAKE
-     - 0.894
+     - 0.909
      - us
    * - SWING_TC_COLD, SWING_TC_HOT
-     - -0.0159, -0.0152
+     - -0.0143, -0.0153
      - dB/K
    * - ZERO_TC_COLD, ZERO_TC_HOT
-     - +49, +35
+     - +46.6, +33.6
      - uV/K
 
 7 PA-output tap
@@ -767,8 +802,9 @@ and a 3 pF MIM, with the load resistance) lies between the load node and
 the buffer, so the envelope band narrows from about 6.6 MHz to 250 kHz and
 a reading at -20 dBm carries about a quarter of the fast mode's noise.
 With avg low, the buffer input follows the load node through one switch
-and the filter follows the buffer output, so a change to averaging starts
-from the present reading. No DC current flows in the filter, so the
+and the filter follows the buffer output through a further 1.35 Mohm, so
+a change to averaging starts near the present reading, one buffer offset
+high (2 to 9 mV), and relaxes with the filter's time constant. No DC current flows in the filter, so the
 settled output is the same in both modes and one trim serves both. The pin
 may change while the part is enabled and under a carrier.
 
@@ -800,9 +836,9 @@ schematics at tt, slow and fast.
      - mV
      - -0.5 to +0.5
    * - 1 dB at -20 dBm over the rms output noise, 1 kHz to 10 MHz
-     - 6.11
-     - 9.27
-     - 11.56
+     - 6.10
+     - 9.35
+     - 11.65
      - 
      - 4.5 min
    * - rms output noise, 1 kHz to 10 MHz, codes 8 and 8
@@ -814,7 +850,7 @@ schematics at tt, slow and fast.
 
 Below 100 kHz the output noise is the mirrors' and the detector's flicker
 noise, which the filter does not reach, so the averaging mode gains a
-factor of 3.5 to 3.8 in noise and not the square root of the band ratio.
+factor of 3.4 to 3.9 in noise and not the square root of the band ratio.
 The plot below gives the output noise density in both modes.
 
 .. image:: datasheet_noise.png

@@ -25,9 +25,12 @@ under 40 um / 2 um cascodes). One gate network serves the line tap (rf)
 and the PA-output tap (rfpa): a 300 fF coupling capacitor from rf and a
 54 fF one from rfpa, a 300 fF MIM shunt and the detector's own gate
 (about 0.44 pF). The gate resistors are 1 kohm, vgb carries 1 pF and
-comes from eight detector units at 8 uA of PTAT current. Section 7 gives
-the reasons for the second revision's sizes, and sections 3 to 6 keep the
-first revision's design record.
+comes from eight detector units at 8 uA of PTAT current. An averaging
+filter (270 kohm of rppd and 3 pF of MIM, switched by the avg pin) lies
+between the load node and the buffer. Section 7 gives the reasons for the
+second revision's sizes, section 8 its temperature laws, section 9 the
+averaging mode, and sections 3 to 6 keep the first revision's design
+record.
 
 The table below lists the numbers that differ from the plan.
 
@@ -1365,15 +1368,32 @@ point then failed at the slow corner (gmin and source stepping, then
 to averaging would have started from whatever C_f held. Fix: a third
 switch joins R_f to the buffer output in the fast mode, so C_f follows the
 reading through R_f (about 0.8 us) and every node has a DC path in both
-modes. At the buffer output, 270 kohm in series with 3 pF is no load
-beside the 2 pF next stage.
+modes.
 
-9.3 Figures
+9.3 Precharge tail
+------------------
+
+With the precharge taken straight through R_f, C_f's charging current
+flowed out of the buffer, whose closed-loop output resistance is about
+3.5 kohm (1/g_m of its input pair). After a step the fast-mode output
+therefore sat about 1.1% of the step below the load node and crept up
+with R_f C_f (0.8 us). The sign-off run caught it in the follow row at
+slow (-1.68 mV at -5 dBm against +0.09 mV before the filter), the PA-tap
+overload record saw the same creep, and the trim command's averaging
+sweep read 1.0% above the fast sweep at every power. Fix: R_pre, 1.35 Mohm
+of rhigh in the precharge path, cuts the tail to about 0.2% and stretches
+the precharge to about 5 us, which only moves how close to the reading a
+switch to averaging starts. The follow row then read -0.16 mV at slow.
+The averaging mode still starts one buffer offset high (2 to 9 mV, since
+C_f follows the output and not the load node) and relaxes with its own
+time constant.
+
+9.4 Figures
 -----------
 
 The table below gives the averaging mode's rows at the three corners
-(avg and noise benches) and what the filter cost the fast mode's rise
-time at slow.
+from ``signoff run signoff/kited.toml`` on the commit of the averaging
+mode (avg and noise benches, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -1390,24 +1410,24 @@ time at slow.
    * - No-RF output, averaging less fast (mV), within 0.5
      - +0.010
      - +0.004
-     - +0.034
+     - +0.033
    * - rms output noise, 1 kHz to 10 MHz, fast / averaging (uV)
-     - 624 / 165
-     - 576 / 148
-     - 622 / 182
+     - 622 / 165
+     - 581 / 148
+     - 620 / 182
    * - 1 dB at -20 dBm over the noise, fast / averaging (4.5 or more)
-     - 2.48 / 9.27
-     - 2.97 / 11.56
-     - 1.79 / 6.11
+     - 2.47 / 9.35
+     - 2.96 / 11.65
+     - 1.79 / 6.10
 
-In the averaging mode the density at 1 MHz falls from 224 to 40 nV/rtHz
+In the averaging mode the density at 1 MHz falls from 223 to 39 nV/rtHz
 at tt, while at 10 kHz it stays at 524 nV/rtHz: below 100 kHz the
 mirrors' and the detector pair's flicker noise sets the floor, as the
 noise ranking of the averaging run shows (the four PMOS mirror halves
 first, then the detector and replica). The step for 1 dB is read in the
 fast mode, because the filter carries no DC current and its settled
 output equals the fast mode's. The rise time at slow moved from 29.5 to
-30.1 ns with the fast-path switch on the load node.
+30.3 ns with the fast-path switch on the load node.
 
 The planted fault drives the fast-path switch from the in-phase side of
 the mode inverters, so it closes in the averaging mode and shorts R_f.

@@ -14,20 +14,20 @@ module kited_tb;
     // tt` on the extracted kited_core and the other cells' schematics.
     localparam real R_LOAD_0      = 30.36e3;
     localparam real R_LOAD_STEP   = 2.411e3;
-    localparam real I_ZERO_0      = 0.4107e-6;
+    localparam real I_ZERO_0      = 0.4238e-6;
     localparam real I_ZERO_STEP   = 0.2948e-6;
-    localparam real K_DETECT      = 14.46e-6;
-    localparam real K_DETECT_PA   = 0.4586e-6;
+    localparam real K_DETECT      = 14.51e-6;
+    localparam real K_DETECT_PA   = 0.4601e-6;
     localparam real V_OFFSET      = 2.558e-3;
-    localparam real TAU           = 13.48e-9;
-    localparam real TAU_AVG       = 0.966e-6;
-    localparam real TAU_PRE       = 0.810e-6;
-    localparam real T_WAKE        = 0.969e-6;
+    localparam real TAU           = 13.04e-9;
+    localparam real TAU_AVG       = 0.960e-6;
+    localparam real TAU_PRE       = 3.318e-6;
+    localparam real T_WAKE        = 0.909e-6;
     localparam real T_STEP        = 0.5e-9;
-    localparam real SWING_TC_COLD = -0.01442;
-    localparam real SWING_TC_HOT  = -0.01522;
-    localparam real ZERO_TC_COLD  = 45.8e-6;
-    localparam real ZERO_TC_HOT   = 30.8e-6;
+    localparam real SWING_TC_COLD = -0.01433;
+    localparam real SWING_TC_HOT  = -0.01528;
+    localparam real ZERO_TC_COLD  = 46.6e-6;
+    localparam real ZERO_TC_HOT   = 33.6e-6;
 
     //------------------------------------------------------------------
     // Tolerances and waits

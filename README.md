@@ -4,12 +4,12 @@ KITED is a square-law RF power detector IP on IHP SG13G2 for the transmit power-
 
 ## 1 Block diagram
 
-The detector runs in weak inversion on a self-biased PTAT current set by rhigh, and its load is p+ poly, so its swing depends on a ratio of resistors and on the temperature alone; the two materials' temperature coefficients hold part of the swing that the weak-inversion law loses as the part warms. An undriven replica carries the same bias, and both drains are cascoded from a bias stack that holds them near vgb. The difference of the two currents, copied 1:1 by PMOS mirrors and a cascoded NMOS sink, flows through a series resistor into a switched load. The user drives rf or rfpa and ties the other pin to vss.
+The detector runs in weak inversion on a self-biased PTAT current set by rhigh, and its load is p+ poly, so its swing depends on a ratio of resistors and on the temperature alone; the two materials' temperature coefficients hold part of the swing that the weak-inversion law loses as the part warms. An undriven replica carries the same bias, and both drains are cascoded from a bias stack that holds them near vgb. The difference of the two currents, copied 1:1 by PMOS mirrors and a cascoded NMOS sink, flows through a series resistor into a switched load. The user drives rf or rfpa and ties the other pin to vss. With the avg pin high, an RC low-pass of about 1 us lies between the load and the buffer, which narrows the noise band for low-power readings.
 
 ```
 rf ───── C_c ──┬── detector ─ cascode ─ PMOS diode ══ PMOS copy ───────┐
 rfpa ─── C_pa ─┤  (gate: R_b from vgb)   (gate vbc)                    │ fold
-              C_sh                                                     ├── R_s ──┬── load ── buffer ── vout ── 2 pF
+              C_sh                                                     ├── R_s ──┬── load ── avg filter ── buffer ── vout ── 2 pF
                │  replica ─ cascode ─ PMOS diode ══ PMOS copy ── NMOS sink ══┤     │
               vss (own C_c, C_pa, C_sh, R_b, all to vss)                 │    R_L (swing DAC s)
                                                       zero DAC z ────────┘
@@ -24,28 +24,29 @@ The cells are listed below, one SPICE subcircuit a file under spice/.
 | kited_bias | reference mirrors, PTAT cell with start-up, vgb diode with start-up boost, detector cascode bias, enable inverter |
 | kited_zdac | zero-input level current DAC |
 | kited_sdac | series resistor and switched load DAC |
+| kited_avg | averaging filter (rppd and MIM low-pass of about 1 us) and its mode switches |
 | kited_buf | PMOS-input five-transistor OTA follower |
 | kited | top cell, wiring only |
 
 ## 2 Results
 
-The table below gives each row of the specification at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss with wcs passives, 1.08 V, 0 C; fast: ff with bcs passives, 1.32 V, 85 C) and the worst of the mismatch samples where a row has them. Every figure comes from the run `signoff run signoff/kited.toml` that `make check` makes, here `signoff run signoff/kited.toml` on the commit that brought the temperature revision, whose figures the fresh-clone `bash .ci/run` of the same commit repeats. In that run kited_core is the extracted netlist of its drawn layout (capacitance only) and the other cells are their schematics, which the Netlist column marks as extracted core. signoff's own table (build/signoff/kited/spec/table.md) labels these rows "met on the schematic". Its notes name the four cells that were simulated from their SPICE netlists, and kited_core is not among them. Line-tap rows are read with rfpa tied to vss. The trimmed rows use the codes that each corner's part trimmed to at 1.2 V and 27 C.
+The table below gives each row of the specification at the three sign-off corners (tt: 1.2 V, 27 C; slow: ss with wcs passives, 1.08 V, 0 C; fast: ff with bcs passives, 1.32 V, 85 C) and the worst of the mismatch samples where a row has them. Every figure comes from the run `signoff run signoff/kited.toml` that `make check` makes, here `signoff run signoff/kited.toml` on the commit that brought the averaging mode, whose figures the fresh-clone `bash .ci/run` of the same commit repeats. In that run kited_core is the extracted netlist of its drawn layout (capacitance only) and the other cells are their schematics, which the Netlist column marks as extracted core. signoff's own table (build/signoff/kited/spec/table.md) labels these rows "met on the schematic". Its notes name the four cells that were simulated from their SPICE netlists, and kited_core is not among them. Line-tap rows are read with rfpa tied to vss. The trimmed rows use the codes that each corner's part trimmed to at 1.2 V and 27 C.
 
 | Row | Limit | tt | slow | fast | Mismatch, worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | Law error, -20 to -5 dBm (dB) | 1.0 max | 0.11 | 0.16 | 0.14 | | extracted core | met |
 | Output above zero at -5 dBm, typical (mV) | 150 min | 200.1 | | | | extracted core | met |
-| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.07 | 6.75 | 4.69 | | extracted core | met |
+| Smallest step, no RF to -5 dBm (mV) | 1.0 min | 6.05 | 6.73 | 4.68 | | extracted core | met |
 | Gain hold at -8 dBm (dB) | within 2 | +0.01 | +0.10 | -0.96 | -0.85 (tt, 85 C) | extracted core | met |
-| Zero-input level after trim (mV) | 120 to 180 | 145.4 | 141.4 | 153.9 | 144.3 to 156.6 | extracted core | met |
-| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | | | | 131.4 to 165.2, 8 samples a corner | extracted core | met (stretch) |
-| Rise time, 10 to 90% (ns) | 60 max | 27.9 | 29.5 | 27.6 | | extracted core | met |
-| Rise time, stretch (ns) | 35 max | 27.9 | 29.5 | 27.6 | | extracted core | met (stretch) |
+| Zero-input level after trim (mV) | 120 to 180 | 145.4 | 141.4 | 153.9 | 143.3 to 156.5 | extracted core | met |
+| Untrimmed zero level, z = s = 8 (mV), stretch | 130 to 170 | | | | 131.9 to 165.8, 8 samples a corner | extracted core | met (stretch) |
+| Rise time, 10 to 90% (ns) | 60 max | 28.6 | 30.3 | 28.3 | | extracted core | met |
+| Rise time, stretch (ns) | 35 max | 28.6 | 30.3 | 28.3 | | extracted core | met (stretch) |
 | Input shunt resistance (kohm) | 1.5 min | 10.3 | 11.9 | 8.7 | | extracted core | met |
 | Buffer phase margin into 2 pF (deg) | 60 min | 68.4 | 70.9 | 66.9 | | schematic (buffer alone) | met |
 | Supply current, enabled (uA) | 160 max | 100.2 | | | | extracted core | met |
-| Power-down current, reference excluded (nA) | 200 max | | | 41.0 | | extracted core | met |
-| Wake to 1% of the zero level (us) | 2.0 max | 0.95 | 1.11 | 0.80 | | extracted core | met |
+| Power-down current, reference excluded (nA) | 200 max | | | 44.0 | | extracted core | met |
+| Wake to 1% of the zero level (us) | 2.0 max | 0.97 | 1.12 | 0.83 | | extracted core | met |
 | Bias start-up to 90% (us) | 1.0 max | 0.31 | 0.49 | 0.15 | | extracted core | met |
 | Model against transistors (dB) | 0.5 max | 0.28 | | | | model against extracted core | met |
 
@@ -58,29 +59,33 @@ The project holds rows of its own, from the design reviews. They are given below
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Law error with the zero code two steps below its trim (dB) | 1.0 max | | | 0.46 | met |
-| Output less the buffer's input at -5 dBm (mV) | within 1 | | +0.09 | | met |
+| Output less the load node at -5 dBm (mV) | within 1 | | -0.16 | | met |
 | Buffer alone, output less input at 0.37 V (mV) | within 1 | | -0.08 | | met |
-| Buffer compression, gain from -8 to -5 dBm over no RF to -14 dBm | 0.98 min | 1.009 | 1.008 | 1.013 | met |
+| Buffer compression, gain from -8 to -5 dBm over no RF to -14 dBm | 0.98 min | 1.009 | 1.008 | 1.014 | met |
 | Buffer phase margin into 2 pF (deg) | 63 min | 68.4 | 70.9 | 66.9 | met |
-| 1 dB at -20 dBm over rms output noise, 1 kHz to 10 MHz | 1.5 min | 2.46 | 2.95 | 1.78 | met |
-| Noise ratio at typical, stretch | 2.5 min | 2.46 | | | missed (stretch) |
-| Output excursion, 80 mV supply droop in 20 ns under -8 dBm (mV) | 10 max | 6.3 | 7.3 | 6.4 | met |
-| Swing shift per 100 mV of supply (dB) | within 0.1 | 0.057 | 0.075 | 0.061 | met |
+| 1 dB at -20 dBm over rms output noise, 1 kHz to 10 MHz | 1.5 min | 2.47 | 2.96 | 1.79 | met |
+| Noise ratio at typical, stretch | 2.5 min | 2.47 | | | missed (stretch) |
+| Output excursion, 80 mV supply droop in 20 ns under -8 dBm (mV) | 10 max | 6.6 | 7.5 | 6.6 | met |
+| Swing shift per 100 mV of supply (dB) | within 0.1 | 0.058 | 0.075 | 0.062 | met |
 | Input capacitance at rf (fF) | 260 max | 221 | 236 | 208 | met |
 | Power read back with the stored zero and swing, worst of -14 to -5 dBm (dB) | within 2 | +0.09 | -0.78 | -0.96 | met |
 | Power read back with the zero read at the corner, worst of -20 to -5 dBm (dB) | within 2 | +0.09 | +0.42 | -1.24 | met |
-| Power read at -14 dBm from the 27 C trim, mismatch at 0 and 85 C (dB) | within 2 | -0.82 to +0.26 | | | met |
+| Power read at -14 dBm from the 27 C trim, mismatch at 0 and 85 C (dB) | within 2 | -0.80 to +0.26 | | | met |
 | Gain hold at fast with the supply at 1.08 V (dB) | within 2 | | | -1.42 | met |
-| Supply current at every corner (uA) | 160 max | 100.2 | 75.2 | 156.8 | met |
-| Rise time with 30% margin (ns), stretch | 42 max | 27.9 | 29.5 | 27.6 | met (stretch) |
+| Supply current at every corner (uA) | 160 max | 100.2 | 73.3 | 156.8 | met |
+| Rise time with 30% margin (ns), stretch | 42 max | 28.6 | 30.3 | 28.3 | met (stretch) |
 | Gain hold with 30% margin, mismatch at 0 and 85 C (dB), stretch | within 1.4 | -0.85 to +0.43 | | | met (stretch) |
 | Gain hold with 30% margin at fast and 1.08 V (dB), stretch | within 1.4 | | | -1.42 | missed (stretch) |
-| PA-output tap law error, -5 to +10 dBm (dB) | 1.0 max | 0.08 | 0.12 | 0.11 | met |
+| PA-output tap law error, -5 to +10 dBm (dB) | 1.0 max | 0.08 | 0.12 | 0.10 | met |
 | PA-output tap gain hold at +7 dBm (dB) | within 2 | +0.01 | +0.10 | -0.95 | met |
 | Input shunt resistance at rfpa (kohm) | 5 min | 312 | 359 | 261 | met |
 | Input capacitance at rfpa (fF) | 200 max | 53 | 58 | 48 | met |
+| Model as shipped against transistors at the PA-output tap (dB) | 0.5 max | 0.28 | | | met |
+| Averaging time constant, 10 to 90% of a no-RF zero-code step (us) | 1.54 to 2.86 | 2.14 | 2.58 | 1.74 | met |
+| Averaging mode, 1 dB at -20 dBm over rms output noise, 1 kHz to 10 MHz | 4.5 min | 9.35 | 11.65 | 6.10 | met |
+| Averaging mode, settled no-RF output less the fast mode's (mV) | within 0.5 | +0.010 | +0.004 | +0.033 | met |
 
-The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 6, z = 9 at tt and slow and s = 7, z = 9 at fast, at both taps. With the zero read at the corner the swing moves +0.43 dB at 0 C and -0.88 dB at 85 C (mismatch mean at tt; -0.0159 and -0.0152 dB/K) and the zero -1.3 and +2.1 mV; the datasheet publishes these coefficients and the model carries them. Below -14 dBm the stored zero does not read the power at the slow corner (-7.2 dB at -20 dBm), so a loop reads the zero before each burst there. Two stretch rows stay unmet: the noise ratio at tt misses by 2%, because the PMOS mirrors and the sink's cascode bias add about as much noise as the detector pair's shot noise, and the gain hold at fast and 1.08 V misses the 1.4 dB margin by 0.02 dB. The crossing runs (`make crossings`, doc/crossings.rst) were made on the extracted core of this revision: every binding row holds there, and the stored-trim read-back at -14 dBm misses at fast transistors, 85 C and 1.08 V (-3.35 dB with wcs and -2.21 dB with bcs passives), which signoff/pending lists as crossing_readback_stored with its cause. doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
+The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 6, z = 9 at tt and slow and s = 7, z = 9 at fast, at both taps. With the zero read at the corner the swing moves +0.43 dB at 0 C and -0.88 dB at 85 C (mismatch mean at tt; -0.0159 and -0.0152 dB/K) and the zero -1.3 and +2.1 mV; the datasheet publishes these coefficients and the model carries them. Below -14 dBm the stored zero does not read the power at the slow corner (-7.2 dB at -20 dBm), so a loop reads the zero before each burst there. Two stretch rows stay unmet: the noise ratio at tt misses by 1% (2.47 against 2.5), because the PMOS mirrors and the sink's cascode bias add about as much noise as the detector pair's shot noise, and the gain hold at fast and 1.08 V misses the 1.4 dB margin by 0.02 dB. The crossing runs (`make crossings`, doc/crossings.rst) were made on the extracted core of this revision: every binding row holds there, and the stored-trim read-back at -14 dBm misses at fast transistors, 85 C and 1.08 V (-3.35 dB with wcs and -2.21 dB with bcs passives), which signoff/pending lists as crossing_readback_stored with its cause. In the averaging mode (avg high) the time constant reads 2.14, 2.58 and 1.74 us at tt, slow and fast, the noise ratio rises to 9.35, 11.65 and 6.10, and the settled no-RF output stays within 0.04 mV of the fast mode's; its RF records (`make records`, doc/records.rst) were made outside CI. doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
 
 ## 3 Use
 
@@ -89,7 +94,7 @@ Two commands serve a fresh machine. The first runs the main job: it trims a typi
     make trim
     make check
 
-`tclsh trim/kited_trim.tcl --help` lists the trim command's options. `--tap pa` trims and sweeps the part at the PA-output tap (rf tied to vss), 15 dB higher than the line tap, and `--mode avg` runs the final sweep in the averaging mode, whose readings hold the carrier for 7 us instead of 160 ns. The search always runs in the fast mode, because both modes settle to the same zero level. Each reading is printed as it lands, and the sweep's levels run side by side, one ngspice process a level, up to `--jobs N` at once (the core count by default, `make trim JOBS=3 TAP=pa MODE=avg`). With three jobs on the extracted core, `make trim` took 3.5 minutes at the line tap and 4.2 minutes at the PA-output tap, and both trimmed to s = 7, z = 9. With `MODE=avg` at the line tap it took 58 minutes, 27 minutes a reading against about 35 s in the fast mode, and the output above the zero level read 1.0% higher than in the fast sweep at every power. `--model` trims the real-number model instead, and `--callback FILE` trims through any reading procedure, such as a lab bench, whose sweep runs side by side only when `--jobs` is given. `make model` runs the model's self-checking testbench in Icarus (model/kited_tb.sv), whose last line is 'N passed, N failed'. `make datasheet-plots` redraws the datasheet's plots from the last sign-off run.
+`tclsh trim/kited_trim.tcl --help` lists the trim command's options. `--tap pa` trims and sweeps the part at the PA-output tap (rf tied to vss), 15 dB higher than the line tap, and `--mode avg` runs the final sweep in the averaging mode, whose readings hold the carrier for 7 us instead of 160 ns. The search always runs in the fast mode, because both modes settle to the same zero level. Each reading is printed as it lands, and the sweep's levels run side by side, one ngspice process a level, up to `--jobs N` at once (the core count by default, `make trim JOBS=3 TAP=pa MODE=avg`). With three jobs on the extracted core, and before the averaging filter gained its precharge resistor, `make trim` took 3.5 minutes at the line tap and 4.2 minutes at the PA-output tap, and both trimmed to s = 7, z = 9. With `MODE=avg` at the line tap it took 58 minutes, 27 minutes a reading against about 35 s in the fast mode. Its output above the zero level read 1.0% higher than the fast sweep at every power, because the fast readings then carried a slow tail (design notes, section 9.3) that the resistor cuts to about 0.2%. `--model` trims the real-number model instead, and `--callback FILE` trims through any reading procedure, such as a lab bench, whose sweep runs side by side only when `--jobs` is given. `make model` runs the model's self-checking testbench (model/kited_tb.sv) in Icarus and in Verilator, and each run's last summary line is 'N passed, N failed'. `make records` runs the averaging mode's RF records (agreement at -5 dBm, switching under a carrier, overload at the PA-output tap) outside CI and writes doc/records.rst from them. `make datasheet-plots` redraws the datasheet's plots from the last sign-off run.
 
 The law and hold benches take `--tap pa`, which trims the part at the PA-output tap (rf tied to vss) at +7 dBm and reads it 15 dB higher than the line tap. The `pa` bench of signoff/kited.toml is the law bench in that mode.
 
