@@ -848,6 +848,16 @@ schematics at tt, slow and fast.
      - uV
      - none
 
+The RF records of ``make records`` (extracted core and schematic cells,
+tt, outside CI) give the mode under a carrier. At -5 dBm the settled
+output in the averaging mode lies 0.019 mV below the fast reading. At
+-8 dBm, with the fast mode held 5 us after the carrier starts, raising
+avg dips the output by 35.6 mV, because the filter has not yet followed
+the new level, and it settles into 0.1 dB of power 2.69 us after the
+edge; dropping avg returns the fast reading within 0.1 dB in 0.02 us. At
+the PA-output tap, 2 us of +15 dBm followed by +7 dBm reads +0.015 dB
+from the +7 dBm reading 1 us after the step, in the fast mode.
+
 Below 100 kHz the output noise is the mirrors' and the detector's flicker
 noise, which the filter does not reach, so the averaging mode gains a
 factor of 3.4 to 3.9 in noise and not the square root of the band ratio.

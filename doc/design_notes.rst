@@ -1382,8 +1382,16 @@ slow (-1.68 mV at -5 dBm against +0.09 mV before the filter), the PA-tap
 overload record saw the same creep, and the trim command's averaging
 sweep read 1.0% above the fast sweep at every power. Fix: R_pre, 1.35 Mohm
 of rhigh in the precharge path, cuts the tail to about 0.2% and stretches
-the precharge to about 5 us, which only moves how close to the reading a
-switch to averaging starts. The follow row then read -0.16 mV at slow.
+the precharge to several microseconds. The follow row then read -0.16 mV
+at slow, and the overload record at the PA-output tap read +0.015 dB 1 us
+after the step instead of +0.088 dB. The cost is in the switching record
+(``make records``, run again after the change): 5 us after the carrier
+starts, C_f still lies 2.4 dB below the output, which misses that
+record's own precondition of 0.01 dB, so the switch to averaging dips
+35.6 mV and settles into 0.1 dB of power after 2.69 us, within the 5 us
+that the mode allows. A loop that switches to averaging within a few
+microseconds of a power change should therefore wait about 3 us before
+it reads.
 The averaging mode still starts one buffer offset high (2 to 9 mV, since
 C_f follows the output and not the load node) and relaxes with its own
 time constant.

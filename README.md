@@ -85,7 +85,7 @@ The project holds rows of its own, from the design reviews. They are given below
 | Averaging mode, 1 dB at -20 dBm over rms output noise, 1 kHz to 10 MHz | 4.5 min | 9.35 | 11.65 | 6.10 | met |
 | Averaging mode, settled no-RF output less the fast mode's (mV) | within 0.5 | +0.010 | +0.004 | +0.033 | met |
 
-The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 6, z = 9 at tt and slow and s = 7, z = 9 at fast, at both taps. With the zero read at the corner the swing moves +0.43 dB at 0 C and -0.88 dB at 85 C (mismatch mean at tt; -0.0159 and -0.0152 dB/K) and the zero -1.3 and +2.1 mV; the datasheet publishes these coefficients and the model carries them. Below -14 dBm the stored zero does not read the power at the slow corner (-7.2 dB at -20 dBm), so a loop reads the zero before each burst there. Two stretch rows stay unmet: the noise ratio at tt misses by 1% (2.47 against 2.5), because the PMOS mirrors and the sink's cascode bias add about as much noise as the detector pair's shot noise, and the gain hold at fast and 1.08 V misses the 1.4 dB margin by 0.02 dB. The crossing runs (`make crossings`, doc/crossings.rst) were made on the extracted core of this revision: every binding row holds there, and the stored-trim read-back at -14 dBm misses at fast transistors, 85 C and 1.08 V (-3.35 dB with wcs and -2.21 dB with bcs passives), which signoff/pending lists as crossing_readback_stored with its cause. In the averaging mode (avg high) the time constant reads 2.14, 2.58 and 1.74 us at tt, slow and fast, the noise ratio rises to 9.35, 11.65 and 6.10, and the settled no-RF output stays within 0.04 mV of the fast mode's; its RF records (`make records`, doc/records.rst) were made outside CI. doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
+The mismatch run holds eight fixed-seed samples at tt and at 0 and 85 C. The trim ended at s = 6, z = 9 at tt and slow and s = 7, z = 9 at fast, at both taps. With the zero read at the corner the swing moves +0.43 dB at 0 C and -0.88 dB at 85 C (mismatch mean at tt; -0.0159 and -0.0152 dB/K) and the zero -1.3 and +2.1 mV; the datasheet publishes these coefficients and the model carries them. Below -14 dBm the stored zero does not read the power at the slow corner (-7.2 dB at -20 dBm), so a loop reads the zero before each burst there. Two stretch rows stay unmet: the noise ratio at tt misses by 1% (2.47 against 2.5), because the PMOS mirrors and the sink's cascode bias add about as much noise as the detector pair's shot noise, and the gain hold at fast and 1.08 V misses the 1.4 dB margin by 0.02 dB. The crossing runs (`make crossings`, doc/crossings.rst) were made on the extracted core of this revision: every binding row holds there, and the stored-trim read-back at -14 dBm misses at fast transistors, 85 C and 1.08 V (-3.35 dB with wcs and -2.21 dB with bcs passives), which signoff/pending lists as crossing_readback_stored with its cause. In the averaging mode (avg high) the time constant reads 2.14, 2.58 and 1.74 us at tt, slow and fast, the noise ratio rises to 9.35, 11.65 and 6.10, and the settled no-RF output stays within 0.04 mV of the fast mode's; its RF records (`make records`, doc/records.rst) were made outside CI and meet the agreement, switching and overload criteria, while the switching record's own precondition (the filter within 0.01 dB of the output 5 us after the carrier starts) is missed at 2.4 dB, so the switch dips 35.6 mV and settles in 2.7 us. doc/design_notes.rst keeps the design failures and their fixes. doc/design_review.rst lists the cases found in the plan and the test that covers each.
 
 ## 3 Use
 
