@@ -25,16 +25,14 @@ bench::run {
     # The load node is written beside the output for reading the switch
     # by eye. Only the output is measured.
     set waves [records::run agree $t_from $t_end {vout xdut.load avg} {vout xdut.load}]
-    records::pin_at avg [expr {$t_drop - 10e-9}] $vdd $vdd
-    records::pin_at avg [expr {$t_drop + 10e-9}] 0 $vdd
+    records::pin_edge avg $t_drop $vdd 0 $vdd
     lassign [dict get $waves vout] times values
 
     # The file holds 10 digits, so the last window ends on its last point
     set t_end [lindex $times end]
 
     # Levels
-    lassign [records::slice $times $values $t_from $t_rf] part_t part_v
-    set zero [kited::wave::average $part_t $part_v $t_from $t_rf]
+    set zero [records::zero_level $times $values $t_from $t_rf]
     lassign [records::slice $times $values [expr {$t_drop - 600e-9}] $t_end] part_t part_v
     set averaged [records::level $part_t $part_v $t_drop]
     set prior    [records::level $part_t $part_v [expr {$t_drop - 500e-9}]]

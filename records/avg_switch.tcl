@@ -33,18 +33,15 @@ bench::run {
     # by eye. Only the output is measured.
     set waves [records::run switch $t_from $t_end {vout xdut.load xdut.xavg.flt avg} \
         {vout xdut.load}]
-    records::pin_at avg [expr {$t_up - 10e-9}] 0 $vdd
-    records::pin_at avg [expr {$t_up + 10e-9}] $vdd $vdd
-    records::pin_at avg [expr {$t_down - 10e-9}] $vdd $vdd
-    records::pin_at avg [expr {$t_down + 10e-9}] 0 $vdd
+    records::pin_edge avg $t_up 0 $vdd $vdd
+    records::pin_edge avg $t_down $vdd 0 $vdd
     lassign [dict get $waves vout] times values
 
     # The file holds 10 digits, so the last window ends on its last point
     set t_end [lindex $times end]
 
     # Levels
-    lassign [records::slice $times $values $t_from $t_rf] part_t part_v
-    set zero [kited::wave::average $part_t $part_v $t_from $t_rf]
+    set zero [records::zero_level $times $values $t_from $t_rf]
     lassign [records::slice $times $values [expr {$t_up - 200e-9}] $t_up] part_t part_v
     set fast       [records::level $part_t $part_v $t_up]
     set fast_prior [records::level $part_t $part_v [expr {$t_up - 100e-9}]]

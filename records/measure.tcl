@@ -72,34 +72,7 @@ proc records::settle {times values t_start low high} {
         error "$where: band $low to $high is empty"
     }
     kited::wave::within $where t_start $t_start $times
-
-    set start [kited::wave::segment $times $t_start]
-    if {[lindex $times $start] < $t_start} {
-        incr start
-    }
-    set count [llength $times]
-    set last_out -1
-    for {set i $start} {$i < $count} {incr i} {
-        set value [lindex $values $i]
-        if {$value < $low || $value > $high} {
-            set last_out $i
-        }
-    }
-    if {$last_out < 0} {
-        return [dict create time 0.0 inside 1]
-    }
-    if {$last_out == $count - 1} {
-        return [dict create time [expr {[lindex $times end] - $t_start}] inside 0]
-    }
-
-    # Exit time
-    set t0 [lindex $times $last_out]
-    set t1 [lindex $times [expr {$last_out + 1}]]
-    set v0 [lindex $values $last_out]
-    set v1 [lindex $values [expr {$last_out + 1}]]
-    set edge [expr {$v0 > $high ? $high : $low}]
-    set exit [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-    return [dict create time [expr {max(0.0, $exit - $t_start)}] inside 1]
+    return [kited::wave::band_exit $times $values $t_start $low $high]
 }
 
 #-----------------------------------------------------------------------
@@ -198,4 +171,14 @@ proc records::slice {times values t_from t_to} {
         incr last
     }
     return [list [lrange $times $first $last] [lrange $values $first $last]]
+}
+
+#-----------------------------------------------------------------------
+# Zero level
+#-----------------------------------------------------------------------
+
+# Mean output over the window before the carrier starts
+proc records::zero_level {times values t_from t_rf} {
+    lassign [slice $times $values $t_from $t_rf] part_t part_v
+    return [kited::wave::average $part_t $part_v $t_from $t_rf]
 }

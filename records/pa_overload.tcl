@@ -50,8 +50,7 @@ bench::run {
     }
 
     # Levels
-    lassign [records::slice $times $values $t_from $t_rf] part_t part_v
-    set zero [kited::wave::average $part_t $part_v $t_from $t_rf]
+    set zero [records::zero_level $times $values $t_from $t_rf]
     lassign [records::slice $times $values [expr {$t_drop - 200e-9}] $t_end] part_t part_v
     set overload  [records::level $part_t $part_v $t_drop]
     set recovered [records::level $part_t $part_v [expr {$t_drop + 1e-6}]]

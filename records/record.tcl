@@ -168,3 +168,13 @@ proc records::last_time {} {
     }
     return [kited::check::number records "last time point" $value]
 }
+
+#-----------------------------------------------------------------------
+# Pin edges
+#-----------------------------------------------------------------------
+
+# The pin's level 10 ns either side of an edge at time
+proc records::pin_edge {name time before after vdd} {
+    pin_at $name [expr {$time - 10e-9}] $before $vdd
+    pin_at $name [expr {$time + 10e-9}] $after $vdd
+}

@@ -63,6 +63,21 @@ proc bumps {base dip t_dip rise t_rise} {
 # Levels
 #-----------------------------------------------------------------------
 
+test zero_level-1.1 {the mean of the window before the carrier, not after it} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 400} {incr i} {
+        lappend times [expr {$i * 1e-9}]
+        lappend values [expr {$i <= 200 ? 0.150 : 0.300}]
+    }
+    list [near [records::zero_level $times $values 100e-9 200e-9] 0.150 1e-9] \
+        [near [records::zero_level $times $values 250e-9 350e-9] 0.300 1e-9]
+} -result {ok ok}
+
+test zero_level-1.2 {a window outside the wave fails} -body {
+    records::zero_level {0 1e-9 2e-9} {0.1 0.1 0.1} 1e-9 5e-9
+} -returnCodes error -match glob -result *
+
 test level-1.1 {ripple over whole periods cancels} -body {
     lassign [wave 100e-9 5e-12 0.15 0 1 1 0.02] times values
     near [records::level $times $values 80e-9] 0.15 1e-6

@@ -248,7 +248,19 @@ proc kited::wave::settle {times values t_start final tolerance} {
     set band_low  [expr {$final - $half}]
     set band_high [expr {$final + $half}]
 
-    # Last sample outside
+    set exit [band_exit $times $values $t_start $band_low $band_high]
+    if {![dict get $exit inside]} {
+        error "$where: wave ends outside the band $band_low to $band_high\
+            (last value [lindex $values end])"
+    }
+    return [dict get $exit time]
+}
+
+# Time from t_start to the last exit from the band low..high of a checked
+# wave, read by linear interpolation onto the band edge, and whether the
+# wave ends inside. A wave that ends outside gives the time to its last
+# sample.
+proc kited::wave::band_exit {times values t_start low high} {
     set start [segment $times $t_start]
     if {[lindex $times $start] < $t_start} {
         incr start
@@ -257,16 +269,15 @@ proc kited::wave::settle {times values t_start final tolerance} {
     set last_out -1
     for {set i $start} {$i < $count} {incr i} {
         set value [lindex $values $i]
-        if {$value < $band_low || $value > $band_high} {
+        if {$value < $low || $value > $high} {
             set last_out $i
         }
     }
     if {$last_out < 0} {
-        return 0.0
+        return [dict create time 0.0 inside 1]
     }
     if {$last_out == $count - 1} {
-        error "$where: wave ends outside the band $band_low to $band_high\
-            (last value [lindex $values end])"
+        return [dict create time [expr {[lindex $times end] - $t_start}] inside 0]
     }
 
     # Exit time
@@ -274,9 +285,9 @@ proc kited::wave::settle {times values t_start final tolerance} {
     set t1 [lindex $times [expr {$last_out + 1}]]
     set v0 [lindex $values $last_out]
     set v1 [lindex $values [expr {$last_out + 1}]]
-    set edge [expr {$v0 > $band_high ? $band_high : $band_low}]
+    set edge [expr {$v0 > $high ? $high : $low}]
     set exit [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-    return [expr {max(0.0, $exit - $t_start)}]
+    return [dict create time [expr {max(0.0, $exit - $t_start)}] inside 1]
 }
 
 #-----------------------------------------------------------------------
