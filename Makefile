@@ -67,7 +67,7 @@ model:
 	    cat build/model/verilator.log; \
 	    [ $$status -eq 0 ] && $(call MODEL_SUMMARY,build/model/verilator.log) || { echo "model: Verilator run failed"; exit 1; }
 
-test:
+test: extracted
 	tclsh tests/all.tcl
 
 # Shortest benches at the process, passive and supply crossings, outside CI
