@@ -35,7 +35,7 @@ Rref   irefm  0      10Meg
 *-----------------------------------------------------------------------
 * Block under test
 *-----------------------------------------------------------------------
-X1 vdd 0 iref en en_n vgb vbc vbz vbb kited_bias
+X1 vdd 0 iref en en_n vgb vbc vbz vbb vbt kited_bias
 
 *-----------------------------------------------------------------------
 * Loads

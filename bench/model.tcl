@@ -36,13 +36,13 @@ proc model::block_deck {} {
     return [bench::write_deck blocks.sp "* KITED model block runs" [list \
         ".param prf=-8 rfon=0 tap=0 trf=$bench::t_rf ten=0 zcode=0 scode=0 tramp=0 enable=1" \
         ".include \"[file join $root bench fixture.spice]\"" \
-        "Xbias  vdd 0 iref en en_n vgb vbc vbz vbb kited_bias" \
+        "Xbias  vdd 0 iref en en_n vgb vbc vbz vbb vbt kited_bias" \
         "Xcore  vdd 0 rf rfpa vgb vbc en en_n fold_c kited_core" \
         "Vcore  fold_c fold 0" \
         "Xzdac  vdd 0 vbz z3 z2 z1 z0 en_n fold_z kited_zdac" \
         "Vzdac  fold_z fold 0" \
-        "Xload  vdd 0 s3 s2 s1 s0 fold load kited_sdac" \
-        "Xsdac  vdd 0 s3 s2 s1 s0 fold_s load_s kited_sdac" \
+        "Xload  vdd 0 s3 s2 s1 s0 fold load vbt kited_sdac" \
+        "Xsdac  vdd 0 s3 s2 s1 s0 fold_s load_s vbt kited_sdac" \
         "Itest  0 fold_s $i_test" \
         "Xbuf   vdd 0 vbb en_n in_b vout vout kited_buf" \
         "Vin    in_b 0 $v_input"]]

@@ -8,11 +8,11 @@
 
 * The top cell's wiring, placed flat so that each block's supply
 * terminal can be probed
-Xbias  vdd 0 iref en en_n vgb vbc vbz vbb       kited_bias
+Xbias  vdd 0 iref en en_n vgb vbc vbz vbb vbt   kited_bias
 Xcore  vdd 0 rf rfpa vgb vbc en en_n fold      kited_core
 Xzdac  vdd 0 vbz z3 z2 z1 z0 en_n fold          kited_zdac
-Xsdac  vdd 0 s3 s2 s1 s0 fold load              kited_sdac
-Xavg   vdd 0 avg load vout filt                 kited_avg
+Xsdac  vdd 0 s3 s2 s1 s0 fold load vbt          kited_sdac
+Xavg   vdd 0 avg iref en_n load vout filt       kited_avg
 Xbuf   vdd 0 vbb en_n filt vout vout            kited_buf
 .probe i(Xbias,1) i(Xcore,1) i(Xzdac,1) i(Xsdac,1) i(Xavg,1) i(Xbuf,1)
 

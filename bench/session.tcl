@@ -277,16 +277,17 @@ proc bench::use_tap {name} {
     }
 }
 
-# The swing DAC's load is R_0 + s R_u (29.7 and 2.45 kohm), so the swing
-# is a line whose zero lies R_0/R_u = 12.1 codes below s = 0, and the
-# line search needs two RF readings where approximation took four. The
-# zero level is R_L (I_0 + z I_u) plus the buffer's offset, a line whose
-# zero lies about 1.6 codes below z = 0 (model fit at tt: I_0 0.424 uA,
-# I_u 0.295 uA, offset 2.6 mV).
+# The swing DAC's load is R_0 + s R_u, so the swing is a line whose zero
+# lies R_0/R_u = 12.8 codes below s = 0 (model fit at tt: 30.9 and
+# 2.41 kohm, the temperature segment in R_0), and the line search needs
+# two RF readings where approximation took four. The zero level is
+# R_L (I_0 + z I_u) plus the buffer's offset, a line whose zero lies
+# about 1.3 codes below z = 0 (model fit at tt: I_0 0.385 uA, I_u
+# 0.297 uA, offset 2.6 mV).
 proc bench::trim_search {} {
     variable tap_offset
     set result [kited::trim::search [list bench::reading_at 1.2 27] \
-        -power [expr {-8 + $tap_offset}] -swing_offset 12.1 -zero_offset 1.6]
+        -power [expr {-8 + $tap_offset}] -swing_offset 12.8 -zero_offset 1.3]
     puts "trim_s = [dict get $result s]"
     puts "trim_z = [dict get $result z]"
     puts "trim_swing_mv = [format %.3f [dict get $result swing_mv]]"

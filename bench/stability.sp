@@ -25,12 +25,12 @@ Ren    ven    en     1k
 * current are injected there (Middlebrook double injection) in two equal
 * copies, so one AC run gives both and the loading of out by the fb
 * gate is kept.
-Xbias  vdd    0      iref en en_n vgb vbc vbz vbb kited_bias
+Xbias  vdd    0      iref en en_n vgb vbc vbz vbb vbt kited_bias
 Xbuf   vdd    0      vbb en_n inp fb out kited_buf
 Vprobe fb     out    dc 0 ac 1
 Cload  out    0      2p                                  $ next-stage input
 
-Xbias2 vdd    0      iref2 en en_n2 vgb2 vbc2 vbz2 vbb2 kited_bias
+Xbias2 vdd    0      iref2 en en_n2 vgb2 vbc2 vbz2 vbb2 vbt2 kited_bias
 Xbuf2  vdd    0      vbb2 en_n2 inp2 fb2 out2 kited_buf
 Vprob2 fb2    out2   dc 0
 Iprob2 0      fb2    dc 0 ac 1

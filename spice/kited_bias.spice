@@ -1,7 +1,7 @@
 *=======================================================================
 * kited_bias.spice  Reference mirrors, PTAT cell and enable
 *=======================================================================
-.subckt kited_bias vdd vss iref en en_n vgb vbc vbz vbb
+.subckt kited_bias vdd vss iref en en_n vgb vbc vbz vbb vbt
 
 *-----------------------------------------------------------------------
 * Enable inverter
@@ -112,17 +112,17 @@ XPBC   vbc   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the cascode
 *-----------------------------------------------------------------------
 * Zero DAC bias
 *-----------------------------------------------------------------------
-* R_L is rppd and moves 1% from 27 to 85 C, so the zero current is
-* mostly reference. A PTAT share of 8% aims the zero's drift at 85 C
-* where it offsets the swing's loss at -20 dBm (about +1.2 mV for
-* -0.87 dB), and keeps it near zero at 0 C, where the swing rises. The
-* reference copy's output conductance adds about 26 mV/V of supply to
-* the zero level.
-XMZ    vbz   vbz   vdd   vdd  sg13_lv_pmos w=2u l=4u       ; DAC unit diode, 0.97 uA; z = s = 8 centres the untrimmed zero
+* R_L with its temperature segment moves a few percent from 27 to
+* 85 C, so the zero current is mostly reference. A PTAT share of 9%
+* aims the zero's drift at 85 C slightly positive, inside the window
+* that the -20 dBm reading leaves as the swing falls. The reference
+* copy's output conductance adds about 26 mV/V of supply to the zero
+* level.
+XMZ    vbz   vbz   vdd   vdd  sg13_lv_pmos w=2u l=4u       ; DAC unit diode, 0.96 uA; z = s = 8 centres the untrimmed zero
 XSZ    vbz   en    zc    vss  sg13_lv_nmos w=0.5u l=0.13u  ; series cut
 XCZ    zc    ncas  zs    vss  sg13_lv_nmos w=4u l=1u       ; cascode, holds the sinks at the diode voltage
 XMZR   zs    nref  vss   vss  sg13_lv_nmos w=0.79u l=4u m=4 ; 0.87 uA of reference current, four units
-XMZP   zs    ngate vss   vss  sg13_lv_nmos w=0.62u l=2u    ; 0.08 uA of PTAT current, 0.39 of a PTAT unit
+XMZP   zs    ngate vss   vss  sg13_lv_nmos w=0.69u l=2u    ; 0.09 uA of PTAT current, 0.43 of a PTAT unit
 XPZ    vbz   en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; turns the DAC off
 
 *-----------------------------------------------------------------------
@@ -133,6 +133,18 @@ XSB    vbb   en    bc    vss  sg13_lv_nmos w=1u l=0.13u    ; series cut, few mV 
 XCB    bc    ncas  bs    vss  sg13_lv_nmos w=10u l=1u      ; cascode, holds the sinks at the diode voltage
 XMB0   bs    nref  vss   vss  sg13_lv_nmos w=1u l=4u m=10  ; ten sink units, 2.5 uA
 XPB    vbb   en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; turns the tail off
+
+*-----------------------------------------------------------------------
+* Temperature segment gate bias
+*-----------------------------------------------------------------------
+* Two diodes at 0.5 uA of PTAT current put about 0.7 V on the swing
+* DAC's segment, independent of the supply, and their fall with
+* temperature adds to the segment's rise.
+XMTB   tb    pgate vdd   vdd  sg13_lv_pmos w=1u l=4u       ; 0.5 uA of PTAT current
+XSTB   vbt   en_n  tb    vdd  sg13_lv_pmos w=0.5u l=0.13u  ; series cut
+XTB1   vbt   vbt   tbm   vss  sg13_lv_nmos w=0.5u l=2u     ; upper diode
+XTB2   tbm   tbm   vss   vss  sg13_lv_nmos w=0.5u l=2u     ; lower diode
+XPTB   vbt   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; turns the segment off
 
 *-----------------------------------------------------------------------
 * Wire loads
@@ -147,5 +159,6 @@ Cw_sense sense vss 5f  ; estimated wire load
 Cw_kick  kick  vss 5f  ; estimated wire load
 Cw_gsns  gsense vss 5f ; estimated wire load
 Cw_en_n  en_n  vss 5f  ; estimated wire load
+Cw_vbt   vbt   vss 10f ; estimated wire load
 
 .ends kited_bias
