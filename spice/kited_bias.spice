@@ -113,7 +113,7 @@ XPBC   vbc   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the cascode
 * Zero DAC bias
 *-----------------------------------------------------------------------
 * R_L with its temperature segment moves a few percent from 27 to
-* 85 C, so the zero current is mostly reference. A PTAT share of 9%
+* 85 C, so the zero current is mostly reference. A PTAT share of 10%
 * aims the zero's drift at 85 C slightly positive, inside the window
 * that the -20 dBm reading leaves as the swing falls. The reference
 * copy's output conductance adds about 26 mV/V of supply to the zero
@@ -121,8 +121,8 @@ XPBC   vbc   en_n  vss   vss  sg13_lv_nmos w=0.3u l=0.13u  ; grounds the cascode
 XMZ    vbz   vbz   vdd   vdd  sg13_lv_pmos w=2u l=4u       ; DAC unit diode, 0.96 uA; z = s = 8 centres the untrimmed zero
 XSZ    vbz   en    zc    vss  sg13_lv_nmos w=0.5u l=0.13u  ; series cut
 XCZ    zc    ncas  zs    vss  sg13_lv_nmos w=4u l=1u       ; cascode, holds the sinks at the diode voltage
-XMZR   zs    nref  vss   vss  sg13_lv_nmos w=0.79u l=4u m=4 ; 0.87 uA of reference current, four units
-XMZP   zs    ngate vss   vss  sg13_lv_nmos w=0.69u l=2u    ; 0.09 uA of PTAT current, 0.43 of a PTAT unit
+XMZR   zs    nref  vss   vss  sg13_lv_nmos w=0.78u l=4u m=4 ; 0.86 uA of reference current, four units
+XMZP   zs    ngate vss   vss  sg13_lv_nmos w=0.77u l=2u    ; 0.10 uA of PTAT current, 0.48 of a PTAT unit
 XPZ    vbz   en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u  ; turns the DAC off
 
 *-----------------------------------------------------------------------
