@@ -20,20 +20,23 @@ identical gate network carries the same bias current. Both drains are
 cascoded from a bias stack that holds them near vgb, so the detector
 current does not follow the supply. PMOS mirrors copy both currents 1:1,
 a cascoded NMOS sink turns the replica copy into a sink, and the
-difference flows through a series p+ poly (rppd) resistor into a
-grounded, switched rppd load. The output above the zero-input level is therefore
+difference flows through a series rhigh resistor into a grounded,
+switched rhigh load. The output above the zero-input level is therefore
 nearly proportional to the carrier power in mW.
 
 The detector bias comes from a self-biased PTAT cell built with rhigh, so
-the mobility cancels from the swing and the swing follows the ratio of
-the load to R_p, which rises with temperature (rppd +170 ppm/K against
-rhigh's -2300 ppm/K) and holds part of the swing the detector loses. A
-binary-weighted current DAC adds the zero-input current into the fold node,
-and the load is a switched resistor DAC. Two 4-bit pin codes therefore set
-the zero-input level (z) and the swing (s). Both are found once at 1.2 V and 27 C and then
-held. A PMOS-input five-transistor OTA in unity gain drives the output into
-the next stage. All devices are sg13_lv MOS, rhigh, rppd and cap_cmim from the
-PDK.
+the sheet resistance cancels from the swing, which
+follows the ratio of the load to R_p and the detector's weak-inversion
+law. An NMOS in triode at the grounded end of the load carries a quarter
+of it at 27 C. Its resistance rises with temperature as rhigh's falls, so
+the load holds within 2.5% from 0 to 85 C and the swing loses about
+0.9 dB at 85 C instead of the 1.4 dB of an all-rhigh load. A
+binary-weighted current DAC adds the zero-input current into the fold
+node, and the load is a switched resistor DAC. Two 4-bit pin codes
+therefore set the zero-input level (z) and the swing (s). Both are found
+once at 1.2 V and 27 C and then held. A PMOS-input five-transistor OTA
+in unity gain drives the output into the next stage. All devices are
+sg13_lv MOS, rhigh and cap_cmim from the PDK.
 
 2 Pins
 ======
@@ -577,7 +580,7 @@ The swing is the -8 dBm reading less the no-RF reading at the same codes.
 The procedure runs in two steps:
 
 1. With z at 8, s is found along a line. The swing DAC's load is
-   R_0 + s R_u, so the swing at s = 8 and the ratio R_0/R_u (12.1 codes)
+   R_0 + s R_u, so the swing at s = 8 and the ratio R_0/R_u (12.8 codes)
    give a first code; the line through the two readings nearest 100 mV
    gives the next, until its pick has been read, and the reading nearest
    100 mV wins (the lower code on a tie). A part needs two RF readings
@@ -585,7 +588,7 @@ The procedure runs in two steps:
    successive approximation on both codes, which needs no ratio and reads
    four or five.
 2. With s held, z is found the same way on the no-RF output, nearest
-   150 mV, from a line whose zero lies about 1.6 codes below z = 0.
+   150 mV, from a line whose zero lies about 1.3 codes below z = 0.
 
 The trim stores two values with the codes. S8 is the swing at -8 dBm at
 the final s and z = 8, and V0 is the no-RF output at the final codes, both

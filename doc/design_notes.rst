@@ -1442,3 +1442,143 @@ the mode inverters, so it closes in the averaging mode and shorts R_f.
 The time constant then reads 0.28, 0.37 and 0.20 us at tt, slow and fast,
 and the zero agreement -540 to -110 mV, since the buffer input floats in
 the fast mode.
+
+10 The specification's devices
+==============================
+
+The specification allows sg13_lv MOS, rhigh and cap_cmim only, and the
+temperature revision had put the swing DAC's resistors and the averaging
+filter's R_f on rppd (design review, R37). This revision returns every
+resistor to rhigh and rebuilds the two temperature laws that rppd
+carried with the permitted devices. The core is not redrawn: every change
+lies in the swing DAC, the bias cell and the averaging filter. Figures
+come from ``signoff sim signoff/kited.toml BENCH`` on the extracted core
+unless a paragraph names a scratch run, which here means the bench
+session of bench/session.tcl at fixed codes (z = 9, s = 7 or 8), no-RF
+and -8 dBm readings at 1.2 V and 27 C and at the corner named.
+
+10.1 Device test
+----------------
+
+tests/devices.test reads every cell under spice/ and the extracted core's
+netlist and fails on any device other than sg13_lv_nmos, sg13_lv_pmos,
+rhigh and cap_cmim. Plain capacitors pass as estimated wire loads, and so
+does a resistor of 1e12 ohm or more from a net that no device touches to
+ground, which is how the extraction ties its two floating metal pieces
+near the gate resistors. Its cases in tests/cases hold an rppd instance,
+a model on a continuation line, ideal sources and a bipolar, a tie on a
+device net, a missing file, a wire load with no value, a permitted model
+with three terminals, a cell with no end and a model card. On the circuit
+before this revision it named the 18 rppd instances (R_s, R_0 and the 15
+segment units of kited_sdac, and R_f of kited_avg); it now names none.
+
+10.2 Swing law
+--------------
+
+With R_L and R_p both rhigh the swing follows the detector's
+weak-inversion law alone. A plain swap (every rppd resistor replaced by
+rhigh of the same value at 27 C) moved the swing with the zero read at
+the corner by -1.44 dB at tt and 85 C, -1.58 dB at the fast corner and
++0.56 dB at the slow corner (scratch runs), against -0.88, -1.04 and
++0.32 dB on rppd. Two levers were tried.
+
+1. A share of the detector's bias rising faster than PTAT. A 57 kohm
+   rhigh from vgb to vss draws a current V(vgb)/R, which falls with
+   temperature, out of a PTAT feed of seven units into a four-unit vgb
+   diode, so the diode's current is PTAT less CTAT (43% of the feed at
+   tt). With the detector's cascode stack fed the same way, the swing
+   moved -1.08 dB at tt and 85 C and -1.47 dB at the fast corner. Scratch
+   runs with the vgb feed and the stack raised 25% found why: the swing
+   grows only as the 0.49th power of the bias current at tt and 27 C and
+   as the 0.27th power at the fast corner and 85 C, where the detector's
+   gate capacitance and inversion level rise with the current, so a
+   lever on the current is worth 0.11 dB there for about 20% more
+   detector current at the corner that sets the supply row.
+2. The load's own temperature law (built). An NMOS in triode (XMT,
+   2 um / 4.75 um) sits at the grounded end of the load, under the bit-0
+   segment, with its gate at vbt, two diodes at 0.5 uA of PTAT current in
+   the bias cell, so it does not follow the supply. It holds 25.6% of R_L
+   at 27 C, 12.7 kohm at s = 8, and rises to 16.5 kohm at 85 C as the
+   mobility falls, while the rhigh part falls 13%. R_L then moves -2.2%
+   at 85 C and +1.2% at 0 C (node voltages of a scratch no-RF run at tt,
+   z = 9, s = 8). R_0 is shortened to 17.4 kohm, so R_L at each code is
+   what it was.
+
+The built lever moves the swing by -0.91 dB at 85 C and +0.42 dB at 0 C
+in the model bench's block runs at tt, and by -1.01 dB at the fast corner
+(``hold``), about as rppd did. At most 0.12 V lies across the segment,
+against about 0.45 V of overdrive.
+
+10.3 Zero law
+-------------
+
+The zero level is R_L I_z plus the buffer's offset. With the first rhigh
+load the zero DAC's bias went to 41% PTAT, the null of a PTAT current
+against an rhigh R_L, but once the segment held R_L flat that split put
+the zero 17.6 mV up at tt and 85 C (scratch run). With 12% PTAT it drifted
++4.6 mV at 85 C, near the top of the -20 dBm window that section 8.3
+defines, and the built 9% split (0.09 of 0.96 uA) drifts +1.6 mV at 85 C
+and -0.4 mV at 0 C in the model bench's block runs, +2.7 mV at the fast
+corner and -4.9 mV at the slow corner with the supply's share
+(``hold``).
+
+10.4 Averaging filter
+---------------------
+
+R_f is an NMOS in triode (XMf, 0.2 um / 5.3 um) whose gate sits one diode
+drop above the buffer output. The diode (0.2 um / 12.2 um) carries
+0.2 uA copied from the reference, so the overdrive stays near 0.25 V at
+any level and R_f near 270 kohm. In strong inversion the resistor's
+conductance follows sqrt(mu I_ref), which moves about 7% from 27 to
+85 C against rhigh's 15%, and has no sheet-resistance corner. The time
+constant's spread is then mostly the MIM's 10%, which runs against U_T
+and mobility at both corners. No DC current flows in R_f, so the
+settled output is the same in both modes. A weak-inversion
+transconductor from the reference was weighed and not built: the row's
+zero-code step is about 90 mV, which drives a single pair past its
+linear range, and its offset would add to the averaging mode's zero.
+
+10.5 Design failures
+--------------------
+
+Rise time of the first cut
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first cut had a 4 um / 11.2 um segment and took the filter diode's
+source from the load node. The sign-off run read the rise as 34.1, 34.0
+and 36.1 ns at tt, slow and fast, against 28.6, 30.3 and 28.3 ns on rppd,
+so the 35 ns stretch row missed at fast. Scratch step runs at tt
+(z = 9, s = 5) split it: the diode's gate charge on the load node cost
+3.5 ns, and the segment 3.6 ns, most of it because the segment stood 18%
+above its target at 27 C and raised R_L and the step with it; a 1 pF MIM
+on vbt took 0.7 ns of the rest, and was not kept because the stack's
+0.5 uA would need about 1.5 us to charge it at enable. Fix: the diode's
+source moved to the buffer output (pre), the diode and R_f were made
+narrow, and the segment was resized to its target. The rise reads
+29.5 to 30.0 ns.
+
+Bottom of the law at the fast corner
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+On rhigh, R_s falls to 0.65 of its value at the fast corner (bcs and
+85 C), where rppd stayed near 0.9, while R_L with its segment does not
+fall. The sink's output cascode then kept 119 mV at the forced zero code,
+and the first cut read 0.38 dB on the law at fast and 0.81 dB on the
+forced-code row, against 0.14 and 0.46 dB on rppd. Scratch sweeps at fast
+(z = 7 and 9) showed the tilt to be the sink's, not the segment's: a
+segment of half the share raised it, and R_s 1.5 times longer cut it from
+1.44 to 1.01 dB at z = 7. Fix: R_s grows from 31.3 to 37.6 kohm, which
+reads 0.30 and 0.70 dB (``law`` and ``forced``). A longer R_s lifts fold
+at the slow corner, where the swing's supply shift rose from 0.080 to
+0.086 dB per 100 mV, so it was not grown further.
+
+Zero code centring with the filter diode on the load node
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+While the filter diode fed the load node its 0.2 uA added about 10 mV to
+the zero, and the zero DAC's bias had been cut to 0.88 uA to centre z.
+With the diode moved to the buffer output the trim landed on z = 11 at
+slow, and the bias went back to 0.96 uA.
+
+10.6 Figures
+------------

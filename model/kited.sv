@@ -5,24 +5,24 @@
 // uses, so the file-name lint rule is waived for this module.
 /* verilator lint_off DECLFILENAME */
 module kited_model #(
-    // Fit of `signoff sim signoff/kited.toml model --corner tt`
+    // Fit of the model bench in `signoff run signoff/kited.toml` at tt
     // (bench/model.tcl) on the extracted kited_core and the other cells'
     // schematics, trimmed codes z = 9, s = 6; T_STEP is the model's own
-    parameter real R_LOAD_0      = 30.36e3,   // load resistance at s = 0 (ohm)
-    parameter real R_LOAD_STEP   = 2.411e3,   // load added per swing code step (ohm)
-    parameter real I_ZERO_0      = 0.4238e-6, // fold current, no carrier, z = 0 (A)
-    parameter real I_ZERO_STEP   = 0.2948e-6, // zero DAC current per code step (A)
-    parameter real K_DETECT      = 14.51e-6,  // line tap, detected current per mW (A/mW)
-    parameter real K_DETECT_PA   = 0.4601e-6, // PA-output tap, detected current per mW (A/mW)
+    parameter real R_LOAD_0      = 30.73e3,   // load resistance at s = 0 (ohm)
+    parameter real R_LOAD_STEP   = 2.408e3,   // load added per swing code step (ohm)
+    parameter real I_ZERO_0      = 0.3864e-6, // fold current, no carrier, z = 0 (A)
+    parameter real I_ZERO_STEP   = 0.2969e-6, // zero DAC current per code step (A)
+    parameter real K_DETECT      = 14.34e-6,  // line tap, detected current per mW (A/mW)
+    parameter real K_DETECT_PA   = 0.4549e-6, // PA-output tap, detected current per mW (A/mW)
     parameter real V_OFFSET      = 2.558e-3,  // output buffer offset (V)
-    parameter real TAU           = 13.04e-9,  // envelope pole (s)
-    parameter real TAU_AVG       = 0.960e-6,  // averaging filter pole (s)
-    parameter real TAU_PRE       = 3.318e-6,  // filter precharge in the fast mode (s)
-    parameter real T_WAKE        = 0.909e-6,  // output held low after en rises (s)
+    parameter real TAU           = 13.61e-9,  // envelope pole (s)
+    parameter real TAU_AVG       = 0.968e-6,  // averaging filter pole (s)
+    parameter real TAU_PRE       = 3.300e-6,  // filter precharge in the fast mode (s)
+    parameter real T_WAKE        = 0.919e-6,  // output held low after en rises (s)
     parameter real T_STEP        = 0.5e-9,    // update interval (s)
-    parameter real SWING_TC_COLD = -0.01433,  // swing change per K below 27 C (dB/K)
-    parameter real SWING_TC_HOT  = -0.01528,  // swing change per K above 27 C (dB/K)
-    parameter real ZERO_TC_COLD  = 46.6e-6,   // zero-level change per K below 27 C (V/K)
+    parameter real SWING_TC_COLD = -0.01572,  // swing change per K below 27 C (dB/K)
+    parameter real SWING_TC_HOT  = -0.01575,  // swing change per K above 27 C (dB/K)
+    parameter real ZERO_TC_COLD  = 19.7e-6,   // zero-level change per K below 27 C (V/K)
     parameter real ZERO_TC_HOT   = 33.6e-6    // zero-level change per K above 27 C (V/K)
 ) (
     input  real        prf_dbm,               // available power at the tap in use (dBm), none at -100 or below

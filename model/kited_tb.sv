@@ -10,23 +10,23 @@ module kited_tb;
     //------------------------------------------------------------------
     // Kept apart from the model's defaults on purpose, so a changed
     // default fails here instead of moving the expected values with it.
-    // Values of the fit of `signoff sim signoff/kited.toml model --corner
-    // tt` on the extracted kited_core and the other cells' schematics.
-    localparam real R_LOAD_0      = 30.36e3;
-    localparam real R_LOAD_STEP   = 2.411e3;
-    localparam real I_ZERO_0      = 0.4238e-6;
-    localparam real I_ZERO_STEP   = 0.2948e-6;
-    localparam real K_DETECT      = 14.51e-6;
-    localparam real K_DETECT_PA   = 0.4601e-6;
+    // Values of the model bench's fit in `signoff run signoff/kited.toml`
+    // (tt) on the extracted kited_core and the other cells' schematics.
+    localparam real R_LOAD_0      = 30.73e3;
+    localparam real R_LOAD_STEP   = 2.408e3;
+    localparam real I_ZERO_0      = 0.3864e-6;
+    localparam real I_ZERO_STEP   = 0.2969e-6;
+    localparam real K_DETECT      = 14.34e-6;
+    localparam real K_DETECT_PA   = 0.4549e-6;
     localparam real V_OFFSET      = 2.558e-3;
-    localparam real TAU           = 13.04e-9;
-    localparam real TAU_AVG       = 0.960e-6;
-    localparam real TAU_PRE       = 3.318e-6;
-    localparam real T_WAKE        = 0.909e-6;
+    localparam real TAU           = 13.61e-9;
+    localparam real TAU_AVG       = 0.968e-6;
+    localparam real TAU_PRE       = 3.300e-6;
+    localparam real T_WAKE        = 0.919e-6;
     localparam real T_STEP        = 0.5e-9;
-    localparam real SWING_TC_COLD = -0.01433;
-    localparam real SWING_TC_HOT  = -0.01528;
-    localparam real ZERO_TC_COLD  = 46.6e-6;
+    localparam real SWING_TC_COLD = -0.01572;
+    localparam real SWING_TC_HOT  = -0.01575;
+    localparam real ZERO_TC_COLD  = 19.7e-6;
     localparam real ZERO_TC_HOT   = 33.6e-6;
 
     //------------------------------------------------------------------
@@ -512,15 +512,21 @@ module kited_tb;
                          1e3 * value));
 
         // The fitted terms are large enough for the check above to see a
-        // swapped side, a swapped sign or a factor of 2 in either term
+        // swapped sign or a factor of 2 in either term. The fitted swing
+        // slopes are nearly equal on both sides, so a swapped side is
+        // judged on the second model's distinct slopes.
         step_least = 1.0e9;
         for (int side = 0; side < 2; side++) begin
             value = (side == 1) ? HOT_C : COLD_C;
+            v_target = expected_with(-8.0, 4'd8, 4'd8, 1'b0, value, SIDES_SWING_COLD,
+                                     SIDES_SWING_HOT, SIDES_ZERO_COLD, SIDES_ZERO_HOT);
+            step_least = smaller(step_least, magnitude(v_target - expected_with(
+                -8.0, 4'd8, 4'd8, 1'b0, value, SIDES_SWING_HOT, SIDES_SWING_COLD,
+                SIDES_ZERO_COLD, SIDES_ZERO_HOT)));
+            step_least = smaller(step_least, magnitude(v_target - expected_with(
+                -8.0, 4'd8, 4'd8, 1'b0, value, SIDES_SWING_COLD, SIDES_SWING_HOT,
+                SIDES_ZERO_HOT, SIDES_ZERO_COLD)));
             v_target = expected_at(-8.0, 4'd8, 4'd8, 1'b0, value);
-            step_least = smaller(step_least, magnitude(v_target - expected_with(
-                -8.0, 4'd8, 4'd8, 1'b0, value, SWING_TC_HOT, SWING_TC_COLD, ZERO_TC_COLD, ZERO_TC_HOT)));
-            step_least = smaller(step_least, magnitude(v_target - expected_with(
-                -8.0, 4'd8, 4'd8, 1'b0, value, SWING_TC_COLD, SWING_TC_HOT, ZERO_TC_HOT, ZERO_TC_COLD)));
             step_least = smaller(step_least, magnitude(v_target - expected_with(
                 -8.0, 4'd8, 4'd8, 1'b0, value, -SWING_TC_COLD, -SWING_TC_HOT, ZERO_TC_COLD, ZERO_TC_HOT)));
             step_least = smaller(step_least, magnitude(v_target - expected_with(

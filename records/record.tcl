@@ -7,7 +7,7 @@ source [file join $records_dir measure.tcl]
 
 namespace eval records {
     # Codes of the typical part, trimmed at both taps in the sign-off run
-    # made before the averaging cell was added
+    # of this circuit
     variable z 9
     variable s 6
 

@@ -4,7 +4,7 @@ KITED is a square-law RF power detector IP on IHP SG13G2 for the transmit power-
 
 ## 1 Block diagram
 
-The detector runs in weak inversion on a self-biased PTAT current set by rhigh, and its load is p+ poly, so its swing depends on a ratio of resistors and on the temperature alone; the two materials' temperature coefficients hold part of the swing that the weak-inversion law loses as the part warms. An undriven replica carries the same bias, and both drains are cascoded from a bias stack that holds them near vgb. The difference of the two currents, copied 1:1 by PMOS mirrors and a cascoded NMOS sink, flows through a series resistor into a switched load. The user drives rf or rfpa and ties the other pin to vss. With the avg pin high, an RC low-pass of about 1 us lies between the load and the buffer, which narrows the noise band for low-power readings.
+The detector runs in weak inversion on a self-biased PTAT current set by rhigh, and its load is rhigh too, so the sheet resistance cancels from its swing. An NMOS in triode at the grounded end of the load carries a quarter of it at 27 C and rises with temperature as rhigh falls, which holds the load flat and part of the swing that the weak-inversion law loses as the part warms. An undriven replica carries the same bias, and both drains are cascoded from a bias stack that holds them near vgb. The difference of the two currents, copied 1:1 by PMOS mirrors and a cascoded NMOS sink, flows through a series resistor into a switched load. The user drives rf or rfpa and ties the other pin to vss. With the avg pin high, a low-pass of about 1 us lies between the load and the buffer, which narrows the noise band for low-power readings. Every device is sg13_lv MOS, rhigh or cap_cmim.
 
 ```
 rf ───── C_c ──┬── detector ─ cascode ─ PMOS diode ══ PMOS copy ───────┐
@@ -12,8 +12,9 @@ rfpa ─── C_pa ─┤  (gate: R_b from vgb)   (gate vbc)                   
               C_sh                                                     ├── R_s ──┬── load ── avg filter ── buffer ── vout ── 2 pF
                │  replica ─ cascode ─ PMOS diode ══ PMOS copy ── NMOS sink ══┤     │
               vss (own C_c, C_pa, C_sh, R_b, all to vss)                 │    R_L (swing DAC s)
-                                                      zero DAC z ────────┘
-iref ── bias: reference mirrors, PTAT cell with start-up, vgb and cascode stacks, enable ── vgb, vbc, vbz, vbb
+                                                      zero DAC z ────────┘     │
+                                                                     temperature segment, gate vbt
+iref ── bias: reference mirrors, PTAT cell with start-up, vgb and cascode stacks, enable ── vgb, vbc, vbz, vbb, vbt
 ```
 
 The cells are listed below, one SPICE subcircuit a file under spice/.
@@ -21,10 +22,10 @@ The cells are listed below, one SPICE subcircuit a file under spice/.
 | Cell | Content |
 |---|---|
 | kited_core | detector and replica with their cascodes and the gate network of both taps, PMOS mirrors, NMOS sink mirror |
-| kited_bias | reference mirrors, PTAT cell with start-up, vgb diode with start-up boost, detector cascode bias, enable inverter |
+| kited_bias | reference mirrors, PTAT cell with start-up, vgb diode with start-up boost, detector cascode bias, gate bias of the load's temperature segment, enable inverter |
 | kited_zdac | zero-input level current DAC |
-| kited_sdac | series resistor and switched load DAC |
-| kited_avg | averaging filter (rppd and MIM low-pass of about 1 us) and its mode switches |
+| kited_sdac | series resistor, switched rhigh load DAC and its NMOS temperature segment |
+| kited_avg | averaging filter (NMOS resistor and MIM low-pass of about 1 us) and its mode switches |
 | kited_buf | PMOS-input five-transistor OTA follower |
 | kited | top cell, wiring only |
 
