@@ -5,11 +5,11 @@
 The sign-off corners put slow transistors with wcs passives at 1.08 V and
 0 C, and fast transistors with bcs passives at 1.32 V and 85 C. The ranges
 of the specification also allow the crossings below, which are run
-outside CI with nominal devices (no mismatch): last on the temperature
-revision with the extracted core, and before that on the first revision's
-schematic (section 5). Each block's
-shortest bench was run at each crossing, together with the trimmed benches
-of the whole circuit.
+outside CI with nominal devices (no mismatch): last on the revision that
+put every resistor on rhigh, with the extracted core, and before that on
+the first revision's schematic (section 5). Each block's shortest bench
+was run at each crossing, together with the trimmed benches of the whole
+circuit.
 
 1 Conditions
 ============
@@ -75,10 +75,10 @@ The command exits non-zero when a run fails or a row is missed, and
 ``tclsh crossings/run.tcl --logs`` reads the summary again from the last
 logs. Rows that the configuration holds to named corners (the typical
 swing, the follow check at slow, the forced zero code at fast) are printed
-there but not judged. The figures below come from that run on the temperature revision
-(design notes section 8) with the extracted core, run once on the commit
-that brought it. It ended CROSSINGS FAILED, for the stored-trim read-back
-of section 4.3 alone, which stays open in signoff/pending.
+there but not judged. The figures below come from that run on the rhigh
+revision (design notes section 10) with the extracted core, run once on
+the commit that set the model's defaults from its fit. It ended
+CROSSINGS PASSED.
 
 3 Results
 =========
@@ -120,147 +120,150 @@ trim codes, on the extracted core with the other cells' schematics.
      - 67.8
      - 67.6
      - 67.2
-     - 68.3
+     - 68.4
      - 68.3
    * - Start-up (us), 1.0 max
      - 0.49
      - 0.26
-     - 0.52
-     - 0.35
-     - 0.27
-     - 0.27
-     - 0.12
+     - 0.53
+     - 0.36
+     - 0.29
+     - 0.29
+     - 0.13
    * - Untrimmed zero (mV), stretch 130 to 170
-     - 143.3
-     - 149.5
-     - 131.1
-     - 135.9
-     - 145.5
-     - 155.1
-     - 160.6
-   * - Trim codes s, z
-     - 6, 9
-     - 6, 9
-     - 7, 10
-     - 7, 10
-     - 7, 9
-     - 6, 8
-     - 6, 8
-   * - Wake (us), 2.0 max
-     - 1.11
-     - 1.08
-     - 0.97
-     - 0.93
-     - 0.83
-     - 0.97
-     - 0.94
-   * - Gain hold at -8 dBm (dB), within 2
-     - +0.10
-     - +0.50
-     - +0.15
-     - +0.56
-     - -1.42
-     - -1.38
-     - -0.93
-   * - Read at -14 dBm, stored zero (dB)
-     - -0.78
-     - +0.49
-     - -0.81
-     - +0.46
-     - -2.21
-     - -3.35
-     - -1.63
-   * - Swing, zero read (dB)
-     - +0.32
-     - +0.47
-     - +0.42
-     - +0.57
-     - -1.23
-     - -0.92
-     - -0.76
-   * - Zero drift (mV)
-     - -5.5
-     - +0.9
-     - -6.6
-     - -0.4
-     - -3.2
-     - -8.3
-     - -3.3
-   * - Zero level after trim (mV), 120 to 180
+     - 153.2
+     - 159.8
+     - 119.7
+     - 123.8
      - 141.4
-     - 147.9
-     - 142.3
-     - 148.5
-     - 149.1
-     - 142.4
-     - 147.3
+     - 171.4
+     - 177.4
+   * - Trim codes s, z
+     - 4, 10
+     - 4, 10
+     - 10, 10
+     - 10, 10
+     - 8, 9
+     - 3, 8
+     - 3, 8
+   * - Wake (us), 2.0 max
+     - 1.13
+     - 1.10
+     - 0.98
+     - 0.95
+     - 0.86
+     - 1.04
+     - 1.04
+   * - Gain hold at -8 dBm (dB), within 2
+     - +0.17
+     - +0.59
+     - +0.27
+     - +0.66
+     - -1.25
+     - -0.93
+     - -0.51
+   * - Read at -14 dBm, stored zero (dB)
+     - -0.64
+     - +0.67
+     - -0.48
+     - +0.67
+     - -1.68
+     - -1.89
+     - -0.64
+   * - Swing, zero read (dB)
+     - +0.37
+     - +0.52
+     - +0.48
+     - +0.63
+     - -1.18
+     - -0.72
+     - -0.55
+   * - Zero drift (mV)
+     - -4.7
+     - +1.9
+     - -5.3
+     - +0.8
+     - -1.1
+     - -4.0
+     - +0.7
+   * - Zero level after trim (mV), 120 to 180
+     - 144.8
+     - 151.4
+     - 146.3
+     - 152.4
+     - 151.0
+     - 141.0
+     - 145.8
    * - Law error (dB), 1.0 max
-     - 0.16
-     - 0.19
-     - 0.04
+     - 0.17
+     - 0.22
      - 0.07
-     - 0.13
-     - 0.13
-     - 0.14
+     - 0.11
+     - 0.29
+     - 0.36
+     - 0.40
    * - Smallest step (mV), 1.0 min
-     - 6.75
-     - 6.97
-     - 6.87
-     - 7.10
-     - 4.46
-     - 4.96
-     - 5.16
+     - 6.44
+     - 6.66
+     - 7.03
+     - 7.25
+     - 4.40
+     - 5.08
+     - 5.28
    * - Output above zero at -5 dBm (mV)
-     - 225.8
-     - 234.9
-     - 221.3
-     - 231.0
-     - 149.7
-     - 165.0
-     - 172.2
+     - 216.6
+     - 227.3
+     - 228.5
+     - 238.8
+     - 156.8
+     - 181.8
+     - 191.2
    * - Read-back, stored zero, -14 to -5 dBm (dB), within 2
-     - -0.78
-     - +0.61
-     - -0.81
-     - +0.61
-     - -2.21
-     - -3.35
-     - -1.63
+     - -0.64
+     - +0.70
+     - -0.48
+     - +0.72
+     - -1.68
+     - -1.89
+     - -0.64
    * - Read-back, zero read, -20 to -5 dBm (dB), within 2
-     - +0.42
-     - +0.60
-     - +0.43
-     - +0.62
-     - -1.46
-     - -1.09
-     - -0.91
+     - +0.46
+     - +0.67
+     - +0.51
+     - +0.70
+     - -1.56
+     - -1.01
+     - -0.84
    * - Buffer compression, 0.98 min
+     - 1.007
      - 1.008
      - 1.008
-     - 1.008
-     - 1.008
-     - 1.015
-     - 1.017
+     - 1.009
+     - 1.014
+     - 1.018
      - 1.016
    * - Output less load node at -5 dBm (mV)
-     - +0.09
-     - -0.37
-     - +0.21
-     - -0.24
+     - +0.60
+     - +0.08
+     - -0.05
+     - -0.49
      - -3.20
-     - -3.41
-     - -3.80
+     - -3.72
+     - -4.22
 
-Every binding row holds at every crossing. The stored-trim read-back row
-misses at both fast, hot, low-supply crossings (section 4.3), while the
-read-back with the zero read at the corner holds within 1.46 dB at all
-seven. Three rows that the configuration holds to named corners are
-printed here but not judged: the typical swing (149.7 mV at ff_bcs_1v08,
-a fast-process figure against the typical row), the follow check (up to
--3.8 mV at the fast crossings, the slope of the buffer's error as at the
-fast corner) and the low-supply margin (-1.42 dB at ff_bcs_1v08, the
-fast corner at 1.08 V itself). The swing codes stay six or more codes
-off both rails and the zero codes five or more.
+Every binding row holds at every crossing, and so does every row of the
+project's own that the crossings run. The stored-trim read-back at
+-14 dBm now holds at both fast, hot, low-supply crossings (section 4.3).
+Three rows that the configuration holds to named corners are printed here
+but not judged: the typical swing (156.8 mV at ff_bcs_1v08, a
+fast-process figure against the typical row), the follow check (up to
+-4.2 mV at the fast crossings, the slope of the buffer's error as at the
+fast corner) and the low-supply margin (-1.25 dB at ff_bcs_1v08, the fast
+corner at 1.08 V itself). The untrimmed zero leaves its stretch window at
+ss_bcs (119.7 and 123.8 mV) and ff_wcs (171.4 and 177.4 mV), where the
+rhigh spread of R_L meets a zero current that is mostly reference. The
+swing codes stay three or more codes off both rails and the zero codes
+five or more.
 
 4 Failures
 ==========
@@ -305,17 +308,16 @@ above stays a record of the schematic before the core was drawn.
 4.3 Stored-trim read-back at fast and hot with a low supply
 -----------------------------------------------------------
 
-With the stored zero, -14 dBm reads 2.21 dB low at ff_bcs_1v08 and
-3.35 dB low at ff_wcs_1v08. The swing there falls 1.23 and 0.92 dB, and the
-zero falls 3.2 and 8.3 mV from its stored value. About 3.1 mV of the fall
-is the zero DAC reference's supply sensitivity (26 mV/V, design notes
-section 8.3), and with wcs passives the zero falls a further 5 mV from 27
-to 85 C, whose cause was not split. Of the three zero-law attempts, the
-15% PTAT split read -1.39 dB at ff_bcs_1v08 but put the -20 dBm window at
-tt, 0 and 85 C out of reach, and the wcs crossing was run with the built
-8% split alone. The row stays open as crossing_readback_stored in
-signoff/pending. The read-back with the zero read at the corner holds
-there (-1.46 and -1.09 dB).
+On the temperature revision, with the stored zero, -14 dBm read 2.21 dB
+low at ff_bcs_1v08 and 3.35 dB low at ff_wcs_1v08. The swing there fell
+1.23 and 0.92 dB, and the zero fell 3.2 and 8.3 mV from its stored value.
+About 3.1 mV of the fall was the zero DAC reference's supply sensitivity
+(26 mV/V, design notes section 8.3), and with wcs passives the zero fell
+a further 5 mV from 27 to 85 C, whose cause was not split. On the rhigh
+revision the zero falls 1.1 and 4.0 mV there,
+and -14 dBm reads 1.68 dB (bcs) and 1.89 dB (wcs) low, inside the 2 dB of
+the row, so the row left signoff/pending. Its margin at ff_wcs_1v08 is
+0.11 dB.
 
 5 First revision record
 =======================

@@ -25,9 +25,8 @@ switched rhigh load. The output above the zero-input level is therefore
 nearly proportional to the carrier power in mW.
 
 The detector bias comes from a self-biased PTAT cell built with rhigh, so
-the sheet resistance cancels from the swing, which
-follows the ratio of the load to R_p and the detector's weak-inversion
-law. An NMOS in triode at the grounded end of the load carries a quarter
+the sheet resistance cancels from the swing, which follows the ratio of
+the load to R_p and the detector's weak-inversion law. An NMOS in triode at the grounded end of the load carries a quarter
 of it at 27 C. Its resistance rises with temperature as rhigh's falls, so
 the load holds within 2.5% from 0 to 85 C and the swing loses about
 0.9 dB at 85 C instead of the 1.4 dB of an all-rhigh load. A
@@ -140,7 +139,8 @@ the available power of the 50 ohm source that drives the PA line.
 ============================
 
 The figures below come from ``signoff run signoff/kited.toml`` on the
-commit of the averaging mode, and the last row from
+commit that put every resistor on rhigh (zero DAC at 10% PTAT current),
+and the last row from
 ``signoff run signoff/core.toml`` in the fresh-clone CI run of the core
 revision, whose core this revision keeps. The run ``signoff run
 signoff/kited.toml`` simulates
@@ -151,7 +151,7 @@ at tt and 1.2 V, each at 0 C and at 85 C. In this run kited_core is the
 extracted netlist of its layout (capacitance only, parallel fingers folded
 into m) and the other four cells are their schematics, which the table
 calls the extracted core. The sign-off command's own table labels these
-rows "met on the schematic", and its notes name the four cells simulated
+rows "met on the schematic", and its notes name the five cells simulated
 from their SPICE netlists, among which kited_core is not. The run
 ``signoff run signoff/core.toml`` simulates the extracted core alone.
 Every trimmed row uses the codes that each corner's part trimmed to at
@@ -184,58 +184,58 @@ published for the loop to correct the reading.
    * - Law error
      - -20 to -5 dBm in 3 dB steps, output above the zero-input level
        against a unit-slope fit in dB
-     - 0.11
-     - 0.11
-     - 0.16
+     - 0.17
+     - 0.19
+     - 0.29
      - dB
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Output above the zero-input level
      - -5 dBm, tt
      - 
-     - 200.1
+     - 208.8
      - 
      - mV
      - 150 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Smallest step
      - Rise between adjacent levels, no RF and -20 to -5 dBm
-     - 4.68
-     - 6.05
-     - 6.73
+     - 4.63
+     - 6.17
+     - 6.44
      - mV
      - 1.0 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Gain hold
      - -8 dBm, power read with the stored S8 and V0, codes held,
        corners and 16 mismatch samples
-     - -0.96
-     - +0.01
-     - +0.43
+     - -0.84
+     - +0.03
+     - +0.46
      - dB
      - -2.0 to +2.0
      - extracted core, ``signoff run signoff/kited.toml``
    * - Zero-input level after trim
      - No RF, codes held, corners and 16 mismatch samples
-     - 141.4
-     - 145.4
-     - 156.5
+     - 144.8
+     - 146.9
+     - 157.6
      - mV
      - 120 to 180
      - extracted core, ``signoff run signoff/kited.toml``
    * - Untrimmed zero-input level
      - z = s = 8, no RF, eight mismatch samples at each corner
-     - 131.9
+     - 130.3
      - 
-     - 165.8
+     - 169.9
      - mV
      - 130 to 170, stretch
      - extracted core, ``signoff run signoff/kited.toml``
    * - Rise time
      - Step from no RF to -5 dBm, 10 to 90%
-     - 28.3
-     - 28.6
-     - 30.3
+     - 29.8
+     - 29.9
+     - 29.9
      - ns
      - 60 max; 35 max, stretch
      - extracted core, ``signoff run signoff/kited.toml``
@@ -282,24 +282,24 @@ published for the loop to correct the reading.
    * - Buffer compression
      - Incremental gain from -8 to -5 dBm over that from no RF
        to -14 dBm
-     - 1.008
+     - 1.007
      - 1.009
-     - 1.014
+     - 1.013
      - 
      - 0.98 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Output noise
      - 1 kHz to 10 MHz, no RF, z = s = 8
-     - 581
-     - 622
-     - 620
+     - 548
+     - 632
+     - 632
      - uV rms
      - none
      - extracted core, ``signoff run signoff/kited.toml``
    * - Noise ratio
      - Output change from -20.5 to -19.5 dBm over the rms output
        noise, z = s = 8
-     - 1.79
+     - 1.83
      - 2.47
      - 2.96
      - 
@@ -308,31 +308,31 @@ published for the loop to correct the reading.
    * - Droop excursion
      - 80 mV supply droop in 20 ns, held 300 ns, under -8 dBm,
        output averaged over one carrier period, z = s = 8
-     - 6.6
-     - 6.6
-     - 7.5
+     - 7.3
+     - 7.3
+     - 8.5
      - mV
      - 10 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Swing against supply
      - -8 dBm swing, settled at vdd and vdd - 80 mV, per 100 mV
-     - 0.058
-     - 0.058
-     - 0.075
+     - 0.059
+     - 0.059
+     - 0.085
      - dB
      - 0.1 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Supply current, enabled
      - Codes 1111, the larger of no RF and -5 dBm, tt
      - 
-     - 100.2
+     - 100.7
      - 
      - uA
      - 160 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Power-down current
      - en low, reference excluded, codes 0000 and 1111, fast
-     - 36.2
+     - 35.3
      - 
      - 44.0
      - nA
@@ -341,16 +341,16 @@ published for the loop to correct the reading.
    * - Wake time
      - en rising to within 1% of the settled zero-input level, no RF
      - 0.83
-     - 0.97
-     - 1.12
+     - 0.98
+     - 1.13
      - us
      - 2.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Bias start-up
      - PTAT cell and vgb diode to 90% of their settled currents after an
        en step or a 1 us or 10 us supply ramp, the slowest
-     - 0.15
-     - 0.31
+     - 0.17
+     - 0.32
      - 0.49
      - us
      - 1.0 max
@@ -358,7 +358,7 @@ published for the loop to correct the reading.
    * - Model against transistors
      - -20 to -5 dBm, trimmed, tt
      - 
-     - 0.28
+     - 0.19
      - 
      - dB
      - 0.5 max
@@ -366,124 +366,124 @@ published for the loop to correct the reading.
    * - Model as shipped, PA-output tap
      - -5 to +10 dBm, trimmed in this mode, tt
      - 
-     - 0.28
+     - 0.19
      - 
      - dB
      - 0.5 max
      - model against the extracted core, ``signoff sim signoff/kited.toml
-       pa`` after its defaults were set from this run
+       pa --corner tt`` after its defaults were set from this run
    * - Averaging time constant
      - avg high, 10 to 90% of a no-RF zero-code step, codes 4 to 12
-     - 1.74
-     - 2.14
-     - 2.58
+     - 2.05
+     - 2.17
+     - 2.46
      - us
      - 1.54 to 2.86
      - extracted core, ``signoff run signoff/kited.toml``
    * - Noise ratio, averaging
      - avg high, as the noise ratio above
-     - 6.10
-     - 9.35
-     - 11.65
+     - 6.25
+     - 9.23
+     - 11.36
      - 
      - 4.5 min
      - extracted core, ``signoff run signoff/kited.toml``
    * - Zero level, averaging less fast
      - No RF, settled, z = 4, s = 8
      - +0.004
-     - +0.010
-     - +0.033
+     - +0.011
+     - +0.048
      - mV
      - -0.5 to +0.5
      - extracted core, ``signoff run signoff/kited.toml``
    * - Law error, zero code two steps below its trim
      - As the law error, fast
-     - 0.46
+     - 0.68
      - 
-     - 0.46
+     - 0.68
      - dB
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Output less load node
      - -5 dBm, slow
-     - -0.16
+     - +0.60
      - 
-     - -0.16
+     - +0.60
      - mV
      - -1.0 to +1.0
      - extracted core, ``signoff run signoff/kited.toml``
    * - Law error, PA-output tap
      - -5 to +10 dBm in 3 dB steps, trimmed in this mode
-     - 0.08
-     - 0.08
-     - 0.12
+     - 0.13
+     - 0.17
+     - 0.26
      - dB
      - 1.0 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Gain hold, PA-output tap
      - +7 dBm, stored S8 and V0 of this mode, codes held
-     - -0.95
-     - +0.01
-     - +0.10
+     - -0.83
+     - +0.03
+     - +0.17
      - dB
      - -2.0 to +2.0
      - extracted core, ``signoff run signoff/kited.toml``
    * - Power read back, stored zero
      - -14 to -5 dBm, P = -8 dBm + 10 log10((vout - V0)/S8)
        with the 27 C V0 and S8, less the true power, worst
-     - -0.96
-     - +0.09
-     - +0.09
+     - -0.84
+     - +0.16
+     - +0.16
      - dB
      - -2.0 to +2.0
      - extracted core, ``signoff run signoff/kited.toml``
    * - Power read back, zero read
      - -20 to -5 dBm, as above with V0 read at the corner, worst
-     - -1.24
-     - +0.09
-     - +0.42
+     - -1.34
+     - +0.16
+     - +0.46
      - dB
      - -2.0 to +2.0
      - extracted core, ``signoff run signoff/kited.toml``
    * - Power read back at -14 dBm
      - Stored V0 and S8, 16 mismatch samples at 0 and 85 C
-     - -0.80
+     - -0.59
      - 
-     - +0.26
+     - +0.27
      - dB
      - -2.0 to +2.0
      - extracted core, ``signoff run signoff/kited.toml``
    * - Gain hold at low supply
      - -8 dBm, fast corner with the supply at 1.08 V
-     - -1.42
+     - -1.25
      - 
-     - -1.42
+     - -1.25
      - dB
      - -2.0 to +2.0; 1.4, stretch
      - extracted core, ``signoff run signoff/kited.toml``
    * - Swing temperature coefficient
      - Swing change with the zero read at the corner, mismatch
        mean, 0 to 27 C and 27 to 85 C
-     - -0.0159
+     - -0.0171
      - 
-     - -0.0152
+     - -0.0139
      - dB/K
      - none
      - extracted core, ``signoff run signoff/kited.toml``
    * - Zero temperature coefficient
      - Zero drift from its 27 C value, mismatch mean, 0 to 27 C
        and 27 to 85 C
-     - +49
+     - +32
      - 
-     - +35
+     - +49
      - uV/K
      - none
      - extracted core, ``signoff run signoff/kited.toml``
    * - Supply current, every corner
      - Codes 1111, the larger of no RF and -5 dBm
-     - 73.3
-     - 100.2
-     - 156.8
+     - 74.1
+     - 100.7
+     - 158.4
      - uA
      - 160 max
      - extracted core, ``signoff run signoff/kited.toml``
@@ -506,40 +506,39 @@ published for the loop to correct the reading.
      - extracted core, ``signoff run signoff/core.toml``
 
 Every row that has a limit is met at the three corners and on the
-mismatch samples, but for two stretch rows: the noise ratio at tt reads
-2.47 against the 2.5 stretch target, and the gain hold at fast and 1.08 V
-reads -1.42 dB against the 1.4 dB margin.
+mismatch samples, but for one stretch row: the noise ratio at tt reads
+2.47 against the 2.5 stretch target.
 
 The power is read from the output as P = -8 dBm + 10 log10((vout - V0)/S8)
 with the V0 and S8 stored at the trim. With the stored V0 it holds within
 2 dB from -14 to -5 dBm at the three corners and in the mismatch run. Below
 -14 dBm the zero's drift weighs against a few millivolts of signal: at the
-slow corner the zero falls 5.5 mV (of which about 3.1 mV comes from the
-1.08 V supply, at 26 mV/V) and -20 dBm then reads -7.2 dB low. A loop that
-reads the zero (no RF) before each burst reads within 1.3 dB from -20 to
+slow corner the zero falls 4.7 mV (of which about 3 mV comes from the
+1.08 V supply, at 26 mV/V) and -20 dBm then reads -5.5 dB low. A loop that
+reads the zero (no RF) before each burst reads within 1.4 dB from -20 to
 -5 dBm at every corner. For a loop that corrects temperature itself, the
-swing changes by -0.0159 dB/K below 27 C and -0.0152 dB/K above it, and
-the zero by +49 and +35 uV/K (means of eight samples; the swing's range
-is -0.0153 to -0.0167 dB/K cold and -0.0147 to -0.0158 dB/K hot, and at
-the fast corner -1.04 dB at 85 C). The crossings of fast transistors,
-85 C and a 1.08 V supply read -14 dBm 2.21 dB (bcs) and 3.35 dB (wcs)
-low with the stored zero, which signoff/pending lists; with the zero read
-there they stay within 2 dB (Crossings, section 3).
+swing changes by -0.0171 dB/K below 27 C and -0.0139 dB/K above it, and
+the zero by +32 and +49 uV/K (means of eight samples; the swing's range
+is -0.0160 to -0.0182 dB/K cold and -0.0129 to -0.0148 dB/K hot, and at
+the fast corner -1.01 dB at 85 C). At the crossings of fast transistors,
+85 C and a 1.08 V supply the stored zero reads -14 dBm 1.68 dB (bcs) and
+1.89 dB (wcs) low, inside the 2 dB of the read-back row (Crossings,
+section 3).
 
 A reading at -20 dBm at the line tap carries noise of about 1/2.5 dB rms
-at tt and 1/1.8 dB at fast, since 1 dB there is 2.47 and 1.79 times the
+at tt and 1/1.8 dB at fast, since 1 dB there is 2.47 and 1.83 times the
 rms output noise. The error falls as the square root of the number of
 independent readings, so averaging four readings taken at least 100 ns
 apart holds it to about 0.3 dB rms at fast, and nine to 0.2 dB. The
 averaging mode (section 8) does the same in the circuit and holds it to
-1/9.4 dB rms at tt and 1/6.1 dB at fast. The spot noise is 521, 223 and
-150 nV/rtHz at 10 kHz, 1 MHz and 10 MHz at tt. It rises toward low
+1/9.2 dB rms at tt and 1/6.3 dB at fast. The spot noise is 528, 226 and
+153 nV/rtHz at 10 kHz, 1 MHz and 10 MHz at tt. It rises toward low
 frequencies, so readings spread over more than about 10 us gain less
 than the square root of their number.
 
-An 80 mV supply droop in 20 ns moves the output by at most 6.6, 7.5 and
-6.6 mV at tt, slow and fast, mostly as a dip that peaks within the first
-40 ns. Of that, the zero-input level shifts -1.8, -2.7 and -1.2 mV for as
+An 80 mV supply droop in 20 ns moves the output by at most 7.3, 8.5 and
+7.4 mV at tt, slow and fast, mostly as a dip that peaks within the first
+40 ns. Of that, the zero-input level shifts -1.8, -2.9 and -1.0 mV for as
 long as the droop lasts, and the swing moves by the supply figure in the
 table.
 
@@ -559,7 +558,7 @@ against the 1 dB limit. Made by doc/plots.py from the law bench of
 
 The power read back from the 27 C trim, less the true power, with the
 stored zero (solid) and with the zero read at the corner (dotted). The
-stored zero at the slow corner reads -20 dBm 7.2 dB low, below the plot.
+stored zero at the slow corner reads -20 dBm 5.5 dB low, below the plot.
 Made by doc/plots.py from the law bench of ``signoff run
 signoff/kited.toml`` on the extracted core.
 
@@ -619,22 +618,22 @@ The codes and stored values that each corner's part reached in
    * - tt
      - 6
      - 9
-     - 98.12
-     - 145.35
+     - 100.80
+     - 146.95
    * - slow
-     - 6
-     - 9
-     - 102.50
-     - 146.97
+     - 4
+     - 10
+     - 97.65
+     - 149.53
    * - fast
-     - 7
+     - 8
      - 9
-     - 98.53
-     - 152.36
+     - 99.95
+     - 152.08
 
 At the PA-output tap the trim runs the same way at +7 dBm with rf tied to
 vss, and it reaches the same codes at the three corners, with S8 of
-98.17, 102.15 and 99.03 mV.
+100.85, 97.31 and 100.46 mV.
 
 ``make trim`` trims a tt part at 1.2 V and 27 C on the extracted core and
 the schematic cells, and prints its codes, V0, S8 and the output at each
@@ -712,18 +711,20 @@ testbench in Icarus and in Verilator.
 
 The fit of ``signoff run signoff/kited.toml`` at tt on the extracted core
 (codes z = 9, s = 6) is listed below, and the model's defaults are these
-values. With it the model's output above zero lies within 0.28 dB of the
-transistors from -20 to -5 dBm at the line tap, and within 0.28 dB from
--5 to +10 dBm at the PA-output tap. It reads 0.27 dB high at -20 dBm and
-0.12 dB at -5 dBm, because K is one constant while the transistors' law
-rises slightly faster than square at the top of the range, and its zero
-level is 140.5 mV against 145.4 mV, because the buffer's offset is fitted
-at 0.25 V and is larger near the zero level. The model's temperature
-slopes come from block runs of the typical part and differ from the
-mismatch means of section 4 by at most 0.0016 dB/K and 3 uV/K. On
-entering averaging the transistors' output jumps about 9 mV at z = 4 (one
-buffer offset near that level) and relaxes with TAU_AVG, where the model
-jumps by V_os.
+values. With it the model's output above zero lies within 0.19 dB of the
+transistors from -20 to -5 dBm at the line tap, and within 0.19 dB from
+-5 to +10 dBm at the PA-output tap (``signoff sim signoff/kited.toml pa
+--corner tt`` with these defaults). It reads 0.18 dB high at -20 dBm and
+0.08 dB low at -5 dBm, because K is one constant while the transistors'
+law rises slightly faster than square at the top of the range, and its
+zero level is 140.7 mV against 147.0 mV, because the buffer's offset is
+fitted at 0.25 V and is larger near the zero level. The model's
+temperature slopes come from block runs of the typical part. They differ
+from the mismatch means of section 4 by at most 0.0018 dB/K and
+16 uV/K, which is 0.10 dB of swing and 0.9 mV of zero at 85 C. On
+entering averaging the transistors' output jumps about 9.6 mV at z = 4
+(one buffer offset near that level) and relaxes with TAU_AVG, where the
+model jumps by V_os.
 
 .. list-table::
    :header-rows: 1
@@ -733,43 +734,43 @@ jumps by V_os.
      - Fitted at tt
      - Unit
    * - R_LOAD_0
-     - 30.36
+     - 30.73
      - kohm
    * - R_LOAD_STEP
      - 2.41
      - kohm
    * - I_ZERO_0
-     - 0.424
+     - 0.386
      - uA
    * - I_ZERO_STEP
-     - 0.295
+     - 0.297
      - uA
    * - K_DETECT
-     - 14.51
+     - 14.34
      - uA/mW
    * - K_DETECT_PA
-     - 0.460
+     - 0.455
      - uA/mW
    * - V_OFFSET
      - +2.56
      - mV
    * - TAU
-     - 13.0
+     - 13.6
      - ns
    * - TAU_AVG
-     - 0.960
+     - 0.968
      - us
    * - TAU_PRE
-     - 3.32
+     - 3.30
      - us
    * - T_WAKE
-     - 0.909
+     - 0.919
      - us
    * - SWING_TC_COLD, SWING_TC_HOT
-     - -0.0143, -0.0153
+     - -0.0157, -0.0158
      - dB/K
    * - ZERO_TC_COLD, ZERO_TC_HOT
-     - +46.6, +33.6
+     - +19.7, +33.6
      - uV/K
 
 7 PA-output tap
@@ -800,16 +801,20 @@ pa benches). The two families lie 15 dB apart with the same slope.
 8 Averaging mode
 ================
 
-With avg high, an RC low-pass of about 1 us (rppd R_f of about 270 kohm
-and a 3 pF MIM, with the load resistance) lies between the load node and
-the buffer, so the envelope band narrows from about 6.6 MHz to 250 kHz and
-a reading at -20 dBm carries about a quarter of the fast mode's noise.
-With avg low, the buffer input follows the load node through one switch
-and the filter follows the buffer output through a further 1.35 Mohm, so
-a change to averaging starts near the present reading, one buffer offset
-high (2 to 9 mV), and relaxes with the filter's time constant. No DC current flows in the filter, so the
-settled output is the same in both modes and one trim serves both. The pin
-may change while the part is enabled and under a carrier.
+With avg high, a low-pass of about 1 us lies between the load node and
+the buffer, so the envelope band narrows from about 6.6 MHz to 250 kHz
+and a reading at -20 dBm carries about a quarter of the fast mode's
+noise. Its resistor is an NMOS in triode of about 270 kohm whose gate
+sits one diode drop above the buffer output, the diode carrying a copy of
+the reference, and its capacitor a 3 pF MIM. The time constant therefore
+follows the MIM and the square root of the mobility, not a sheet
+resistance. With avg low, the buffer input follows the load node through
+one switch and the filter follows the buffer output through a further
+1.35 Mohm, so a change to averaging starts near the present reading, one
+buffer offset high (2 to 10 mV), and relaxes with the filter's time
+constant. No DC current flows in the filter, so the settled output is
+the same in both modes and one trim serves both. The pin may change while
+the part is enabled and under a carrier.
 
 The table below gives the mode's figures, each from ``signoff run
 signoff/kited.toml`` on the extracted core and the other cells'
@@ -827,43 +832,46 @@ schematics at tt, slow and fast.
      - Limit
    * - Time constant, 10 to 90% rise of a no-RF zero-code step (codes 4
        to 12, s = 8)
-     - 1.74
-     - 2.14
-     - 2.58
+     - 2.05
+     - 2.17
+     - 2.46
      - us
      - 1.54 to 2.86
    * - Settled no-RF output, averaging less fast
      - +0.004
-     - +0.010
-     - +0.034
+     - +0.011
+     - +0.048
      - mV
      - -0.5 to +0.5
    * - 1 dB at -20 dBm over the rms output noise, 1 kHz to 10 MHz
-     - 6.10
-     - 9.35
-     - 11.65
+     - 6.25
+     - 9.23
+     - 11.36
      - 
      - 4.5 min
    * - rms output noise, 1 kHz to 10 MHz, codes 8 and 8
-     - 148
-     - 165
-     - 182
+     - 160
+     - 169
+     - 169
      - uV
      - none
 
 The RF records of ``make records`` (extracted core and schematic cells,
 tt, outside CI) give the mode under a carrier. At -5 dBm the settled
-output in the averaging mode lies 0.019 mV below the fast reading. At
+output in the averaging mode lies 0.032 mV below the fast reading. At
 -8 dBm, with the fast mode held 5 us after the carrier starts, raising
-avg dips the output by 35.6 mV, because the filter has not yet followed
-the new level, and it settles into 0.1 dB of power 2.69 us after the
+avg dips the output by 34.7 mV, because the filter has not yet followed
+the new level, and it settles into 0.1 dB of power 2.63 us after the
 edge; dropping avg returns the fast reading within 0.1 dB in 0.02 us. At
-the PA-output tap, 2 us of +15 dBm followed by +7 dBm reads +0.015 dB
-from the +7 dBm reading 1 us after the step, in the fast mode.
+the PA-output tap, 2 us of +15 dBm followed by +7 dBm reads +0.020 dB
+from the +7 dBm reading 1 us after the step, in the fast mode. The
+switching record's own precondition, the filter within 0.01 dB of the
+output before avg rises, is missed at 2.27 dB and stands in
+signoff/pending.
 
 Below 100 kHz the output noise is the mirrors' and the detector's flicker
 noise, which the filter does not reach, so the averaging mode gains a
-factor of 3.4 to 3.9 in noise and not the square root of the band ratio.
+factor of 3.4 to 3.8 in noise and not the square root of the band ratio.
 The plot below gives the output noise density in both modes.
 
 .. image:: datasheet_noise.png

@@ -6,8 +6,9 @@ These notes keep the numbers of the KITED schematic that differ from the
 plan, the cost of its simulations and every design failure met so far with
 its cause and fix. Section 1 describes the circuit as it now stands,
 section 7 the second revision of the core that brought it there, and
-section 8 the temperature, supply and run-time work that followed.
-Sections 3 and 4 keep the first revision's record on the schematic, and
+section 8 the temperature, supply and run-time work that followed,
+section 9 the averaging mode and section 10 the return of every resistor
+to rhigh. Sections 3 and 4 keep the first revision's record on the schematic, and
 sections 5 and 6 its drawn core and model on the extracted core. Each
 figure names the run that made it: ``signoff sim signoff/kited.toml BENCH
 --corner C`` for one bench, or a scratch ngspice deck on the same cells
@@ -25,10 +26,12 @@ under 40 um / 2 um cascodes). One gate network serves the line tap (rf)
 and the PA-output tap (rfpa): a 300 fF coupling capacitor from rf and a
 54 fF one from rfpa, a 300 fF MIM shunt and the detector's own gate
 (about 0.44 pF). The gate resistors are 1 kohm, vgb carries 1 pF and
-comes from eight detector units at 8 uA of PTAT current. An averaging
-filter (270 kohm of rppd and 3 pF of MIM, switched by the avg pin) lies
-between the load node and the buffer. Section 7 gives the reasons for the
-second revision's sizes, section 8 its temperature laws, section 9 the
+comes from eight detector units at 8 uA of PTAT current. Every resistor
+is rhigh. The load ends in an NMOS temperature segment (2 um / 4.75 um)
+that holds a quarter of it at 27 C. An averaging filter (an NMOS resistor
+of about 270 kohm and 3 pF of MIM, switched by the avg pin) lies between
+the load node and the buffer. Section 7 gives the reasons for the second
+revision's sizes, sections 8 and 10 the temperature laws, section 9 the
 averaging mode, and sections 3 to 6 keep the first revision's design
 record.
 
@@ -64,8 +67,9 @@ The table below lists the numbers that differ from the plan.
      - sections 3.4 and 7.3
    * - R_L at s = 7.5, R_0, R_u, R_s
      - set from the first cut
-     - 48 kohm, 29.7 kohm, 2.45 kohm, 31.3 kohm, all rppd
-     - sections 7.4 and 8.2
+     - 48 kohm, 30.1 kohm (17.4 kohm of rhigh and the 12.7 kohm
+       temperature segment), 2.45 kohm, 37.6 kohm
+     - sections 7.4 and 10.2
    * - Swing DAC span
      - 0.7 to 1.35 of mid code
      - 0.62 to 1.38 of mid code (R_L at s = 0 and 15)
@@ -80,8 +84,8 @@ The table below lists the numbers that differ from the plan.
      - ``input`` at tt
    * - Untrimmed zero level, 8 samples, z = s = 8
      - 10 mV sigma or less at the trimmed gain
-     - 131.4 to 165.2 mV over the 24 samples of tt, slow and fast
-     - ``signoff run signoff/kited.toml`` (section 8.7)
+     - 130.3 to 169.9 mV over the 24 samples of tt, slow and fast
+     - ``signoff run signoff/kited.toml`` (section 10.3)
 
 2 Simulation cost
 =================
@@ -1098,8 +1102,10 @@ read -1.86 dB and -14 dBm -2.24 dB.
 In weak inversion the detected current is I (v/(n U_T))^2 / 4 and the
 PTAT current is I ~ U_T/R_p, so the swing goes as R_L/(R_p T): with R_L
 and R_p both rhigh, 0.77 dB is lost from 27 to 85 C before the divider's
-share. The lever is the resistor material. R_L and R_s are now p+ poly
-(rppd, +170 ppm/K) while R_p stays rhigh (-2300 ppm/K), so R_L/R_p
+share. The lever of this revision was the resistor material, which
+section 10 replaced because the specification allows rhigh alone. R_L
+and R_s were p+ poly (rppd, +170 ppm/K) while R_p stayed rhigh
+(-2300 ppm/K), so R_L/R_p
 rises 15% from 27 to 85 C (0.63 dB) and falls 6.5% from 27 to 0 C. The
 lengths keep the values at 27 C (R_s 31.3 kohm at 121.8 um, R_0 29.7 kohm
 at 115.5 um, R_u 2.45 kohm at 9.27 um, all 1 um wide; scratch op runs of
@@ -1321,7 +1327,8 @@ cause was not split. The three zero-law attempts of section 8.3 read
 -14 dBm on the bcs crossing; the wcs crossing was run only with the 8%
 split. The mend is a zero DAC reference that does not follow the supply,
 which the bias cell's headroom at the slow corner does not allow as a
-plain cascode; it stays open in signoff/pending.
+plain cascode. The row stayed open in signoff/pending until the rhigh
+revision, whose crossings read 1.68 and 1.89 dB (section 10.6).
 
 9 Averaging mode
 ================
@@ -1345,10 +1352,11 @@ fast mode:
   1700 ohm/sq and falls 13% at 85 C. By the kit's corner values the time
   constant would then fall 41% below typical at the fast corner, outside
   the 30% that the row allows.
-- A switched rppd and MIM (the one built) spreads with rppd (234 to
+- A switched rppd and MIM (the one built in this revision, and replaced
+  in section 10 by an NMOS resistor) spreads with rppd (234 to
   286 ohm/sq, +170 ppm/K) and the MIM (+-10%), about 20% either way.
 
-kited_avg holds R_f (rppd, 0.5 um by 520 um, about 270 kohm) and C_f
+kited_avg held R_f (rppd, 0.5 um by 520 um, about 270 kohm) and C_f
 (3 pF MIM, 2000 um2). Its kT/C noise of 37 uV rms is a tenth of the
 noise that a ratio of 4.5 allows. The filter is cut from the load node at
 both ends in the fast mode, where one 2 um NMOS switch joins the load node
@@ -1505,8 +1513,9 @@ the corner by -1.44 dB at tt and 85 C, -1.58 dB at the fast corner and
    what it was.
 
 The built lever moves the swing by -0.91 dB at 85 C and +0.42 dB at 0 C
-in the model bench's block runs at tt, and by -1.01 dB at the fast corner
-(``hold``), about as rppd did. At most 0.12 V lies across the segment,
+in the model bench's block runs at tt (-0.81 and +0.46 dB on the means of
+the mismatch run), and by -1.01 dB at the fast corner (``hold``), about
+as rppd did. At most 0.12 V lies across the segment,
 against about 0.45 V of overdrive.
 
 10.3 Zero law
@@ -1517,9 +1526,14 @@ load the zero DAC's bias went to 41% PTAT, the null of a PTAT current
 against an rhigh R_L, but once the segment held R_L flat that split put
 the zero 17.6 mV up at tt and 85 C (scratch run). With 12% PTAT it drifted
 +4.6 mV at 85 C, near the top of the -20 dBm window that section 8.3
-defines, and the built 9% split (0.09 of 0.96 uA) drifts +1.6 mV at 85 C
-and -0.4 mV at 0 C in the model bench's block runs, +2.7 mV at the fast
-corner and -4.9 mV at the slow corner with the supply's share
+defines, and 9% gave +1.6 mV in the model bench's block runs, but the
+untrimmed zero then spread over 40.7 mV across the 24 samples, against
+the 40 mV of its stretch row, because rhigh's sheet spread reaches R_L
+and the reference share of the current does not follow it. The built
+split is 10% (0.10 of 0.96 uA): the untrimmed zero spans 130.3 to
+169.9 mV, and the zero drifts +1.95 mV at 85 C and -0.53 mV at 0 C in the
+block runs, +2.85 and -0.87 mV on the mismatch means, and +3.1 mV at the
+fast corner and -4.7 mV at the slow corner with the supply's share
 (``hold``).
 
 10.4 Averaging filter
@@ -1582,3 +1596,80 @@ slow, and the bias went back to 0.96 uA.
 
 10.6 Figures
 ------------
+
+The table below compares the rows that this revision moved, from
+``signoff run signoff/kited.toml`` on the averaging revision (rppd) and on
+this one (rhigh), extracted core, tt / slow / fast. Every other row moved
+by less than its printed digits or as the README gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Row
+     - rppd
+     - rhigh
+   * - Law error (dB)
+     - 0.11 / 0.16 / 0.14
+     - 0.19 / 0.17 / 0.29
+   * - Law error at the forced zero code, fast (dB)
+     - 0.46
+     - 0.68
+   * - Gain hold (dB), mismatch worst
+     - +0.01 / +0.10 / -0.96, -0.85
+     - +0.03 / +0.17 / -0.84, -0.75
+   * - Gain hold at fast and 1.08 V (dB)
+     - -1.42
+     - -1.25
+   * - Read-back with the zero read at the corner, worst (dB)
+     - +0.09 / +0.42 / -1.24
+     - +0.16 / +0.46 / -1.34
+   * - Stored read-back at -20 dBm, slow (dB), printed only
+     - -7.23
+     - -5.54
+   * - Rise time (ns)
+     - 28.6 / 30.3 / 28.3
+     - 29.9 / 29.8 / 29.9
+   * - Untrimmed zero, 24 samples (mV)
+     - 131.9 to 165.8
+     - 130.3 to 169.9
+   * - Droop excursion (mV)
+     - 6.6 / 7.5 / 6.6
+     - 7.3 / 8.5 / 7.4
+   * - Swing shift per 100 mV (dB)
+     - 0.058 / 0.075 / 0.062
+     - 0.059 / 0.085 / 0.062
+   * - Supply current (uA)
+     - 100.2 / 73.3 / 156.8
+     - 100.7 / 74.1 / 158.4
+   * - Averaging time constant (us)
+     - 2.14 / 2.58 / 1.74
+     - 2.17 / 2.46 / 2.05
+   * - Model against transistors, line / PA tap (dB)
+     - 0.28 / 0.28
+     - 0.19 / 0.19
+
+The droop excursion grew with the zero DAC's bias (0.96 uA against
+0.95 uA and a larger share of reference current), whose supply
+sensitivity section 8.3 gives, and the supply current at fast with the
+segment's 0.5 uA gate bias and the filter diode's 0.2 uA. The gain hold
+at fast and 1.08 V now meets its 1.4 dB stretch margin. The sign-off run
+took 26 min 54 s of wall time and 170 CPU minutes on this 8-core machine
+with nothing else running, against 1176 s of specification check on the
+machine of the averaging revision. Single hold runs of the old and new
+circuits took the same 170 to 200 s here, so most of the difference is
+the machine's.
+
+``make crossings`` was run in full on the extracted core after these
+changes (crossings record) and ended CROSSINGS PASSED. The stored-trim
+read-back at -14 dBm, which signoff/pending had held open since the
+temperature revision, reads -1.68 dB (bcs) and -1.89 dB (wcs) at fast
+transistors, 85 C and 1.08 V, where the zero now falls 1.1 and 4.0 mV,
+so the row left the list. Its margin at the wcs crossing is 0.11 dB.
+
+``make records`` was run again on this circuit (records record). The
+agreement at -5 dBm reads -0.032 mV and the overload record +0.020 dB,
+and the switch to averaging under -8 dBm dips 34.7 mV and settles in
+2.63 us, against 35.6 mV and 2.69 us with the rppd filter. The switching
+record's own precondition still misses at 2.27 dB (section 9.3), because
+the precharge path is unchanged, and it now stands in signoff/pending.

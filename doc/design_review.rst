@@ -22,7 +22,9 @@ as a transmit loop uses it, as a power meter, and R32 to R36 from a review
 of the plan for the second revision. R24, R27, R30, R31, R33 and R34 were
 closed by the temperature revision that followed the core revision (design
 notes section 8), and R35 and R36 by the averaging mode (design notes
-section 9).
+section 9). R37 comes from a review of the averaging revision against the
+specification's device list and was closed by returning every resistor
+to rhigh (design notes section 10).
 
 .. list-table::
    :header-rows: 1
@@ -362,9 +364,9 @@ section 9).
        temperature law, and current rising faster than PTAT costs 20 to
        36 uA at fast.
      - serious
-     - The lever is the load's material: R_L and R_s are rppd
-       (+170 ppm/K) against R_p's rhigh (-2300 ppm/K), so R_L/R_p rises 15%
-       from 27 to 85 C. The swing with the zero read at the corner moves
+     - The lever was first the load's material, R_L and R_s on rppd
+       (+170 ppm/K) against R_p's rhigh (-2300 ppm/K), and is now an NMOS
+       temperature segment in the rhigh load (R37). The swing with the zero read at the corner moves
        -0.88 dB at tt and 85 C and -1.04 dB at fast, against -1.62 dB
        before; the rest is published as -0.0152 dB/K (hot) and
        -0.0159 dB/K (cold) and carried by the model. No current rises
@@ -412,3 +414,24 @@ section 9).
      - ``pa`` and ``input`` at every corner (PA-output rows),
        ``buffer_compression`` and ``buffer_phase_margin``; the averaging-mode
        records.
+   * - R37
+     - R_L, R_s and the swing DAC's segments (kited_sdac) and the averaging
+       filter's R_f (kited_avg) are rppd, 18 instances outside the
+       specification's sg13_lv MOS, rhigh and cap_cmim. Swapped for rhigh
+       of the same values, the fast corner's part trimmed at 1.2 V and
+       27 C reads -8 dBm 2.45 dB low at 1.32 V and 85 C, and an rhigh R_f
+       puts the averaging time constant outside 30% at both corners.
+     - serious
+     - Every resistor is rhigh. An NMOS in triode at the grounded end of
+       the load (a quarter of R_L at 27 C, gate from a PTAT-fed diode
+       stack) rises with temperature as rhigh falls, so the swing moves
+       -1.01 dB at the fast corner against -1.58 dB for the plain swap. A
+       bias share rising faster than PTAT was tried and gave 0.11 dB
+       there, since the detected current grows only as the 0.27th power
+       of the bias at ff and 85 C. The zero DAC returns to 10% PTAT
+       current. R_f is an NMOS in triode whose gate sits one diode drop
+       (0.2 uA from the reference) above the buffer output, so the time
+       constant reads 2.05 to 2.46 us.
+     - tests/devices.test on every cell and the extracted core; ``hold``,
+       ``law``, ``avg`` and ``supply`` at every corner and in the mismatch
+       run; ``make crossings``.
