@@ -339,7 +339,8 @@ published for the loop to correct the reading.
      - 200 max
      - extracted core, ``signoff run signoff/kited.toml``
    * - Wake time
-     - en rising to within 1% of the settled zero-input level, no RF
+     - en rising with avg low, to within 1% of the settled zero-input
+       level, no RF
      - 0.83
      - 0.98
      - 1.13
@@ -815,6 +816,9 @@ buffer offset high (2 to 10 mV), and relaxes with the filter's time
 constant. No DC current flows in the filter, so the settled output is
 the same in both modes and one trim serves both. The pin may change while
 the part is enabled and under a carrier.
+
+With avg high through the enable edge the output rises with the filter
+from 0 V, so the wake misses the 2 us of the wake row.
 
 The table below gives the mode's figures, each from ``signoff run
 signoff/kited.toml`` on the extracted core and the other cells'

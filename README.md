@@ -47,7 +47,7 @@ The table below gives each row of the specification at the three sign-off corner
 | Buffer phase margin into 2 pF (deg) | 60 min | 68.4 | 70.9 | 66.9 | | schematic (buffer alone) | met |
 | Supply current, enabled (uA) | 160 max | 100.7 | | | | extracted core | met |
 | Power-down current, reference excluded (nA) | 200 max | | | 44.0 | | extracted core | met |
-| Wake to 1% of the zero level (us) | 2.0 max | 0.98 | 1.13 | 0.83 | | extracted core | met |
+| Wake, en rising with avg low, to within 1% of the settled zero-input level, no RF (us) | 2.0 max | 0.98 | 1.13 | 0.83 | | extracted core | met |
 | Bias start-up to 90% (us) | 1.0 max | 0.32 | 0.49 | 0.17 | | extracted core | met |
 | Model against transistors (dB) | 0.5 max | 0.19 | | | | model against extracted core | met |
 
