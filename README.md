@@ -95,7 +95,7 @@ Two commands serve a fresh machine. The first runs the main job: it trims a typi
     make trim
     make check
 
-`tclsh trim/kited_trim.tcl --help` lists the trim command's options. `--tap pa` trims and sweeps the part at the PA-output tap (rf tied to vss), 15 dB higher than the line tap, and `--mode avg` runs the final sweep in the averaging mode, whose readings hold the carrier for 7 us instead of 160 ns. The search always runs in the fast mode, because both modes settle to the same zero level. Each reading is printed as it lands, and the sweep's levels run side by side, one ngspice process a level, up to `--jobs N` at once (the core count by default, `make trim JOBS=3 TAP=pa MODE=avg`). With three jobs on the extracted core, and before the averaging filter gained its precharge resistor, `make trim` took 3.5 minutes at the line tap and 4.2 minutes at the PA-output tap, and both trimmed to s = 7, z = 9. With `MODE=avg` at the line tap it took 58 minutes, 27 minutes a reading against about 35 s in the fast mode. Its output above the zero level read 1.0% higher than the fast sweep at every power, because the fast readings then carried a slow tail (design notes, section 9.3) that the resistor cuts to about 0.2%. `--model` trims the real-number model instead, and `--callback FILE` trims through any reading procedure, such as a lab bench, whose sweep runs side by side only when `--jobs` is given. `make model` runs the model's self-checking testbench (model/kited_tb.sv) in Icarus and in Verilator, and each run's last summary line is 'N passed, N failed'. `make records` runs the averaging mode's RF records (agreement at -5 dBm, switching under a carrier, overload at the PA-output tap) outside CI and writes doc/records.rst from them. `make datasheet-plots` redraws the datasheet's plots from the last sign-off run.
+`tclsh trim/kited_trim.tcl --help` lists the trim command's options. `--tap pa` trims and sweeps the part at the PA-output tap (rf tied to vss), 15 dB higher than the line tap, and `--mode avg` runs the final sweep in the averaging mode, whose readings hold the carrier for 7 us instead of 160 ns. The search always runs in the fast mode, because both modes settle to the same zero level. Each reading is printed as it lands, and the sweep's levels run side by side, one ngspice process a level, up to `--jobs N` at once (the core count by default, `make trim JOBS=3 TAP=pa MODE=avg`). With three jobs on the extracted core, and while the RF records ran beside it, `make trim` took 5.3 minutes at the line tap and 5.4 minutes at the PA-output tap, and both trimmed to s = 6, z = 9, the codes of the sign-off run's tt part. With `MODE=avg` at the line tap it took 73 minutes, 34 to 38 minutes a reading against about 35 s in the fast mode. Its output above the zero level read 0.2 to 0.4% higher than the fast sweep from -20 to -5 dBm, which is the tail that the fast readings carry (design notes, section 9.3). `--model` trims the real-number model instead, and `--callback FILE` trims through any reading procedure, such as a lab bench, whose sweep runs side by side only when `--jobs` is given. `make model` runs the model's self-checking testbench (model/kited_tb.sv) in Icarus and in Verilator, and each run's last summary line is 'N passed, N failed'. `make records` runs the averaging mode's RF records (agreement at -5 dBm, switching under a carrier, overload at the PA-output tap) outside CI and writes doc/records.rst from them. `make datasheet-plots` redraws the datasheet's plots from the last sign-off run.
 
 The law and hold benches take `--tap pa`, which trims the part at the PA-output tap (rf tied to vss) at +7 dBm and reads it 15 dB higher than the line tap. The `pa` bench of signoff/kited.toml is the law bench in that mode.
 
